@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------------
+# Makefile                          layouts, netlists, tests and sign-off
+# ------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH    := tclsh
+
+CELLS    := prim_pair prim_quad prim_guard
+CONFIGS  := signoff/primitives.toml
+LIBTCL   := $(wildcard lib/tiles/*.tcl lib/cellgen/*.tcl)
+
+GDS      := $(CELLS:%=build/gds/%.gds)
+SPICE    := $(CELLS:%=build/spice/%.spice)
+
+.PHONY: all build signoff test unit clean
+
+all: build signoff
+
+build: $(GDS) $(SPICE)
+
+build/gds/%.gds: cells/%/layout.tcl cells/%/params.tcl tools/build_layout.tcl $(LIBTCL)
+	@mkdir -p build/gds
+	CELL=$* $(MAGIC) tools/build_layout.tcl </dev/null
+
+build/spice/%.spice: cells/%/schematic.tcl cells/%/params.tcl $(LIBTCL)
+	@mkdir -p build/spice
+	$(TCLSH) cells/$*/schematic.tcl $* > $@.tmp && mv $@.tmp $@
+
+# every configuration; the verdict of each is its last line
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+unit: build
+	$(TCLSH) tests/all.tcl
+
+test: unit signoff
+
+clean:
+	rm -rf build

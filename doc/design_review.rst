@@ -1,0 +1,124 @@
+..
+   ------------------------------------------------------------------------
+   design_review.rst                 findings against the architecture
+   ------------------------------------------------------------------------
+
+Design review
+=============
+
+This table keeps each finding against the architecture with its severity, its
+fix and the test or run that covers it. A row whose cover is not built yet is
+marked open.
+
+1 Findings of the architecture review
+-------------------------------------
+
+The design review of the architecture reported the seven findings below. Each
+fix is written into the architecture section named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 22 16 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-1 CI time over budget
+     - The plan's figures gave 54 to 60 minutes on 2 cores before builds, and a
+       plain bisection of 31 transitions costs 6 to 12 minutes per flash sample.
+     - High
+     - DC-sweep brackets, timed run budgets (architecture sections 6.4 and 7.4).
+     - CI's printed wall time, then timed slice and flash bench runs.
+     - Open, issue "Input-pair sizing and the comparator slice on its
+       schematic" and the flash issues.
+   * - DR-2 Negative power figure
+     - ngspice gives the supply a negative current, so power prints -110 µW.
+     - High
+     - power_uw = -mean(i(VDD)) × VDD (architecture section 5.3, step 6).
+     - A hand calculation of power against the slice bench figure.
+     - Open, issue "Input-pair sizing and the comparator slice on its
+       schematic".
+   * - DR-3 Mis-sized fault cannot be drawn
+     - One 0.42 × 0.15 µm finger is an odd count that tiles::quad refuses, and
+       the smallest legal quad gives about 78 mV of offset sigma.
+     - High
+     - Two 1 × 0.5 µm fingers per quad device, a per-device finger width, and
+       no clipping to the bracket (architecture sections 5.3 and 7.3).
+     - A per-device width tcltest (tests/tiles.test) and two [[fault]] entries.
+     - Partly open. The per-device width belongs to the library core now being
+       built. The faults come with issue "Comparator slice laid out whole,
+       extracted and signed off, with its planted faults".
+   * - DR-4 Kickback at tap 16
+     - About 1.3 fC reaches the shared 8 kΩ tap and gives 7 to 11 mV on 100 to
+       160 fF of quad gates, against the 5 mV row.
+     - High
+     - A 0.5 pF or larger REFP decoupling capacitor (architecture section 5.4).
+     - The kickback rows at tap 16, and a hand calculation of the kick.
+     - Open, same issue as DR-2.
+   * - DR-5 Pre-amplifier gain out of reach hot
+     - With gm/Id at most 22 V⁻¹ and 0.42 V of load drop, the gain is at most
+       4.7 at ss_hot and 3.5 at ff_hot.
+     - Medium
+     - Gain targets of 3 hot and 4 at 27 °C (architecture sections 5.1 and 5.4).
+     - The offset rows at ff_hot and the project's own pre_gain row.
+     - Open, same issue as DR-2.
+   * - DR-6 LADDER port and spine short
+     - Slice 31 ends at tap 32, not 30, and abutted REFP pins short the taps.
+     - Medium
+     - LADDER is tap k − 1 for k ≤ 16 and tap k + 1 above, and a spine cell
+       crosses REFP and REFN (architecture sections 5.2 and 6.1).
+     - A tap-map test of the flash tile generator, and LVS of flash_5bit.
+     - Open. The flash tile generator is not built.
+   * - DR-7 Invented A_β
+     - The kit's size multipliers (about 1.29 and 1.14) fit as a spurious A_β
+       near 5 %·µm, so W × L can grow by 10 to 30 %.
+     - Medium
+     - A_VT fitted at the drawn fingers and A_β = 0 (architecture section 4).
+     - The sizing package's tests, with one 40-sample Monte Carlo check.
+     - Open, same issue as DR-2.
+
+2 Cases from a second review of the plan
+----------------------------------------
+
+A second review of the plan raised the two cases below. Nothing has been
+simulated for them yet, so either may prove wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 22 16 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - Case 7.1 Hysteresis bench misses overload recovery
+     - The preceding cycle need only decide, and a near-trip bisection result
+       may serve as it. After -0.45 V both 20 µA tails flow through one 21 kΩ
+       load, so the pre-amplifier output starts near -0.84 V. With 0.1 pF per
+       output (2.1 ns) about 16 mV remains after 8.3 ns, or 4 mV at the input
+       at a gain of 4, giving about 8 mV of hysteresis against the 1 mV row.
+     - High
+     - Precede every tested cycle with a full-scale input of the required
+       sense, change the input at the falling CLK edge and use that instant in
+       the slice bench, and drop the reuse of near-trip cycles.
+     - The slice bench's hysteresis rows and a project row.
+     - Not built yet, listed in signoff/pending.
+   * - Case 7.2 Decision time for a falling OUT
+     - Decision time is measured only for a rising OUT. A NAND SR latch behind
+       a latch whose outputs reset low can fall two gates later than it rises,
+       so a slice may meet 3 ns rising and miss it falling at ss_cold.
+     - Medium
+     - Also measure 1 mV below the trip point from above, after a high
+       decision, to the falling OUT edge, and print the larger as tdec_ns.
+     - The slice bench's decision-time rows.
+     - Not built yet, listed in signoff/pending.
+
+3 Open items
+------------
+
+Every open row above also stands in signoff/pending, which CI prints.

@@ -1,0 +1,45 @@
+# ------------------------------------------------------------------------
+# cellgen.tcl                       parameter files and SPICE schematics
+# ------------------------------------------------------------------------
+
+namespace eval cellgen {}
+package provide cellgen 0.1
+
+# a cell's parameter file, as a dict
+proc cellgen::params {cell} {
+    set file [file join [cellgen::root] cells $cell params.tcl]
+    if {![file readable $file]} {
+        error "cellgen: no parameter file for cell '$cell' ($file)"
+    }
+    set interp [interp create -safe]
+    try {
+        interp invokehidden $interp source $file
+        set params [interp eval $interp {set params}]
+    } finally {
+        interp delete $interp
+    }
+    return $params
+}
+
+set cellgen::rootdir [file normalize [file join [file dirname [info script]] .. ..]]
+proc cellgen::root {} {return $cellgen::rootdir}
+
+# one kit transistor line a finger; the layout's fingers are separate
+# devices too, so the two netlists compare finger for finger
+proc cellgen::mos {name device d g s b w l fingers} {
+    set lines {}
+    for {set i 1} {$i <= $fingers} {incr i} {
+        lappend lines [format "X%s_%d %s %s %s %s sky130_fd_pr__%s w=%s l=%s" \
+            $name $i $d $g $s $b $device $w $l]
+    }
+    join $lines \n
+}
+
+proc cellgen::subckt {cell ports body} {
+    set out {}
+    lappend out "* $cell, written by cells/$cell/schematic.tcl from its params.tcl"
+    lappend out ".subckt $cell [join $ports]"
+    lappend out $body
+    lappend out ".ends $cell"
+    join $out \n
+}

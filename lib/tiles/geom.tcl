@@ -1,0 +1,169 @@
+# ------------------------------------------------------------------------
+# geom.tcl                          grid, boxes, shapes and painting
+# ------------------------------------------------------------------------
+
+namespace eval tiles {}
+
+# micrometres to whole nanometres on the manufacturing grid
+proc tiles::nm {value {what value}} {
+    if {![string is double -strict $value]} {
+        error "tiles: $what '$value' is not a number"
+    }
+    set nm [expr {round($value * 1000.0)}]
+    if {abs($value * 1000.0 - $nm) > 1e-6 || $nm % $tiles::grid != 0} {
+        error "tiles: $what $value um is off the 5 nm grid"
+    }
+    return $nm
+}
+
+proc tiles::um {nm} {
+    return [format %.3f [expr {$nm / 1000.0}]]
+}
+
+proc tiles::box_um {box} {
+    lmap v $box {tiles::um $v}
+}
+
+proc tiles::box_nm {box {what box}} {
+    if {[llength $box] != 4} {
+        error "tiles: $what '$box' needs four coordinates"
+    }
+    lassign [lmap v $box {tiles::nm $v $what}] x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "tiles: $what '$box' is empty"
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc tiles::grow {box d} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]
+}
+
+proc tiles::grow_xy {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+
+proc tiles::move {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+
+proc tiles::union {boxes} {
+    set first 1
+    foreach b $boxes {
+        lassign $b a1 b1 a2 b2
+        if {$first} {
+            lassign $b x1 y1 x2 y2
+            set first 0
+            continue
+        }
+        set x1 [expr {min($x1, $a1)}]
+        set y1 [expr {min($y1, $b1)}]
+        set x2 [expr {max($x2, $a2)}]
+        set y2 [expr {max($y2, $b2)}]
+    }
+    if {$first} {error "tiles: union of no boxes"}
+    list $x1 $y1 $x2 $y2
+}
+
+proc tiles::snap_down {v} {expr {int(floor($v / double($tiles::grid))) * $tiles::grid}}
+proc tiles::snap_up {v}   {expr {int(ceil($v / double($tiles::grid))) * $tiles::grid}}
+
+# ---------------------------------------------------------------- plans
+#
+# Every primitive first builds a plan, a dict holding its shapes, labels,
+# bounding box and terminals, all in nm.  Only a complete plan is painted,
+# so a bad argument raises before anything reaches the layout.
+
+proc tiles::plan_new {} {
+    dict create shapes {} labels {} terminals {} bbox {}
+}
+
+proc tiles::plan_shape {planVar layer box} {
+    upvar 1 $planVar plan
+    lassign $box x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "tiles: internal empty $layer shape $box"
+    }
+    foreach v $box {
+        if {$v % $tiles::grid != 0} {error "tiles: internal off-grid $layer shape $box"}
+    }
+    dict lappend plan shapes [list $layer $box]
+}
+
+proc tiles::plan_terminal {planVar name net layer box} {
+    upvar 1 $planVar plan
+    dict set plan terminals $name [dict create net $net layer $layer box $box]
+}
+
+# -shapes takes the shapes alone, -all the labels and terminals too
+proc tiles::plan_merge {planVar mode other {prefix ""}} {
+    upvar 1 $planVar plan
+    foreach s [dict get $other shapes] {dict lappend plan shapes $s}
+    if {$mode eq "-shapes"} return
+    foreach l [dict get $other labels] {dict lappend plan labels $l}
+    dict for {name term} [dict get $other terminals] {
+        dict set plan terminals $prefix$name $term
+    }
+}
+
+proc tiles::plan_bbox {planVar} {
+    upvar 1 $planVar plan
+    set boxes [lmap s [dict get $plan shapes] {lindex $s 1}]
+    dict set plan bbox [tiles::union $boxes]
+}
+
+# ---------------------------------------------------------------- painting
+
+proc tiles::emit {plan} {
+    variable order
+    set ranked [lsort -integer -index 0 [lmap s [dict get $plan shapes] {
+        set rank [lsearch $order [lindex $s 0]]
+        if {$rank < 0} {error "tiles: no painting rank for layer '[lindex $s 0]'"}
+        list $rank {*}$s
+    }]]
+    foreach s [lmap r $ranked {lrange $r 1 end}] {
+        lassign $s layer b
+        box {*}[lmap v $b {format %sum [tiles::um $v]}]
+        paint $layer
+    }
+    foreach l [dict get $plan labels] {
+        lassign $l text layer b
+        box {*}[lmap v $b {format %sum [tiles::um $v]}]
+        label $text c $layer
+        port make
+    }
+    return [tiles::result $plan]
+}
+
+# the caller's view of a plan: micrometres, no shape list
+proc tiles::result {plan} {
+    set terms {}
+    dict for {name term} [dict get $plan terminals] {
+        dict set terms $name [dict create \
+            net [dict get $term net] layer [dict get $term layer] \
+            box [tiles::box_um [dict get $term box]]]
+    }
+    dict create bbox [tiles::box_um [dict get $plan bbox]] terminals $terms
+}
+
+# ---------------------------------------------------------------- options
+
+proc tiles::options {defaults arguments proc} {
+    if {[llength $arguments] % 2 != 0} {
+        error "$proc: options come in pairs, got '$arguments'"
+    }
+    set options $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            error "$proc: unknown option '$key' (known: [join [dict keys $defaults] {, }])"
+        }
+        dict set options $key $value
+    }
+    dict for {key value} $options {
+        if {$value eq "-required-"} {error "$proc: option $key is required"}
+    }
+    return $options
+}

@@ -1,0 +1,422 @@
+# ------------------------------------------------------------------------
+# mos.tcl                           MOS finger row with routing tracks
+# ------------------------------------------------------------------------
+
+namespace eval tiles {
+    # painting order, so that no later paint covers a contact
+    variable order {nwell ndiff pdiff psd nsd poly li m1 m2 m3
+                    ndc pdc psc nsc pc mcon via via2}
+
+    # fixed pitches of the row, in nm
+    variable sd_width    290   ;# contact 170 with 60 to the gate each side
+    variable lane_pitch  460   ;# li lane 170, pad growth 60 twice, li space 170
+    variable pad_size    290   ;# li to m1 pad
+    variable track_width 320   ;# via1 260 with 30 of m2 each way
+    variable track_space 140
+}
+
+# sizes of a MOS device, checked against the kit's minimum and the grid
+proc tiles::check_mos {device w l proc} {
+    set d [tiles::device $device]
+    if {[dict get $d kind] ne "mos"} {
+        error "$proc: '$device' is not a MOS device"
+    }
+    set lnm [tiles::nm $l "length"]
+    if {$lnm < round([dict get $d lmin] * 1000)} {
+        error "$proc: length $l um is below the minimum [dict get $d lmin] um of $device"
+    }
+    set wnm {}
+    foreach v $w {
+        set n [tiles::nm $v "width"]
+        if {$n < round([dict get $d wmin] * 1000)} {
+            error "$proc: width $v um is below the minimum [dict get $d wmin] um of $device"
+        }
+        lappend wnm $n
+    }
+    if {[llength $wnm] == 0} {error "$proc: no width given"}
+    list $d $wnm $lnm
+}
+
+# ---------------------------------------------------------------- row plan
+#
+# fingers  one dict a finger: gate net, width (nm), head side (top or
+#          bottom), dummy flag
+# sd       one net a source/drain region, one more than the fingers; a
+#          pair of nets {left right} breaks the diffusion there
+# drains   net -> side, for nets routed on a track outside the row
+# sources  nets routed on tracks through the middle of the row
+#
+# Gate nets run on li lanes beside the diffusion, one lane a net and side,
+# with an m1 pad at the right end (top) or left end (bottom).  Dummies are
+# tied to their outer source/drain region, left dummies below the row and
+# right dummies above it.
+
+proc tiles::plan_row {device lnm fingers sd drains sources} {
+    variable sd_width
+    variable lane_pitch
+    variable pad_size
+    variable track_width
+    variable track_space
+    set d [tiles::device $device]
+    set diff [dict get $d diff]
+    set cont [dict get $d contact]
+    set plan [tiles::plan_new]
+    set nf [llength $fingers]
+
+    # x positions of source/drain regions and gates
+    set x 0
+    set regions {}
+    set gates {}
+    lappend regions [dict create net [lindex $sd 0] x1 $x left -1 right 0]
+    incr x $sd_width
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [list $x [expr {$x + $lnm}]]
+        incr x $lnm
+        set net [lindex $sd [expr {$i + 1}]]
+        lassign [list [lindex $net 0] [lindex $net end]] lnet rnet
+        set wi [dict get [lindex $fingers $i] w]
+        set next [expr {$i + 1 < $nf ? $i + 1 : -1}]
+        if {$next >= 0 && ([llength $net] == 2 || [dict get [lindex $fingers $next] w] != $wi)} {
+            lappend regions [dict create net $lnet x1 $x left $i right -1]
+            incr x [expr {$sd_width + [tiles::rule diff_space]}]
+            lappend regions [dict create net $rnet x1 $x left -1 right $next]
+        } else {
+            lappend regions [dict create net $net x1 $x left $i right $next]
+        }
+        incr x $sd_width
+    }
+    set regions [lmap r $regions {dict set r x2 [expr {[dict get $r x1] + $sd_width}]}]
+
+    # vertical extent of each finger's diffusion, centred on y = 0
+    set ys {}
+    foreach f $fingers {
+        set w [dict get $f w]
+        set y1 [expr {-[tiles::snap_down [expr {$w / 2.0}]]}]
+        lappend ys [list $y1 [expr {$y1 + $w}]]
+    }
+    set ytop [tcl::mathfunc::max {*}[lmap y $ys {lindex $y 1}]]
+    set ybot [tcl::mathfunc::min {*}[lmap y $ys {lindex $y 0}]]
+
+    # diffusion, one box a finger from its left region to its right one
+    foreach r $regions {
+        if {[dict get $r right] >= 0} {dict set from [dict get $r right] [dict get $r x1]}
+        if {[dict get $r left] >= 0} {dict set to [dict get $r left] [dict get $r x2]}
+    }
+    for {set i 0} {$i < $nf} {incr i} {
+        lassign [lindex $ys $i] y1 y2
+        tiles::plan_shape plan $diff [list [dict get $from $i] $y1 [dict get $to $i] $y2]
+    }
+
+    # contacts, li and m1 on each region
+    set strips {}
+    foreach r $regions {
+        set lo -1e9
+        set hi 1e9
+        foreach side {left right} {
+            set i [dict get $r $side]
+            if {$i < 0} continue
+            lassign [lindex $ys $i] y1 y2
+            set lo [expr {max($lo, $y1)}]
+            set hi [expr {min($hi, $y2)}]
+        }
+        set e [tiles::rule diff_licon_end]
+        set c [list [expr {[dict get $r x1] + $e}] [expr {int($lo) + $e}] \
+                    [expr {[dict get $r x2] - $e}] [expr {int($hi) - $e}]]
+        tiles::plan_shape plan $cont $c
+        tiles::plan_shape plan li [tiles::grow_xy $c 0 [tiles::rule li_licon_end]]
+        tiles::plan_shape plan mcon $c
+        set xc [expr {([lindex $c 0] + [lindex $c 2]) / 2}]
+        set m [list [expr {$xc - 130}] [expr {[lindex $c 1] - [tiles::rule m1_mcon_end]}] \
+                    [expr {$xc + 130}] [expr {[lindex $c 3] + [tiles::rule m1_mcon_end]}]]
+        lappend strips [dict create net [dict get $r net] box $m xc $xc]
+    }
+
+    # gate lanes on each side, one a gate net
+    set lanes {top {} bottom {}}
+    foreach f $fingers {
+        if {[dict get $f dummy]} continue
+        set side [dict get $f side]
+        set g [dict get $f gate]
+        if {$g ni [dict get $lanes $side]} {dict lappend lanes $side $g}
+    }
+
+    # lane k: li from base + k * pitch, 170 high; base clears the other
+    # fingers' end caps by the poly space and the strap's own enclosure
+    set base [expr {[tiles::rule poly_endcap] + [tiles::rule poly_space] + [tiles::rule poly_licon_end]}]
+    set laneY {}
+    foreach side {top bottom} {
+        set k 0
+        foreach g [dict get $lanes $side] {
+            set off [expr {$base + $k * $lane_pitch}]
+            if {$side eq "top"} {
+                set y1 [expr {$ytop + $off}]
+            } else {
+                set y1 [expr {$ybot - $off - 170}]
+            }
+            dict set laneY $side,$g [list $y1 [expr {$y1 + 170}]]
+            incr k
+        }
+    }
+
+    # end of the lanes on each side, pads included
+    foreach side {top bottom} {
+        set n [llength [dict get $lanes $side]]
+        set reach [expr {$base + ($n > 0 ? ($n - 1) * $lane_pitch + 170 + 60 : -[tiles::rule poly_licon_end])}]
+        dict set laneReach $side $reach
+    }
+
+    # poly: fingers reach their lane strap, dummies their pad, others end caps
+    set leftDummies {}
+    set rightDummies {}
+    set seenReal 0
+    for {set i 0} {$i < $nf} {incr i} {
+        set f [lindex $fingers $i]
+        if {[dict get $f dummy]} {
+            if {$seenReal} {lappend rightDummies $i} else {lappend leftDummies $i}
+        } else {
+            set seenReal 1
+        }
+    }
+
+    set dummyPad {}
+    foreach {side group} [list bottom $leftDummies top $rightDummies] {
+        if {[llength $group] == 0} continue
+        set x1 [lindex $gates [lindex $group 0] 0]
+        set x2 [lindex $gates [lindex $group end] 1]
+        set xc [expr {($x1 + $x2) / 2}]
+        set half [expr {max(170, ($x2 - $x1 + 1) / 2)}]
+        set half [tiles::snap_up $half]
+        set reach [expr {[dict get $laneReach $side] + [tiles::rule li_space]}]
+        if {$side eq "top"} {
+            set pb [list [expr {$xc - $half}] [expr {$ytop + $reach}] [expr {$xc + $half}] [expr {$ytop + $reach + 340}]]
+        } else {
+            set pb [list [expr {$xc - $half}] [expr {$ybot - $reach - 340}] [expr {$xc + $half}] [expr {$ybot - $reach}]]
+        }
+        dict set dummyPad $side $pb
+        tiles::plan_merge plan -shapes [tiles::plan_via_stack -from poly -to m1 -box [tiles::box_um $pb]]
+        foreach i $group {
+            lassign [lindex $gates $i] g1 g2
+            lassign [lindex $ys $i] y1 y2
+            if {$side eq "top"} {
+                tiles::plan_shape plan poly [list $g1 [expr {$ybot - [tiles::rule poly_endcap]}] $g2 [lindex $pb 1]]
+            } else {
+                tiles::plan_shape plan poly [list $g1 [lindex $pb 3] $g2 [expr {$ytop + [tiles::rule poly_endcap]}]]
+            }
+        }
+
+        # tie the pad to the outer region's strip
+        set outer [expr {$side eq "bottom" ? 0 : [llength $strips] - 1}]
+        set sb [dict get [lindex $strips $outer] box]
+        if {$side eq "bottom"} {
+            tiles::plan_shape plan m1 [list [lindex $sb 0] [lindex $pb 1] [lindex $sb 2] [lindex $sb 3]]
+            tiles::plan_shape plan m1 [list [lindex $sb 0] [lindex $pb 1] [lindex $pb 2] [lindex $pb 3]]
+        } else {
+            tiles::plan_shape plan m1 [list [lindex $sb 0] [lindex $sb 1] [lindex $sb 2] [lindex $pb 3]]
+            tiles::plan_shape plan m1 [list [lindex $pb 0] [lindex $pb 1] [lindex $sb 2] [lindex $pb 3]]
+        }
+    }
+
+    # straps: consecutive real fingers with one gate net share one strap
+    set groups {}
+    set cur {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set f [lindex $fingers $i]
+        if {[dict get $f dummy]} {
+            if {[llength $cur]} {lappend groups $cur; set cur {}}
+            continue
+        }
+        if {[llength $cur] && [dict get [lindex $fingers [lindex $cur 0]] gate] ne [dict get $f gate]} {
+            lappend groups $cur
+            set cur {}
+        }
+        lappend cur $i
+    }
+    if {[llength $cur]} {lappend groups $cur}
+
+    foreach group $groups {
+        set f [lindex $fingers [lindex $group 0]]
+        set side [dict get $f side]
+        lassign [dict get $laneY $side,[dict get $f gate]] ly1 ly2
+        set x1 [lindex $gates [lindex $group 0] 0]
+        set x2 [lindex $gates [lindex $group end] 1]
+        set need [expr {170 + 2 * [tiles::rule poly_licon]}]
+        if {$x2 - $x1 < $need} {
+            set xc [expr {($x1 + $x2) / 2}]
+            set x1 [tiles::snap_down [expr {$xc - $need / 2.0}]]
+            set x2 [expr {$x1 + $need}]
+        }
+        set e [tiles::rule poly_licon_end]
+        tiles::plan_shape plan poly [list $x1 [expr {$ly1 - $e}] $x2 [expr {$ly2 + $e}]]
+        tiles::plan_shape plan pc [list [expr {$x1 + [tiles::rule poly_licon]}] $ly1 \
+                                        [expr {$x2 - [tiles::rule poly_licon]}] $ly2]
+        foreach i $group {
+            lassign [lindex $gates $i] g1 g2
+            lassign [lindex $ys $i] y1 y2
+            if {$side eq "top"} {
+                tiles::plan_shape plan poly [list $g1 [expr {$y1 - [tiles::rule poly_endcap]}] $g2 $ly1]
+            } else {
+                tiles::plan_shape plan poly [list $g1 $ly2 $g2 [expr {$y2 + [tiles::rule poly_endcap]}]]
+            }
+        }
+    }
+
+    # lanes run the width of the row and on to their pads; top pads at
+    # the right end, bottom pads at the left end, nearest lane nearest
+    set xr [lindex [dict get [lindex $strips end] box] 2]
+    set xl [lindex [dict get [lindex $strips 0] box] 0]
+    foreach side {top bottom} {
+        set k 0
+        set n [llength [dict get $lanes $side]]
+        foreach g [dict get $lanes $side] {
+            lassign [dict get $laneY $side,$g] ly1 ly2
+            set yc [expr {($ly1 + $ly2) / 2}]
+            set step [expr {$pad_size + [tiles::rule li_space]}]
+            if {$side eq "top"} {
+                set px1 [expr {$xr + [tiles::rule m1_space] + $k * $step}]
+                set pad [list $px1 [expr {$yc - $pad_size / 2}] [expr {$px1 + $pad_size}] [expr {$yc + $pad_size / 2}]]
+                tiles::plan_shape plan li [list [expr {[lindex $gates 0 0] - 80}] $ly1 [lindex $pad 2] $ly2]
+            } else {
+                set px2 [expr {$xl - [tiles::rule m1_space] - $k * $step}]
+                set pad [list [expr {$px2 - $pad_size}] [expr {$yc - $pad_size / 2}] $px2 [expr {$yc + $pad_size / 2}]]
+                tiles::plan_shape plan li [list [lindex $pad 0] $ly1 [expr {[lindex $gates end 1] + 80}] $ly2]
+            }
+            tiles::plan_merge plan -shapes [tiles::plan_via_stack -from li -to m1 -box [tiles::box_um $pad]]
+            tiles::plan_terminal plan $g $g m1 $pad
+            incr k
+        }
+    }
+
+    # source tracks through the middle of the row
+    set ns [llength $sources]
+    set span [expr {$ns * $track_width + ($ns - 1) * $track_space}]
+    set ty [expr {-[tiles::snap_down [expr {$span / 2.0}]]}]
+    set trackY {}
+    foreach net $sources {
+        dict set trackY $net [list $ty [expr {$ty + $track_width}]]
+        incr ty [expr {$track_width + $track_space}]
+    }
+
+    # drain tracks beyond the lanes and the dummy pads
+    foreach side {top bottom} {
+        set reach [dict get $laneReach $side]
+        if {[dict exists $dummyPad $side]} {
+            set reach [expr {$reach + [tiles::rule li_space] + 340}]
+        }
+        incr reach [tiles::rule m2_space]
+        set k 0
+        dict for {net s} $drains {
+            if {$s ne $side} continue
+            set off [expr {$reach + $k * ($track_width + $track_space)}]
+            if {$side eq "top"} {
+                set y1 [expr {$ytop + $off}]
+            } else {
+                set y1 [expr {$ybot - $off - $track_width}]
+            }
+            dict set trackY $net [list $y1 [expr {$y1 + $track_width}]]
+            incr k
+        }
+    }
+
+    # strips reach their track, one via each
+    set tx1 [expr {$xl}]
+    set tx2 [expr {$xr}]
+    foreach s $strips {
+        set net [dict get $s net]
+        if {![dict exists $trackY $net]} {
+            error "tiles: internal, no track for net '$net'"
+        }
+        lassign [dict get $trackY $net] t1 t2
+        set xc [dict get $s xc]
+        lassign [dict get $s box] m1 m2y1 m2 m2y2
+        set tc [expr {($t1 + $t2) / 2}]
+        set v [list [expr {$xc - 130}] [expr {$tc - 130}] [expr {$xc + 130}] [expr {$tc + 130}]]
+        set y1 [expr {min($m2y1, $tc - 160)}]
+        set y2 [expr {max($m2y2, $tc + 160)}]
+        tiles::plan_shape plan m1 [list $m1 $y1 $m2 $y2]
+        tiles::plan_shape plan via $v
+    }
+    dict for {net t} $trackY {
+        lassign $t t1 t2
+        set box [list $tx1 $t1 $tx2 $t2]
+        tiles::plan_shape plan m2 $box
+        tiles::plan_terminal plan $net $net m2 $box
+    }
+
+    # n-well over p-channel rows
+    if {[dict get $d well] ne ""} {
+        set db [list [dict get [lindex $regions 0] x1] $ybot [dict get [lindex $regions end] x2] $ytop]
+        tiles::plan_shape plan nwell [tiles::grow $db [tiles::rule nwell_pdiff]]
+    }
+
+    tiles::plan_bbox plan
+    return $plan
+}
+
+# place a plan with its bounding box's lower-left corner at the origin
+proc tiles::plan_place {plan origin} {
+    lassign [tiles::box_nm [concat $origin [lmap v $origin {expr {$v + 1}}]] origin] ox oy
+    lassign [dict get $plan bbox] x1 y1
+    set dx [expr {$ox - $x1}]
+    set dy [expr {$oy - $y1}]
+    dict set plan shapes [lmap s [dict get $plan shapes] {
+        list [lindex $s 0] [tiles::move [lindex $s 1] $dx $dy]
+    }]
+    dict set plan labels [lmap l [dict get $plan labels] {
+        list [lindex $l 0] [lindex $l 1] [tiles::move [lindex $l 2] $dx $dy]
+    }]
+    set terms {}
+    dict for {name t} [dict get $plan terminals] {
+        dict set t box [tiles::move [dict get $t box] $dx $dy]
+        dict set terms $name $t
+    }
+    dict set plan terminals $terms
+    dict set plan bbox [tiles::move [dict get $plan bbox] $dx $dy]
+    return $plan
+}
+
+# ---------------------------------------------------------------- mos
+
+proc tiles::plan_mos {args} {
+    set o [tiles::options {-device -required- -w -required- -l -required- -fingers 1
+        -dummies 1 -nets {D G S} -origin {0 0}} $args tiles::mos]
+    lassign [tiles::check_mos [dict get $o -device] [dict get $o -w] [dict get $o -l] tiles::mos] \
+        d wnm lnm
+    if {[llength $wnm] != 1} {error "tiles::mos: one width for all fingers"}
+    set n [dict get $o -fingers]
+    if {![string is integer -strict $n] || $n < 1} {
+        error "tiles::mos: finger count '$n' is not a whole number of at least 1"
+    }
+    set nd [dict get $o -dummies]
+    if {![string is integer -strict $nd] || $nd < 0} {
+        error "tiles::mos: dummy count '$nd' is not a whole number"
+    }
+    if {[llength [dict get $o -nets]] != 3} {
+        error "tiles::mos: -nets takes drain, gate and source"
+    }
+    lassign [dict get $o -nets] dn gn sn
+
+    set fingers {}
+    set sd {}
+    for {set i 0} {$i < $nd} {incr i} {
+        lappend fingers [dict create gate $sn w $wnm side bottom dummy 1]
+        lappend sd $sn
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        lappend fingers [dict create gate $gn w $wnm side bottom dummy 0]
+        lappend sd [expr {$i % 2 ? $dn : $sn}]
+    }
+    set last [expr {$n % 2 ? $dn : $sn}]
+    for {set i 0} {$i < $nd} {incr i} {
+        lappend fingers [dict create gate $last w $wnm side top dummy 1]
+        lappend sd $last
+    }
+    lappend sd $last
+
+    set drains [dict create $dn top]
+    set plan [tiles::plan_row [dict get $o -device] $lnm $fingers $sd $drains [list $sn]]
+    tiles::plan_place $plan [dict get $o -origin]
+}
+
+proc tiles::mos {args} {
+    tiles::emit [tiles::plan_mos {*}$args]
+}
