@@ -8,7 +8,7 @@ set params {
     l        0.5
     fingers  4
     pattern  ABBA
-    dummies  1
+    dummies  2
     ring     p
     margin   0.3
     ports    {DA DB GA GB S VSS}

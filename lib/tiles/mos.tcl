@@ -47,9 +47,8 @@ proc tiles::check_mos {device w l proc} {
 # sources  nets routed on tracks through the middle of the row
 #
 # Gate nets run on li lanes beside the diffusion, one lane a net and side,
-# with an m1 pad at the right end (top) or left end (bottom).  Dummies are
-# tied to their outer source/drain region, left dummies below the row and
-# right dummies above it.
+# each with an m1 pad at one end of the row.  Dummies are tied on li to
+# their outer source/drain region.
 
 proc tiles::plan_row {device lnm fingers sd drains sources} {
     variable sd_width
@@ -128,7 +127,7 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         set xc [expr {([lindex $c 0] + [lindex $c 2]) / 2}]
         set m [list [expr {$xc - 130}] [expr {[lindex $c 1] - [tiles::rule m1_mcon_end]}] \
                     [expr {$xc + 130}] [expr {[lindex $c 3] + [tiles::rule m1_mcon_end]}]]
-        lappend strips [dict create net [dict get $r net] box $m xc $xc]
+        lappend strips [dict create net [dict get $r net] box $m xc $xc contact $c]
     }
 
     # gate lanes on each side, one a gate net
@@ -178,25 +177,26 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         }
     }
 
+    # Left dummies are tied below the row and right dummies above it, each
+    # on li to its outer region, where no gate lane runs.
     set dummyPad {}
-    foreach {side group} [list bottom $leftDummies top $rightDummies] {
+    foreach {end group} [list left $leftDummies right $rightDummies] {
         if {[llength $group] == 0} continue
+        set side [expr {$end eq "left" ? "bottom" : "top"}]
         set x1 [lindex $gates [lindex $group 0] 0]
         set x2 [lindex $gates [lindex $group end] 1]
         set xc [expr {($x1 + $x2) / 2}]
-        set half [expr {max(170, ($x2 - $x1 + 1) / 2)}]
-        set half [tiles::snap_up $half]
+        set half [tiles::snap_up [expr {max(170, ($x2 - $x1 + 1) / 2)}]]
         set reach [expr {[dict get $laneReach $side] + [tiles::rule li_space]}]
         if {$side eq "top"} {
             set pb [list [expr {$xc - $half}] [expr {$ytop + $reach}] [expr {$xc + $half}] [expr {$ytop + $reach + 340}]]
         } else {
             set pb [list [expr {$xc - $half}] [expr {$ybot - $reach - 340}] [expr {$xc + $half}] [expr {$ybot - $reach}]]
         }
-        dict set dummyPad $side $pb
-        tiles::plan_merge plan -shapes [tiles::plan_via_stack -from poly -to m1 -box [tiles::box_um $pb]]
+        dict set dummyPad $end $pb
+        tiles::plan_merge plan -shapes [tiles::plan_via_stack -from poly -to li -box [tiles::box_um $pb]]
         foreach i $group {
             lassign [lindex $gates $i] g1 g2
-            lassign [lindex $ys $i] y1 y2
             if {$side eq "top"} {
                 tiles::plan_shape plan poly [list $g1 [expr {$ybot - [tiles::rule poly_endcap]}] $g2 [lindex $pb 1]]
             } else {
@@ -204,15 +204,16 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
             }
         }
 
-        # tie the pad to the outer region's strip
-        set outer [expr {$side eq "bottom" ? 0 : [llength $strips] - 1}]
-        set sb [dict get [lindex $strips $outer] box]
-        if {$side eq "bottom"} {
-            tiles::plan_shape plan m1 [list [lindex $sb 0] [lindex $pb 1] [lindex $sb 2] [lindex $sb 3]]
-            tiles::plan_shape plan m1 [list [lindex $sb 0] [lindex $pb 1] [lindex $pb 2] [lindex $pb 3]]
+        # li from the outer region's contact to the pad
+        set c [dict get [lindex $strips [expr {$end eq "left" ? 0 : [llength $strips] - 1}]] contact]
+        lassign $c c1 c2 c3 c4
+        lassign $pb p1 p2 p3 p4
+        if {$side eq "top"} {
+            tiles::plan_shape plan li [list $c1 $c2 $c3 $p4]
+            tiles::plan_shape plan li [list $p1 $p2 $c3 $p4]
         } else {
-            tiles::plan_shape plan m1 [list [lindex $sb 0] [lindex $sb 1] [lindex $sb 2] [lindex $pb 3]]
-            tiles::plan_shape plan m1 [list [lindex $pb 0] [lindex $pb 1] [lindex $sb 2] [lindex $pb 3]]
+            tiles::plan_shape plan li [list $c1 $p2 $c3 $c4]
+            tiles::plan_shape plan li [list $c1 $p2 $p3 $p4]
         }
     }
 
@@ -260,25 +261,31 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         }
     }
 
-    # lanes run the width of the row and on to their pads; top pads at
-    # the right end, bottom pads at the left end, nearest lane nearest
+    # Top lanes run from pads at the left end to the last real finger,
+    # bottom lanes from the first real finger to pads at the right end, so
+    # that no lane crosses a dummy; the nearest lane gets the nearest pad.
     set xr [lindex [dict get [lindex $strips end] box] 2]
     set xl [lindex [dict get [lindex $strips 0] box] 0]
+    set real {}
+    for {set i 0} {$i < $nf} {incr i} {
+        if {![dict get [lindex $fingers $i] dummy]} {lappend real $i}
+    }
+    set gx1 [expr {[lindex $gates [lindex $real 0] 0] - 80}]
+    set gx2 [expr {[lindex $gates [lindex $real end] 1] + 80}]
+    set step [expr {$pad_size + [tiles::rule li_space]}]
     foreach side {top bottom} {
         set k 0
-        set n [llength [dict get $lanes $side]]
         foreach g [dict get $lanes $side] {
             lassign [dict get $laneY $side,$g] ly1 ly2
             set yc [expr {($ly1 + $ly2) / 2}]
-            set step [expr {$pad_size + [tiles::rule li_space]}]
             if {$side eq "top"} {
-                set px1 [expr {$xr + [tiles::rule m1_space] + $k * $step}]
-                set pad [list $px1 [expr {$yc - $pad_size / 2}] [expr {$px1 + $pad_size}] [expr {$yc + $pad_size / 2}]]
-                tiles::plan_shape plan li [list [expr {[lindex $gates 0 0] - 80}] $ly1 [lindex $pad 2] $ly2]
-            } else {
                 set px2 [expr {$xl - [tiles::rule m1_space] - $k * $step}]
                 set pad [list [expr {$px2 - $pad_size}] [expr {$yc - $pad_size / 2}] $px2 [expr {$yc + $pad_size / 2}]]
-                tiles::plan_shape plan li [list [lindex $pad 0] $ly1 [expr {[lindex $gates end 1] + 80}] $ly2]
+                tiles::plan_shape plan li [list [lindex $pad 0] $ly1 $gx2 $ly2]
+            } else {
+                set px1 [expr {$xr + [tiles::rule m1_space] + $k * $step}]
+                set pad [list $px1 [expr {$yc - $pad_size / 2}] [expr {$px1 + $pad_size}] [expr {$yc + $pad_size / 2}]]
+                tiles::plan_shape plan li [list $gx1 $ly1 [lindex $pad 2] $ly2]
             }
             tiles::plan_merge plan -shapes [tiles::plan_via_stack -from li -to m1 -box [tiles::box_um $pad]]
             tiles::plan_terminal plan $g $g m1 $pad
@@ -298,8 +305,8 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
 
     # drain tracks beyond the lanes and the dummy pads
     foreach side {top bottom} {
-        set reach [dict get $laneReach $side]
-        if {[dict exists $dummyPad $side]} {
+        set reach [tcl::mathfunc::max {*}[dict values $laneReach]]
+        if {[dict size $dummyPad]} {
             set reach [expr {$reach + [tiles::rule li_space] + 340}]
         }
         incr reach [tiles::rule m2_space]
@@ -317,9 +324,13 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         }
     }
 
+    # drain tracks all span the drain strips, source tracks the row
+    set dx1 [tcl::mathfunc::min {*}[lmap s $strips {
+        expr {[dict exists $drains [dict get $s net]] ? [lindex [dict get $s box] 0] : 1e9}}]]
+    set dx2 [tcl::mathfunc::max {*}[lmap s $strips {
+        expr {[dict exists $drains [dict get $s net]] ? [lindex [dict get $s box] 2] : -1e9}}]]
+
     # strips reach their track, one via each
-    set tx1 [expr {$xl}]
-    set tx2 [expr {$xr}]
     foreach s $strips {
         set net [dict get $s net]
         if {![dict exists $trackY $net]} {
@@ -337,7 +348,11 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
     }
     dict for {net t} $trackY {
         lassign $t t1 t2
-        set box [list $tx1 $t1 $tx2 $t2]
+        if {[dict exists $drains $net]} {
+            set box [list [expr {int($dx1)}] $t1 [expr {int($dx2)}] $t2]
+        } else {
+            set box [list $xl $t1 $xr $t2]
+        }
         tiles::plan_shape plan m2 $box
         tiles::plan_terminal plan $net $net m2 $box
     }
