@@ -93,7 +93,7 @@ proc tiles::widths {proc w n} {
 # ---------------------------------------------------------------- pair
 
 proc tiles::plan_pair {args} {
-    set o [tiles::options {-device -required- -w -required- -l -required- -fingers 2
+    set o [tiles::options {-device -required- -w -required- -l -required- -fingers 4
         -pattern ABBA -dummies 1 -nets {DA DB GA GB S} -origin {0 0}} $args tiles::pair]
     set proc tiles::pair
     set w [tiles::widths $proc [dict get $o -w] 2]

@@ -1,0 +1,1 @@
+* no prim_pair at all, a test case for the pair bench

@@ -1,0 +1,270 @@
+# ------------------------------------------------------------------------
+# tiles.test                        layout primitives, without Magic
+# ------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose e
+
+lappend auto_path [file join $::testRoot lib]
+package require tiles
+
+# Magic's painting commands, recorded
+set ::painted {}
+proc box {args} {set ::lastBox $args}
+proc paint {layer} {lappend ::painted [list $layer $::lastBox]}
+proc label {args} {lappend ::painted [list label $args]}
+proc port {args} {}
+
+proc draws {script} {
+    set ::painted {}
+    catch {uplevel 1 $script}
+    llength $::painted
+}
+
+# the message of a call expected to fail, and nothing painted
+proc refusal {script} {
+    set ::painted {}
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    if {[llength $::painted]} {
+        return "painted [llength $::painted] shapes before: $message"
+    }
+    return $message
+}
+
+proc shapes_of {plan layer} {
+    lmap s [dict get $plan shapes] {
+        if {[lindex $s 0] ne $layer} continue
+        lindex $s 1
+    }
+}
+
+proc covered {plan layer box} {
+    lassign $box x1 y1 x2 y2
+    foreach s [shapes_of $plan $layer] {
+        lassign $s a1 b1 a2 b2
+        if {$a1 <= $x1 && $b1 <= $y1 && $a2 >= $x2 && $b2 >= $y2} {return 1}
+    }
+    return 0
+}
+
+set nfet {-device nfet_01v8 -w 1 -l 0.15}
+
+# ---------------------------------------------------------------- errors
+
+test error-device-1 {unknown device} -body {
+    refusal {tiles::pair -device nfet_03v3 -w 1 -l 0.15}
+} -match glob -result {*unknown device 'nfet_03v3'*}
+
+test error-device-2 {a resistor is not a MOS device} -body {
+    refusal {tiles::mos -device res_high_po -w 1 -l 1}
+} -match glob -result {*not a MOS device*}
+
+test error-width-1 {width one grid step below the minimum} -body {
+    refusal {tiles::pair -device nfet_01v8 -w 0.415 -l 0.15}
+} -match glob -result {*width 0.415 um is below the minimum 0.42*}
+
+test error-width-2 {width at the minimum is drawn} -body {
+    draws {tiles::pair -device nfet_01v8 -w 0.42 -l 0.15}
+} -match regexp -result {^[1-9][0-9]*$}
+
+test error-length-1 {length one grid step below the minimum} -body {
+    refusal {tiles::mos -device pfet_01v8 -w 1 -l 0.145}
+} -match glob -result {*length 0.145 um is below the minimum 0.15*}
+
+test error-grid-1 {width off the 5 nm grid} -body {
+    refusal {tiles::pair -device nfet_01v8 -w 1.002 -l 0.15}
+} -match glob -result {*1.002 um is off the 5 nm grid*}
+
+test error-grid-2 {length off the grid} -body {
+    refusal {tiles::quad -device nfet_01v8 -w 1 -l 0.1501}
+} -match glob -result {*off the 5 nm grid*}
+
+test error-grid-3 {origin off the grid} -body {
+    refusal {tiles::pair {*}$nfet -origin {0.001 0}}
+} -match glob -result {*off the 5 nm grid*}
+
+test error-number-1 {width that is not a number} -body {
+    refusal {tiles::pair -device nfet_01v8 -w wide -l 0.15}
+} -match glob -result {*width 'wide' is not a number*}
+
+test error-fingers-1 {odd finger count where the pattern needs an even one} -body {
+    refusal {tiles::pair {*}$nfet -fingers 3}
+} -match glob -result {*odd finger count 3*}
+
+test error-fingers-2 {finger count that does not fill the pattern} -body {
+    refusal {tiles::pair {*}$nfet -fingers 6 -pattern ABBA}
+} -match glob -result {*do not fill whole repeats*}
+
+test error-fingers-3 {quad with an odd finger count} -body {
+    refusal {tiles::quad {*}$nfet -fingers 5}
+} -match glob -result {*odd finger count 5*}
+
+test error-pattern-1 {unknown pattern letter} -body {
+    refusal {tiles::pair {*}$nfet -pattern ABCA}
+} -match glob -result {*unknown pattern letter 'C'*}
+
+test error-pattern-2 {pattern without one of the devices} -body {
+    refusal {tiles::pair {*}$nfet -pattern AA}
+} -match glob -result {*has no unit of device B*}
+
+test error-pattern-3 {lower-case pattern} -body {
+    refusal {tiles::pair {*}$nfet -pattern abba}
+} -match glob -result {*must be capital letters*}
+
+test error-dummies-1 {a pair needs dummies} -body {
+    refusal {tiles::pair {*}$nfet -dummies 0}
+} -match glob -result {*dummy count '0'*}
+
+test error-nets-1 {pair nets must differ} -body {
+    refusal {tiles::pair {*}$nfet -nets {D D GA GB S}}
+} -match glob -result {*nets must differ*}
+
+test error-ring-1 {empty ring box} -body {
+    refusal {tiles::guard_ring -kind p -net VSS -box {1 1 1 3}}
+} -match glob -result {*ring box '1 1 1 3' is empty*}
+
+test error-ring-2 {reversed ring box} -body {
+    refusal {tiles::guard_ring -kind p -net VSS -box {3 3 1 1}}
+} -match glob -result {*is empty*}
+
+test error-ring-3 {unknown ring kind} -body {
+    refusal {tiles::guard_ring -kind x -net VSS -box {0 0 2 2}}
+} -match glob -result {*ring kind 'x'*}
+
+test error-ring-4 {ring one grid step narrower than its contact needs} -body {
+    refusal {tiles::guard_ring -kind n -net VDD -box {0 0 2 2} -width 0.285}
+} -match glob -result {*below 0.29 um*}
+
+test error-via-1 {via box too small for via1} -body {
+    refusal {tiles::via_stack -from m1 -to m2 -box {0 0 0.315 0.315}}
+} -match glob -result {*too small for via*}
+
+test error-via-2 {via box just large enough} -body {
+    draws {tiles::via_stack -from m1 -to m2 -box {0 0 0.32 0.32}}
+} -result 3
+
+test error-via-3 {via stack going down} -body {
+    refusal {tiles::via_stack -from m2 -to li -box {0 0 1 1}}
+} -match glob -result {*does not lie above*}
+
+test error-pin-1 {pin on poly} -body {
+    refusal {tiles::pin -name A -layer poly -box {0 0 1 1}}
+} -match glob -result {*not 'poly'*}
+
+test error-option-1 {unknown option} -body {
+    refusal {tiles::pair {*}$nfet -finger 2}
+} -match glob -result {*unknown option '-finger'*}
+
+test error-option-2 {missing required option} -body {
+    refusal {tiles::pair -device nfet_01v8 -w 1}
+} -match glob -result {*option -l is required*}
+
+# ---------------------------------------------------------------- terminals
+
+test terminal-pair-1 {pair terminals, layers and nets} -body {
+    set r [tiles::result [tiles::plan_pair {*}$nfet -fingers 4]]
+    lsort [lmap {name t} [dict get $r terminals] {list $name [dict get $t net] [dict get $t layer]}]
+} -result {{DA DA m2} {DB DB m2} {GA GA m1} {GB GB m1} {S S m2}}
+
+test terminal-pair-2 {drain A above the source track, drain B below} -body {
+    set p [tiles::plan_pair {*}$nfet]
+    set t [dict get $p terminals]
+    set ya [lindex [dict get $t DA box] 1]
+    set ys [lindex [dict get $t S box] 1]
+    set yb [lindex [dict get $t DB box] 1]
+    expr {$ya > $ys && $ys > $yb}
+} -result 1
+
+test terminal-pair-3 {every terminal box is painted on its layer} -body {
+    set p [tiles::plan_pair {*}$nfet -fingers 4]
+    set missing {}
+    dict for {name t} [dict get $p terminals] {
+        if {![covered $p [dict get $t layer] [dict get $t box]]} {lappend missing $name}
+    }
+    set missing
+} -result {}
+
+test terminal-pair-4 {the bounding box starts at the origin} -body {
+    set r [tiles::pair {*}$nfet -origin {2.5 -1.25}]
+    lrange [dict get $r bbox] 0 1
+} -result {2.500 -1.250}
+
+test terminal-pair-5 {terminals move with the origin} -body {
+    set a [tiles::result [tiles::plan_pair {*}$nfet]]
+    set b [tiles::result [tiles::plan_pair {*}$nfet -origin {1 2}]]
+    set da [dict get $a terminals DA box]
+    set db [dict get $b terminals DA box]
+    list [format %.3f [expr {[lindex $db 0] - [lindex $da 0]}]] [format %.3f [expr {[lindex $db 1] - [lindex $da 1]}]]
+} -result {1.000 2.000}
+
+test terminal-ring-1 {ring sides close around the box} -body {
+    set r [tiles::result [tiles::plan_guard_ring -kind p -net VSS -box {0 0 4 3}]]
+    set t [dict get $r terminals]
+    list [dict get $t bottom box] [dict get $t top box] [dict get $t left box] [dict get $t right box]
+} -result {{-0.290 -0.290 4.290 0.000} {-0.290 3.000 4.290 3.290} {-0.290 0.000 0.000 3.000} {4.000 0.000 4.290 3.000}}
+
+test terminal-ring-2 {n ring lies in an n-well that covers its inside} -body {
+    set p [tiles::plan_guard_ring -kind n -net VDD -box {0 0 4 3}]
+    list [shapes_of $p nwell] [llength [shapes_of $p nsd]] [llength [shapes_of $p psd]]
+} -result {{{-470 -470 4470 3470}} 4 0}
+
+test terminal-ring-3 {p ring has no n-well} -body {
+    set p [tiles::plan_guard_ring -kind p -net VSS -box {0 0 4 3}]
+    list [llength [shapes_of $p nwell]] [llength [shapes_of $p psd]] [dict get $p terminals bottom net]
+} -result {0 4 VSS}
+
+test terminal-mos-1 {odd finger count in a plain row} -body {
+    set r [tiles::result [tiles::plan_mos -device pfet_01v8 -w 1 -l 0.15 -fingers 3 -nets {D G S}]]
+    lsort [dict keys [dict get $r terminals]]
+} -result {D G S}
+
+# ---------------------------------------------------------------- quad
+
+test quad-width-1 {per-device finger width} -body {
+    set p [tiles::plan_quad -device nfet_01v8 -w {4 3 4 4} -l 1 -fingers 4]
+    set heights {}
+    foreach b [shapes_of $p ndiff] {
+        dict incr heights [expr {[lindex $b 3] - [lindex $b 1]}]
+    }
+    lsort -stride 2 -integer -index 0 $heights
+} -result {3000 4 4000 14}
+
+test quad-width-2 {one width for all four devices} -body {
+    set p [tiles::plan_quad -device nfet_01v8 -w 2 -l 0.5 -fingers 4]
+    lsort -unique [lmap b [shapes_of $p ndiff] {expr {[lindex $b 3] - [lindex $b 1]}}]
+} -result 2000
+
+test quad-width-3 {three widths for four devices} -body {
+    refusal {tiles::quad -device nfet_01v8 -w {4 4 4} -l 1}
+} -match glob -result {*one finger width or 4*}
+
+test quad-drains-1 {cross-coupled drains share one track each} -body {
+    set r [tiles::result [tiles::plan_quad {*}$nfet -drains {DN DP DP DN} -gates {INP REFP INN REFN}]]
+    lsort [dict keys [dict get $r terminals]]
+} -result {DN DP INN INP REFN REFP SA SB}
+
+test quad-drains-2 {the two sources break the diffusion} -body {
+    set one [tiles::plan_pair {*}$nfet -fingers 4 -pattern AABB]
+    set two [tiles::plan_quad {*}$nfet -fingers 2 -pattern ABCD]
+    list [llength [shapes_of $one ndc]] [llength [shapes_of $two ndc]]
+} -result {11 12}
+
+# ---------------------------------------------------------------- painting
+
+test paint-1 {contacts are painted after every metal} -body {
+    set ::painted {}
+    tiles::pair {*}$nfet
+    set layers [lmap p $::painted {lindex $p 0}]
+    expr {[lindex [lsearch -all $layers ndc] 0] > [lindex [lsort -integer [concat {*}[lmap l {li m1 m2} {lsearch -all $layers $l}]]] end]}
+} -result 1
+
+test paint-2 {a pin is labelled} -body {
+    set ::painted {}
+    tiles::pin -name VSS -layer m1 -box {0 0 1 1}
+    lindex $::painted end 0
+} -result label
+
+cleanupTests
