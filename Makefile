@@ -28,6 +28,10 @@ build/spice/%.spice: cells/%/schematic.tcl cells/%/params.tcl $(LIBTCL)
 	@mkdir -p build/spice
 	$(TCLSH) cells/$*/schematic.tcl $* > $@.tmp && mv $@.tmp $@
 
+# prim_guard reuses the pair's scripts
+build/gds/prim_guard.gds: cells/prim_pair/layout.tcl
+build/spice/prim_guard.spice: cells/prim_pair/schematic.tcl
+
 # every configuration; the verdict of each is its last line
 signoff: build
 	@status=0; for config in $(CONFIGS); do \

@@ -48,9 +48,9 @@ fix is written into the architecture section named in its row.
      - Two 1 × 0.5 µm fingers per quad device, a per-device finger width, and
        no clipping to the bracket (architecture sections 5.3 and 7.3).
      - A per-device width tcltest (tests/tiles.test) and two [[fault]] entries.
-     - Partly open. The per-device width belongs to the library core now being
-       built. The faults come with issue "Comparator slice laid out whole,
-       extracted and signed off, with its planted faults".
+     - Partly open. The per-device finger width is built and tested (test
+       quad-width-1). The faults come with issue "Comparator slice laid out
+       whole, extracted and signed off, with its planted faults".
    * - DR-4 Kickback at tap 16
      - About 1.3 fC reaches the shared 8 kΩ tap and gives 7 to 11 mV on 100 to
        160 fF of quad gates, against the 5 mV row.
@@ -96,7 +96,7 @@ simulated for them yet, so either may prove wrong.
      - Fix
      - Covered by
      - Status
-   * - Case 7.1 Hysteresis bench misses overload recovery
+   * - Second review case 1, hysteresis bench misses overload recovery
      - The preceding cycle need only decide, and a near-trip bisection result
        may serve as it. After -0.45 V both 20 µA tails flow through one 21 kΩ
        load, so the pre-amplifier output starts near -0.84 V. With 0.1 pF per
@@ -108,7 +108,7 @@ simulated for them yet, so either may prove wrong.
        the slice bench, and drop the reuse of near-trip cycles.
      - The slice bench's hysteresis rows and a project row.
      - Not built yet, listed in signoff/pending.
-   * - Case 7.2 Decision time for a falling OUT
+   * - Second review case 2, decision time for a falling OUT
      - Decision time is measured only for a rising OUT. A NAND SR latch behind
        a latch whose outputs reset low can fall two gates later than it rises,
        so a slice may meet 3 ns rising and miss it falling at ss_cold.

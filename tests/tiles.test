@@ -118,6 +118,19 @@ test error-dummies-1 {a pair needs dummies} -body {
     refusal {tiles::pair {*}$nfet -dummies 0}
 } -match glob -result {*dummy count '0'*}
 
+test error-grid-4 {origin that is not a number} -body {
+    refusal {tiles::pair {*}$nfet -origin {left 0}}
+} -match glob -result {*origin 'left' is not a number*}
+
+test error-nets-2 {row nets must differ} -body {
+    refusal {tiles::mos {*}$nfet -nets {D D S}}
+} -match glob -result {*three nets must differ*}
+
+test terminal-ring-4 {a short side still has its terminal} -body {
+    set p [tiles::plan_guard_ring -kind p -net VSS -box {0 0 4 0.3}]
+    list [lsort [dict keys [dict get $p terminals]]] [llength [shapes_of $p psc]]
+} -result {{bottom left right top} 2}
+
 test error-nets-1 {pair nets must differ} -body {
     refusal {tiles::pair {*}$nfet -nets {D D GA GB S}}
 } -match glob -result {*nets must differ*}

@@ -14,6 +14,21 @@ proc fail {message} {
     exit 1
 }
 
+# a test cell's guard ring around its primitive, and a pin on every
+# terminal and on the ring's bottom side
+proc ring_and_pins {primitive params} {
+    set bulk [lindex [dict get $params ports] end]
+    set margin [dict get $params margin]
+    lassign [dict get $primitive bbox] x1 y1 x2 y2
+    set ring [tiles::guard_ring -kind [dict get $params ring] -net $bulk -box [list \
+        [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]]
+    dict for {name term} [dict get $primitive terminals] {
+        tiles::pin -name $name -layer [dict get $term layer] -box [dict get $term box]
+    }
+    set t [dict get $ring terminals bottom]
+    tiles::pin -name $bulk -layer [dict get $t layer] -box [dict get $t box]
+}
+
 if {[catch {
     package require tiles
     package require cellgen

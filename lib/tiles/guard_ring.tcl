@@ -43,10 +43,13 @@ proc tiles::plan_guard_ring {args} {
             set c [list [expr {$a1 + $endcap}] [expr {$b1 + $inset}] [expr {$a2 - $endcap}] [expr {$b2 - $inset}]]
         } else {
             set c [list [expr {$a1 + $inset}] [expr {$b1 + 170}] [expr {$a2 - $inset}] [expr {$b2 - 170}]]
-            if {[lindex $c 3] - [lindex $c 1] < 170} continue
         }
-        tiles::plan_shape plan $cut $c
-        tiles::plan_shape plan mcon $c
+
+        # a side too short for a contact is tied through its corners
+        if {[lindex $c 3] - [lindex $c 1] >= 170} {
+            tiles::plan_shape plan $cut $c
+            tiles::plan_shape plan mcon $c
+        }
         tiles::plan_terminal plan $side $net m1 $r
     }
     set outer [tiles::grow $b $wd]

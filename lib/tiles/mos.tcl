@@ -369,7 +369,8 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
 
 # place a plan with its bounding box's lower-left corner at the origin
 proc tiles::plan_place {plan origin} {
-    lassign [tiles::box_nm [concat $origin [lmap v $origin {expr {$v + 1}}]] origin] ox oy
+    if {[llength $origin] != 2} {error "tiles: origin '$origin' needs two coordinates"}
+    lassign [lmap v $origin {tiles::nm $v origin}] ox oy
     lassign [dict get $plan bbox] x1 y1
     set dx [expr {$ox - $x1}]
     set dy [expr {$oy - $y1}]
@@ -409,6 +410,9 @@ proc tiles::plan_mos {args} {
         error "tiles::mos: -nets takes drain, gate and source"
     }
     lassign [dict get $o -nets] dn gn sn
+    if {[llength [lsort -unique [list $dn $gn $sn]]] != 3} {
+        error "tiles::mos: the three nets must differ"
+    }
 
     set fingers {}
     set sd {}

@@ -1,0 +1,380 @@
+..
+   ------------------------------------------------------------------------
+   tiles.rst                         layout primitive library datasheet
+   ------------------------------------------------------------------------
+
+Layout primitive library
+========================
+
+1 Design
+--------
+
+The Tcl package ``tiles`` draws the layout primitives of the project in Magic
+for the sky130A devices nfet_01v8, pfet_01v8 and res_high_po. It is loaded
+into Magic with the kit's magicrc and paints into the current edit cell with
+Magic's ``box``, ``paint``, ``label`` and ``port`` commands. The kit's own
+device generators are not called.
+
+Each procedure first builds a plan, which holds its shapes, labels, terminals
+and bounding box in whole nanometres. Only a complete plan is painted, so a bad
+argument raises an error before anything is drawn. The shapes are painted in a
+fixed layer order with the contact and via cuts last, so that no later paint
+covers a cut. The planning procedures (``tiles::plan_mos`` and the others)
+need no Magic and can be run in a plain tclsh.
+
+Every coordinate, width and length is given in micrometres and converted to
+nanometres on the 5 nm manufacturing grid. A value that is not a number or lies
+off the grid is an error. The design rules are held in one table in
+rules.tcl, where each value in nanometres names the SkyWater periphery rule it
+comes from (for example poly.1a, licon.5a and via.4a). The same file records
+the kit devices. nfet_01v8 and pfet_01v8 take a width of at least 0.42 µm and a
+length of at least 0.15 µm. The modelled res_high_po widths (0.35, 0.69, 1.41,
+2.85 and 5.73 µm) are recorded, but no procedure draws a resistor yet.
+
+The MOS rows use the fixed dimensions below, which are set in mos.tcl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Dimension
+     - Value
+     - Made of
+   * - Source/drain region width
+     - 0.29 µm
+     - licon 0.17 µm with 0.06 µm to the gate on each side
+   * - Gate lane pitch
+     - 0.46 µm
+     - li lane 0.17 µm, pad growth 0.06 µm twice, li space 0.17 µm
+   * - Gate pad
+     - 0.29 µm
+     - square li to m1 pad
+   * - m2 track width
+     - 0.32 µm
+     - via 0.26 µm with 0.03 µm of m2 each way
+   * - m2 track space
+     - 0.14 µm
+     - m2.2
+
+Every procedure returns a dict with the keys ``bbox`` and ``terminals``.
+``bbox`` is the bounding box {x1 y1 x2 y2} in micrometres. ``terminals`` maps
+each terminal name to a dict holding its ``net``, its ``layer`` and its
+``box`` in micrometres. Routing and pins are meant to use only these boxes.
+The MOS rows name their terminals after their nets, with gates on m1 pads and
+drains and sources on m2 tracks.
+
+2 Procedures
+------------
+
+The procedures below form the library. Every option is given as a name and
+value pair, and an option shown without a default is required.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - Procedure
+     - Options (defaults)
+     - Draws
+   * - ``tiles::mos``
+     - ``-device``, ``-w`` (one width), ``-l``, ``-fingers`` (1),
+       ``-dummies`` (1, may be 0), ``-nets`` ({D G S}), ``-origin`` ({0 0})
+     - One row of fingers of one device with alternating source and drain
+       regions, starting with a source. The drain track lies above the row,
+       the source track through its middle and the gate lane below it.
+   * - ``tiles::pair``
+     - ``-device``, ``-w`` (one width, or two for A and B), ``-l``,
+       ``-fingers`` (4 for each device), ``-pattern`` (ABBA), ``-dummies`` (1),
+       ``-nets`` ({DA DB GA GB S}, five different nets), ``-origin`` ({0 0})
+     - A matched pair A and B with a common source, interdigitated by the
+       pattern, with dummies at both ends.
+   * - ``tiles::quad``
+     - ``-device``, ``-w`` (one width, or four for A to D), ``-l``,
+       ``-fingers`` (4 for each device), ``-pattern`` (ABCDDCBA),
+       ``-dummies`` (1), ``-gates`` ({GA GB GC GD}), ``-drains``
+       ({DA DB DC DD}), ``-sources`` ({SA SB}), ``-origin`` ({0 0})
+     - Two pairs in one row, A and B on source SA and C and D on source SB.
+       A drain net named by two devices is one track, so the cross coupling
+       of the pre-amplifier is drawn in the row.
+   * - ``tiles::guard_ring``
+     - ``-kind`` (p or n), ``-box``, ``-net``, ``-width`` (0.29, at least
+       0.29)
+     - A closed tap ring of the given width outside the box, with tap
+       contacts, li and m1 along each side. Kind p is a p+ tap ring, kind n
+       an n+ tap ring with n-well over it and the box it encloses.
+   * - ``tiles::via_stack``
+     - ``-from``, ``-to`` (poly, li, m1, m2 or m3, with ``-to`` above
+       ``-from``), ``-box``, ``-net`` (empty)
+     - Every layer from ``-from`` to ``-to`` over the box, with one cut of
+       each step inset in the box.
+   * - ``tiles::pin``
+     - ``-name``, ``-layer`` (li, m1, m2 or m3), ``-box``
+     - The box on the layer, labelled with the name and made a port.
+
+``-origin`` places the lower-left corner of a row's bounding box. The ring
+returns its outer tap edge as its bounding box and one m1 terminal for each
+side (bottom, top, left and right), all on its net. A left or right side too
+short for a contact is drawn without one and is tied through the corners. The via stack
+returns the terminals bottom and top.
+
+In the pair and the quad, each pattern letter is one unit of two fingers around
+a shared drain (source, drain, source). Neighbouring units share their source
+region, so any order of letters shares diffusion and every device sees the
+same number of drain regions. The pattern is repeated until each device has
+its finger count.
+
+Gate nets run on li lanes beside the diffusion, one lane for each net and
+side. The gates of A and C are on lanes above the row and those of B and D on
+lanes below it. Neighbouring fingers with one gate net share a poly strap with
+a poly contact onto their lane. Lanes above the row run from m1 pads at its
+left end and lanes below it to m1 pads at its right end, so that no lane
+crosses a dummy. The nearest lane gets the nearest pad.
+
+Each source and drain region carries a contact, li and an m1 strip with one
+via to its m2 track. The drain tracks lie above and below the row, outside the
+gate lanes and the dummy ties. In the pair the drain of A is above and that of
+B below. In the quad a drain net lies on the side of the first device that
+names it. The source tracks run through the middle of the row, one for each
+source net.
+
+Each dummy finger is tied on li to the outer source/drain region of its end,
+through a poly pad below the row at the left end and above it at the right
+end. The gate, source and drain of a dummy are then one net, so the dummy is
+shorted and LVS drops it. In the pair and the quad the dummies are tied to the
+source of the end unit. In ``tiles::mos`` with an odd finger count the right
+end region is a drain, and the right dummies are tied to the drain.
+
+The diffusion is broken where neighbouring fingers differ in width or where
+the source net changes, between the SA and SB units of the quad. Each side of a
+break gets its own region, spaced by difftap.3. A pair with two widths and a
+quad with per-device widths are drawn this way. A p-channel row is covered by
+n-well extending 0.18 µm beyond its diffusion.
+
+3 Errors
+--------
+
+Every check below is made while the plan is built, so a procedure that raises
+an error has drawn nothing. The errors are listed below with the procedures
+that raise them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 56
+
+   * - Error
+     - Raised by
+     - Condition
+   * - Unknown device
+     - mos, pair, quad
+     - The device is not nfet_01v8, pfet_01v8 or res_high_po. A res_high_po
+       given to a MOS procedure is reported as not a MOS device.
+   * - Width or length below the minimum
+     - mos, pair, quad
+     - A width is below 0.42 µm or the length is below 0.15 µm.
+   * - Value off the grid or not a number
+     - every procedure
+     - A width, length, coordinate or ring width is not a number or is not a
+       multiple of 5 nm.
+   * - Odd finger count
+     - pair, quad
+     - The finger count of a device is odd. A count below 2 or not a whole
+       number is also refused. ``tiles::mos`` takes any count of 1 or more.
+   * - Unknown pattern letter
+     - pair, quad
+     - The pattern holds a letter other than A and B (pair) or A to D (quad).
+       A pattern not in capital letters and a pattern without a unit of some
+       device are also refused.
+   * - Fingers not filling the pattern
+     - pair, quad
+     - Half the finger count is not a whole multiple of the letter's count in
+       the pattern (4 fingers fill ABBA once, 2 or 6 do not).
+   * - Empty box
+     - guard_ring, via_stack, pin
+     - The box has x2 ≤ x1 or y2 ≤ y1, or does not have four coordinates.
+   * - Unknown ring kind
+     - guard_ring
+     - The kind is not p or n. A ring width below 0.29 µm and a net name not
+       made of letters, digits and underscores are also refused.
+   * - Via box too small
+     - via_stack
+     - The box less the inset of a cut is smaller than that cut in either
+       direction. The stack needs at least 0.33 µm for pc, 0.29 µm for mcon,
+       0.32 µm for via and 0.37 µm for via2. Layers outside poly to m3, or a
+       ``-to`` that does not lie above ``-from``, are also refused.
+   * - Pin on a wrong layer
+     - pin
+     - The layer is not li, m1, m2 or m3. A pin name not made of letters,
+       digits and underscores is also refused.
+   * - Bad options
+     - every procedure
+     - An option is unknown, a required option is missing or the options do
+       not come in pairs.
+   * - Bad nets or counts
+     - mos, pair, quad
+     - A net list (``-nets``, ``-gates``, ``-drains`` or ``-sources``) has
+       the wrong length, the pair's five nets are not all different, the
+       quad's gate, drain and source nets overlap, the number of widths is
+       wrong, or the dummy count is below 1 (pair, quad) or 0 (mos).
+
+4 Test cells
+------------
+
+Each test cell places one primitive inside a guard ring of its own kind, set
+0.3 µm outside the primitive's bounding box. A pin is placed on every terminal
+of the primitive and the bulk pin on the bottom side of the ring. The
+schematic writes one kit transistor for each finger, so the layout and the
+schematic compare finger for finger. The sizes below are taken from each
+cell's parameter file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 13 10 12 10 9 22
+
+   * - Cell
+     - Device
+     - W / L (µm)
+     - Fingers
+     - Pattern
+     - Dummies
+     - Ring
+     - Ports
+   * - prim_pair
+     - nfet_01v8
+     - 2.0 / 0.5
+     - 4 each
+     - ABBA
+     - 2 each end
+     - p
+     - DA DB GA GB S VSS
+   * - prim_quad
+     - nfet_01v8
+     - 4.0 / 1.0
+     - 4 each
+     - ABCDDCBA
+     - 1 each end
+     - p
+     - DN DP INP REFP INN REFN SA SB VSS
+   * - prim_guard
+     - pfet_01v8
+     - 2.0 / 0.5
+     - 4 each
+     - ABBA
+     - 2 each end
+     - n
+     - DA DB GA GB S VDD
+
+The devices A to D of prim_quad are INP, REFP, INN and REFN of the
+pre-amplifier. Their drains are DN, DP, DP and DN, and A and B share source SA
+while C and D share SB. prim_guard reuses the layout and schematic scripts of
+prim_pair, so it is the same pair drawn as p-channel devices in an n-well ring
+tied to VDD.
+
+The three cells are signed off as an analog configuration for the sky130 kit,
+extracted with capacitance parasitics. The corners are tt (27 °C), ss_cold
+(ss, −40 °C, resistors and capacitors high) and ff_hot (ff, 125 °C, low), all
+at 1.62 V. Each bench drives the drain and gate ports in turn with 1 V of AC
+at 1 MHz, holds every port at its DC bias and takes the capacitance as
+C = −Im(I) / ω. The imbalance of two capacitances C1 and C2 is
+200 × \|C1 − C2\| / (C1 + C2) per cent. The benches bias the cells as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Bench
+     - Cell
+     - Bias
+   * - pair_cap
+     - prim_pair
+     - Drains and gates at VDD / 2, source and VSS at 0 V.
+   * - quad_cap
+     - prim_quad
+     - Drains at VDD − 0.4 V, gates at 1.1 V, sources at 0.5 V, VSS at 0 V.
+   * - guard_cap
+     - prim_guard
+     - Drains and gates at VDD / 2, source and VDD at VDD.
+
+The sign-off rows below each compare two capacitances after extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 14 24 30
+
+   * - Row
+     - Cell
+     - Compares
+     - Limit
+   * - pair_drain_cap_imbalance
+     - prim_pair
+     - DA against DB
+     - at most 1.0 %
+   * - pair_gate_cap_imbalance
+     - prim_pair
+     - GA against GB
+     - at most 1.0 %
+   * - quad_output_cap_imbalance
+     - prim_quad
+     - DN against DP
+     - at most 1.0 %
+   * - quad_input_cap_imbalance_a
+     - prim_quad
+     - INP against REFP
+     - at most 1.0 %
+   * - quad_input_cap_imbalance_b
+     - prim_quad
+     - INN against REFN
+     - at most 1.0 %
+   * - guard_drain_cap_imbalance
+     - prim_guard
+     - DA against DB
+     - at most 1.0 %
+   * - guard_gate_cap_imbalance
+     - prim_guard
+     - GA against GB
+     - at most 1.0 %
+
+The figures come from ``signoff run signoff/primitives.toml``. The measured
+figures are listed in section 5.
+
+5 Measured figures
+------------------
+
+The table below gives the worst value of each sign-off row over the three
+corners and the corner where it occurred.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+   * - pair_drain_cap_imbalance
+     - at most 1.0 %
+     - TBD-FIGURE
+     - TBD-FIGURE
+   * - pair_gate_cap_imbalance
+     - at most 1.0 %
+     - TBD-FIGURE
+     - TBD-FIGURE
+   * - quad_output_cap_imbalance
+     - at most 1.0 %
+     - TBD-FIGURE
+     - TBD-FIGURE
+   * - quad_input_cap_imbalance_a
+     - at most 1.0 %
+     - TBD-FIGURE
+     - TBD-FIGURE
+   * - quad_input_cap_imbalance_b
+     - at most 1.0 %
+     - TBD-FIGURE
+     - TBD-FIGURE
+   * - guard_drain_cap_imbalance
+     - at most 1.0 %
+     - TBD-FIGURE
+     - TBD-FIGURE
+   * - guard_gate_cap_imbalance
+     - at most 1.0 %
+     - TBD-FIGURE
+     - TBD-FIGURE

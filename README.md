@@ -1,0 +1,76 @@
+<!--
+------------------------------------------------------------------------
+README.md                         project overview, use and tools
+------------------------------------------------------------------------
+-->
+
+# buklatch-tiles
+
+buklatch-tiles is a Tcl library of Magic layout primitives, the package
+`tiles`, for the 1.8 V devices of the SkyWater sky130A kit
+(sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and
+sky130_fd_pr__res_high_po). A flash comparator slice and a 5-bit flash
+converter are to be built from it, followed by a residue DAC and a two-step
+converter. The library core exists now. It contains `tiles::mos`,
+`tiles::pair`, `tiles::quad`, `tiles::guard_ring`, `tiles::via_stack` and
+`tiles::pin`, together with three test cells (prim_pair, prim_quad and
+prim_guard) that are signed off in signoff/primitives.toml with
+capacitance-imbalance benches. The comparator slice and the flash converter
+are not built yet.
+
+## 1 Use
+
+Both targets run from the project root.
+
+```sh
+make        # every layout and netlist, then signoff run on every configuration
+make test   # the project's own tests, then the same sign-off
+```
+
+`make` draws every cell's layout in Magic and writes its GDS, writes its SPICE
+netlist and runs `signoff run` on every configuration. `make test` runs the
+project's own Tcl tests first. CI runs `bash .ci/run`, which installs what is
+missing, prints signoff/pending and calls `make test`. Build output goes to
+build/ and is not committed.
+
+## 2 Sign-off
+
+`signoff` is a tool the project needs. It is found on PATH, and `signoff help`
+describes it. A configuration counts as signed off only when the last line of
+its run is SIGNOFF PASS. Open items of the specification are listed in
+signoff/pending, which CI prints. The locked specification files
+signoff/*.limits.toml are copies and are never edited.
+
+## 3 Tools
+
+The flow uses the tools below.
+
+| Tool        | Found at                                             | Used for                                        |
+|-------------|------------------------------------------------------|-------------------------------------------------|
+| Magic       | `magic` on PATH, with the kit's sky130A.magicrc      | layouts and GDS, extraction in signoff          |
+| netgen      | `netgen` on PATH                                     | LVS, run by signoff                             |
+| ngspice     | `ngspice` on PATH                                    | benches, run by signoff on one thread           |
+| KLayout     | `klayout` on PATH, Python module through $PYTHON_EXE | DRC deck in signoff, later the guard-ring check |
+| tclsh 8.6   | `tclsh` on PATH, with tcltest and tcllib             | schematic generators and the own tests          |
+| sky130A kit | $PDK_ROOT (the Makefile defaults to /opt/pdk)        | models, magicrc, DRC and LVS setup              |
+| signoff     | `signoff` on PATH                                    | sign-off of every configuration                 |
+
+The magicrc lies at $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc.
+
+## 4 Layout
+
+The repository is laid out as follows.
+
+| Path        | Contents                                                            |
+|-------------|---------------------------------------------------------------------|
+| lib/tiles   | layout primitive package `tiles`                                    |
+| lib/cellgen | package `cellgen`, parameter files and SPICE schematics of cells    |
+| cells/NAME  | params.tcl, schematic.tcl and layout.tcl of each cell               |
+| benches     | ngspice testbenches                                                 |
+| signoff     | configurations, locked limits copies, pending                       |
+| tools       | Magic driver that writes one cell's GDS                             |
+| tests       | own tests (tcltest), run by all.tcl, with their inputs in cases/    |
+| doc         | datasheets and the design review (reStructuredText)                 |
+
+The primitive library datasheet gives the procedures, their errors and the
+test cells. The architecture gives the plan for the blocks that follow.
