@@ -83,8 +83,35 @@ fix is written into the architecture section named in its row.
 2 Cases from a second review of the plan
 ----------------------------------------
 
-A second review of the plan raised the two cases below. Nothing has been
-simulated for them yet, so either may prove wrong.
+A second review of the plan raised the two cases below. The slice is not
+built yet, so neither has been run on it. The first was run on a stand-in
+pre-amplifier, the probe benches/probes/preamp_recovery.sp at tt, with kit
+input devices of 33 × 0.48 µm, ideal 20 µA tails and ideal 21 kΩ loads. After a
+full-scale cycle its output starts at 0.83 V differential, and its gain is
+4.36. The input-referred difference between the two histories at the next
+evaluation, 8.33 ns after the input changes, is listed below for three
+capacitances on each output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Capacitance on each output
+     - Hysteresis from the history (probe)
+   * - 30 fF
+     - 0.19 mV
+   * - 60 fF
+     - 2.8 mV
+   * - 100 fF
+     - 13.7 mV
+
+A single time constant gives 2 × 0.83 V × exp(−8.33 ns / τ) / 4.36 at the
+input. With 100 fF and 21 kΩ alone that is 7.3 mV, about half the probe's
+figure, because the quad's drains add capacitance. The three runs fit about
+22 fF more on each output, and with it the same formula gives 14.9 mV against
+the probe's 13.7 mV. The first case therefore holds for the plan wherever the
+pre-amplifier output carries more than about 40 fF, which the slice's own
+bench must settle.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +134,7 @@ simulated for them yet, so either may prove wrong.
        sense, change the input at the falling CLK edge and use that instant in
        the slice bench, and drop the reuse of near-trip cycles.
      - The slice bench's hysteresis rows and a project row.
-     - Not built yet, listed in signoff/pending.
+     - Held in the probe above. Not built yet, listed in signoff/pending.
    * - Second review case 2, decision time for a falling OUT
      - Decision time is measured only for a rising OUT. A NAND SR latch behind
        a latch whose outputs reset low can fall two gates later than it rises,
