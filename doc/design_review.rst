@@ -110,7 +110,7 @@ input. With 100 fF and 21 kΩ alone that is 7.3 mV, about half the probe's
 figure, because the quad's drains add capacitance. The three runs fit about
 22 fF more on each output, and with it the same formula gives 14.9 mV against
 the probe's 13.7 mV. The first case therefore holds for the plan wherever the
-pre-amplifier output carries more than about 40 fF, which the slice's own
+pre-amplifier output carries more than about 45 fF, which the slice's own
 bench must settle.
 
 .. list-table::
