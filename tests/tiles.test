@@ -11,7 +11,7 @@ package require tiles
 
 # Magic's painting commands, recorded
 set ::painted {}
-proc box {args} {set ::lastBox $args}
+proc box {args} {set ::lastBox [lrange $args 1 end]}
 proc paint {layer} {lappend ::painted [list $layer $::lastBox]}
 proc label {args} {lappend ::painted [list label $args]}
 proc port {args} {}

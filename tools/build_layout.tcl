@@ -42,6 +42,7 @@ if {[catch {
     source $script
 
     # Magic's own count, as a first look; sign-off runs the full decks
+    drc style drc(full)
     drc on
     select top cell
     drc check

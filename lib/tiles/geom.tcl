@@ -126,12 +126,12 @@ proc tiles::emit {plan} {
     }]]
     foreach s [lmap r $ranked {lrange $r 1 end}] {
         lassign $s layer b
-        box {*}[lmap v $b {format %sum [tiles::um $v]}]
+        box values {*}[lmap v $b {format %sum [tiles::um $v]}]
         paint $layer
     }
     foreach l [dict get $plan labels] {
         lassign $l text layer b
-        box {*}[lmap v $b {format %sum [tiles::um $v]}]
+        box values {*}[lmap v $b {format %sum [tiles::um $v]}]
         label $text c $layer
         port make
     }
