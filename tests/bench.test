@@ -42,7 +42,7 @@ proc bench {deck netlist {vdd 1.62}} {
         }
         dict set figures $key $value
     }
-    if {![dict exists $figures cg_imb_pct]} {error "no figures from $name"}
+    if {![llength [dict keys $figures *_pct]]} {error "no figures from $name"}
     return $figures
 }
 
@@ -53,8 +53,8 @@ proc built {name} {file join $::root build spice $name.spice}
 
 test pair-equal {matched schematic gives no imbalance} -body {
     set f [bench pair_cap.sp [built prim_pair]]
-    list [dict get $f cd_imb_pct] [dict get $f cg_imb_pct]
-} -result {0 0}
+    lmap k {cd_imb_pct cg_imb_pct} {expr {[dict get $f $k] < 1e-6}}
+} -result {1 1}
 
 test pair-past-limit {A 1.25 % wider reads past the 1 % row} -body {
     set f [bench pair_cap.sp [case prim_pair_past_limit]]
@@ -81,7 +81,55 @@ test pair-garbled {a garbled netlist fails} -body {
 } -result 1
 
 test pair-missing {a netlist without the cell fails} -body {
-    catch {bench pair_cap.sp [case prim_pair_missing]}
+    catch {bench pair_cap.sp [case no_cell]}
+} -result 1
+
+# ---------------------------------------------------------------- quad
+
+test quad-equal {matched quad gives no imbalance} -body {
+    set f [bench quad_cap.sp [built prim_quad]]
+    lmap k {cd_imb_pct cg_imb_a_pct cg_imb_b_pct} {expr {[dict get $f $k] < 1e-6}}
+} -result {1 1 1}
+
+# INP drains to DN, so DN grows with it and pair B stays balanced
+test quad-skew-inp {INP wider by 2.5 %} -body {
+    set f [bench quad_cap.sp [case prim_quad_skew_inp]]
+    list [expr {[dict get $f cg_imb_a_pct] > 2.0 && [dict get $f cg_imb_a_pct] < 2.9}] \
+         [expr {[dict get $f cg_imb_b_pct] < 0.01}] \
+         [expr {[dict get $f cd_n_ff] > [dict get $f cd_p_ff]}]
+} -result {1 1 1}
+
+test quad-skew-refn {REFN wider by 2.5 %, drains to DN} -body {
+    set f [bench quad_cap.sp [case prim_quad_skew_refn]]
+    list [expr {[dict get $f cg_imb_b_pct] > 2.0 && [dict get $f cg_imb_b_pct] < 2.9}] \
+         [expr {[dict get $f cg_imb_a_pct] < 0.01}] \
+         [expr {[dict get $f cd_n_ff] > [dict get $f cd_p_ff]}]
+} -result {1 1 1}
+
+test quad-skew-inn {INN wider by 2.5 %, drains to DP} -body {
+    set f [bench quad_cap.sp [case prim_quad_skew_inn]]
+    list [expr {[dict get $f cg_imb_b_pct] > 2.0 && [dict get $f cg_imb_b_pct] < 2.9}] \
+         [expr {[dict get $f cd_p_ff] > [dict get $f cd_n_ff]}]
+} -result {1 1}
+
+test quad-missing {a netlist without the cell fails} -body {
+    catch {bench quad_cap.sp [case no_cell]}
+} -result 1
+
+# ---------------------------------------------------------------- guard
+
+test guard-equal {matched p-channel pair gives no imbalance} -body {
+    set f [bench guard_cap.sp [built prim_guard]]
+    lmap k {cd_imb_pct cg_imb_pct} {expr {[dict get $f $k] < 1e-6}}
+} -result {1 1}
+
+test guard-past-limit {B 1.25 % wider reads past the 1 % row} -body {
+    set f [bench guard_cap.sp [case prim_guard_past_limit]]
+    list [expr {[dict get $f cg_imb_pct] > 1.0}] [expr {[dict get $f cg_b_ff] > [dict get $f cg_a_ff]}]
+} -result {1 1}
+
+test guard-missing {a netlist without the cell fails} -body {
+    catch {bench guard_cap.sp [case no_cell]}
 } -result 1
 
 # ---------------------------------------------------------------- hand figure

@@ -1,0 +1,1 @@
+* no cell at all, a test case for the capacitance benches

@@ -1,1 +1,0 @@
-* no prim_pair at all, a test case for the pair bench
