@@ -2,7 +2,9 @@
 # Makefile                          layouts, netlists, tests and sign-off
 # ------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder holding sky130A)
+endif
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    := tclsh

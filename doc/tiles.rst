@@ -216,6 +216,10 @@ that raise them.
        quad's gate, drain and source nets overlap, the number of widths is
        wrong, or the dummy count is below 1 (pair, quad) or 0 (mos).
 
+Each error class has a case in the project's own tests, which also check the
+returned terminals and run Magic's full design rules over twelve variants of
+the primitives, each in a guard ring.
+
 4 Test cells
 ------------
 

@@ -29,7 +29,10 @@ make test   # the project's own tests, then the same sign-off
 
 `make` draws every cell's layout in Magic and writes its GDS, writes its SPICE
 netlist and runs `signoff run` on every configuration. `make test` runs the
-project's own Tcl tests first. CI runs `bash .ci/run`, which installs what is
+project's own tests first. They check the primitives' errors and terminals
+in a plain tclsh, run Magic's full design rules over twelve primitive
+variants, and run the capacitance benches with ngspice on netlists whose
+imbalance is known. CI runs `bash .ci/run`, which installs what is
 missing, prints signoff/pending and calls `make test`. Build output goes to
 build/ and is not committed.
 
@@ -51,8 +54,8 @@ The flow uses the tools below.
 | netgen      | `netgen` on PATH                                     | LVS, run by signoff                             |
 | ngspice     | `ngspice` on PATH                                    | benches, run by signoff on one thread           |
 | KLayout     | `klayout` on PATH, Python module through $PYTHON_EXE | DRC deck in signoff, later the guard-ring check |
-| tclsh 8.6   | `tclsh` on PATH, with tcltest and tcllib             | schematic generators and the own tests          |
-| sky130A kit | $PDK_ROOT (the Makefile defaults to /opt/pdk)        | models, magicrc, DRC and LVS setup              |
+| tclsh 8.6   | `tclsh` on PATH, with tcltest                        | schematic generators and the own tests          |
+| sky130A kit | $PDK_ROOT, set by the machine                        | models, magicrc, DRC and LVS setup              |
 | signoff     | `signoff` on PATH                                    | sign-off of every configuration                 |
 
 The magicrc lies at $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc.
@@ -66,10 +69,10 @@ The repository is laid out as follows.
 | lib/tiles   | layout primitive package `tiles`                                    |
 | lib/cellgen | package `cellgen`, parameter files and SPICE schematics of cells    |
 | cells/NAME  | params.tcl, schematic.tcl and layout.tcl of each cell               |
-| benches     | ngspice testbenches                                                 |
+| benches     | ngspice testbenches, and probes/ for studies outside sign-off       |
 | signoff     | configurations, locked limits copies, pending                       |
 | tools       | Magic driver that writes one cell's GDS                             |
-| tests       | own tests (tcltest), run by all.tcl, with their inputs in cases/    |
+| tests       | own tests (tcltest) run by all.tcl, with their inputs in cases/     |
 | doc         | datasheets and the design review (reStructuredText)                 |
 
 The primitive library datasheet gives the procedures, their errors and the
