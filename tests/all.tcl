@@ -7,7 +7,6 @@ package require tcltest
 set here [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
-set skipped 0
 
 foreach file [lsort [glob -directory $here *.test]] {
     puts "== [file tail $file]"
@@ -21,11 +20,17 @@ foreach file [lsort [glob -directory $here *.test]] {
     if {[catch {$child eval [list source $file]} message]} {
         puts "error in [file tail $file]: $message"
         incr failed
+    } elseif {![$child eval {info exists ::counts}]} {
+        puts "error in [file tail $file]: it did not reach cleanupTests"
+        incr failed
     } else {
         set counts [$child eval {set ::counts}]
         incr passed [dict get $counts Passed]
         incr failed [dict get $counts Failed]
-        incr skipped [dict get $counts Skipped]
+        if {[dict get $counts Skipped]} {
+            puts "error in [file tail $file]: [dict get $counts Skipped] tests did not run"
+            incr failed [dict get $counts Skipped]
+        }
         if {[dict get $counts Total] == 0} {
             puts "error in [file tail $file]: no test ran"
             incr failed
@@ -34,5 +39,5 @@ foreach file [lsort [glob -directory $here *.test]] {
     interp delete $child
 }
 
-puts "$passed passed, $failed failed, $skipped skipped"
+puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
