@@ -7,11 +7,15 @@ namespace eval tiles {
     variable order {nwell ndiff pdiff psd nsd poly li m1 m2 m3
                     ndc pdc psc nsc pc mcon via via2}
 
-    # fixed pitches of the row, in nm
+    # fixed dimensions of the row, in nm
     variable sd_width    290   ;# contact 170 with 60 to the gate each side
-    variable lane_pitch  460   ;# li lane 170, pad growth 60 twice, li space 170
+    variable lane_height 170   ;# li lane, as wide as its poly contact
+    variable lane_pitch  460   ;# lane, pad growth 60 twice, li space 170
     variable pad_size    290   ;# li to m1 pad
-    variable track_width 320   ;# via1 260 with 30 of m2 each way
+    variable dummy_pad   340   ;# poly to li pad of the dummies
+    variable via_tile    260   ;# Magic's via1 tile, cut and via.4a
+    variable via_end      30   ;# via.5a less via.4a
+    variable track_width 320   ;# via1 tile with 30 of m2 each way
     variable track_space 140
 }
 
@@ -39,8 +43,8 @@ proc tiles::check_mos {device w l proc} {
 
 # ---------------------------------------------------------------- row plan
 #
-# fingers  one dict a finger: gate net, width (nm), head side (top or
-#          bottom), dummy flag
+# fingers  one dict a finger: width (nm), dummy flag, and for a real
+#          finger its gate net and head side (top or bottom)
 # sd       one net a source/drain region, one more than the fingers; a
 #          pair of nets {left right} breaks the diffusion there
 # drains   net -> side, for nets routed on a track outside the row
@@ -52,10 +56,15 @@ proc tiles::check_mos {device w l proc} {
 
 proc tiles::plan_row {device lnm fingers sd drains sources} {
     variable sd_width
+    variable lane_height
     variable lane_pitch
     variable pad_size
+    variable dummy_pad
+    variable via_tile
+    variable via_end
     variable track_width
     variable track_space
+    set half [expr {$via_tile / 2}]
     set d [tiles::device $device]
     set diff [dict get $d diff]
     set cont [dict get $d contact]
@@ -125,8 +134,8 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         tiles::plan_shape plan li [tiles::grow_xy $c 0 [tiles::rule li_licon_end]]
         tiles::plan_shape plan mcon $c
         set xc [expr {([lindex $c 0] + [lindex $c 2]) / 2}]
-        set m [list [expr {$xc - 130}] [expr {[lindex $c 1] - [tiles::rule m1_mcon_end]}] \
-                    [expr {$xc + 130}] [expr {[lindex $c 3] + [tiles::rule m1_mcon_end]}]]
+        set m [list [expr {$xc - $half}] [expr {[lindex $c 1] - [tiles::rule m1_mcon_end]}] \
+                    [expr {$xc + $half}] [expr {[lindex $c 3] + [tiles::rule m1_mcon_end]}]]
         lappend strips [dict create net [dict get $r net] box $m xc $xc contact $c]
     }
 
@@ -139,8 +148,8 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         if {$g ni [dict get $lanes $side]} {dict lappend lanes $side $g}
     }
 
-    # lane k: li from base + k * pitch, 170 high; base clears the other
-    # fingers' end caps by the poly space and the strap's own enclosure
+    # lane k: li from base + k * pitch; base clears the other fingers' end
+    # caps by the poly space and the strap's own enclosure
     set base [expr {[tiles::rule poly_endcap] + [tiles::rule poly_space] + [tiles::rule poly_licon_end]}]
     set laneY {}
     foreach side {top bottom} {
@@ -150,9 +159,9 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
             if {$side eq "top"} {
                 set y1 [expr {$ytop + $off}]
             } else {
-                set y1 [expr {$ybot - $off - 170}]
+                set y1 [expr {$ybot - $off - $lane_height}]
             }
-            dict set laneY $side,$g [list $y1 [expr {$y1 + 170}]]
+            dict set laneY $side,$g [list $y1 [expr {$y1 + $lane_height}]]
             incr k
         }
     }
@@ -160,7 +169,8 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
     # end of the lanes on each side, pads included
     foreach side {top bottom} {
         set n [llength [dict get $lanes $side]]
-        set reach [expr {$base + ($n > 0 ? ($n - 1) * $lane_pitch + 170 + 60 : -[tiles::rule poly_licon_end])}]
+        set growth [expr {($pad_size - $lane_height) / 2}]
+        set reach [expr {$base + ($n > 0 ? ($n - 1) * $lane_pitch + $lane_height + $growth : -[tiles::rule poly_licon_end])}]
         dict set laneReach $side $reach
     }
 
@@ -186,12 +196,12 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         set x1 [lindex $gates [lindex $group 0] 0]
         set x2 [lindex $gates [lindex $group end] 1]
         set xc [expr {($x1 + $x2) / 2}]
-        set half [tiles::snap_up [expr {max(170, ($x2 - $x1 + 1) / 2)}]]
+        set hw [tiles::snap_up [expr {max($dummy_pad, $x2 - $x1) / 2.0}]]
         set reach [expr {[dict get $laneReach $side] + [tiles::rule li_space]}]
         if {$side eq "top"} {
-            set pb [list [expr {$xc - $half}] [expr {$ytop + $reach}] [expr {$xc + $half}] [expr {$ytop + $reach + 340}]]
+            set pb [list [expr {$xc - $hw}] [expr {$ytop + $reach}] [expr {$xc + $hw}] [expr {$ytop + $reach + $dummy_pad}]]
         } else {
-            set pb [list [expr {$xc - $half}] [expr {$ybot - $reach - 340}] [expr {$xc + $half}] [expr {$ybot - $reach}]]
+            set pb [list [expr {$xc - $hw}] [expr {$ybot - $reach - $dummy_pad}] [expr {$xc + $hw}] [expr {$ybot - $reach}]]
         }
         dict set dummyPad $end $pb
         tiles::plan_merge plan -shapes [tiles::plan_via_stack -from poly -to li -box [tiles::box_um $pb]]
@@ -240,7 +250,7 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         lassign [dict get $laneY $side,[dict get $f gate]] ly1 ly2
         set x1 [lindex $gates [lindex $group 0] 0]
         set x2 [lindex $gates [lindex $group end] 1]
-        set need [expr {170 + 2 * [tiles::rule poly_licon]}]
+        set need [expr {[tiles::rule licon_size] + 2 * [tiles::rule poly_licon]}]
         if {$x2 - $x1 < $need} {
             set xc [expr {($x1 + $x2) / 2}]
             set x1 [tiles::snap_down [expr {$xc - $need / 2.0}]]
@@ -270,8 +280,8 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
     for {set i 0} {$i < $nf} {incr i} {
         if {![dict get [lindex $fingers $i] dummy]} {lappend real $i}
     }
-    set gx1 [expr {[lindex $gates [lindex $real 0] 0] - 80}]
-    set gx2 [expr {[lindex $gates [lindex $real end] 1] + 80}]
+    set gx1 [expr {[lindex $gates [lindex $real 0] 0] - [tiles::rule li_licon_end]}]
+    set gx2 [expr {[lindex $gates [lindex $real end] 1] + [tiles::rule li_licon_end]}]
     set step [expr {$pad_size + [tiles::rule li_space]}]
     foreach side {top bottom} {
         set k 0
@@ -307,7 +317,7 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
     foreach side {top bottom} {
         set reach [tcl::mathfunc::max {*}[dict values $laneReach]]
         if {[dict size $dummyPad]} {
-            set reach [expr {$reach + [tiles::rule li_space] + 340}]
+            set reach [expr {$reach + [tiles::rule li_space] + $dummy_pad}]
         }
         incr reach [tiles::rule m2_space]
         set k 0
@@ -340,9 +350,9 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         set xc [dict get $s xc]
         lassign [dict get $s box] m1 m2y1 m2 m2y2
         set tc [expr {($t1 + $t2) / 2}]
-        set v [list [expr {$xc - 130}] [expr {$tc - 130}] [expr {$xc + 130}] [expr {$tc + 130}]]
-        set y1 [expr {min($m2y1, $tc - 160)}]
-        set y2 [expr {max($m2y2, $tc + 160)}]
+        set v [list [expr {$xc - $half}] [expr {$tc - $half}] [expr {$xc + $half}] [expr {$tc + $half}]]
+        set y1 [expr {min($m2y1, $tc - $half - $via_end)}]
+        set y2 [expr {max($m2y2, $tc + $half + $via_end)}]
         tiles::plan_shape plan m1 [list $m1 $y1 $m2 $y2]
         tiles::plan_shape plan via $v
     }
@@ -417,7 +427,7 @@ proc tiles::plan_mos {args} {
     set fingers {}
     set sd {}
     for {set i 0} {$i < $nd} {incr i} {
-        lappend fingers [dict create gate $sn w $wnm side bottom dummy 1]
+        lappend fingers [dict create w $wnm dummy 1]
         lappend sd $sn
     }
     for {set i 0} {$i < $n} {incr i} {
@@ -426,7 +436,7 @@ proc tiles::plan_mos {args} {
     }
     set last [expr {$n % 2 ? $dn : $sn}]
     for {set i 0} {$i < $nd} {incr i} {
-        lappend fingers [dict create gate $last w $wnm side top dummy 1]
+        lappend fingers [dict create w $wnm dummy 1]
         lappend sd $last
     }
     lappend sd $last

@@ -50,7 +50,7 @@ proc tiles::unit_row {units devices ndummies} {
     set last [dict get $devices [string index $units end]]
 
     for {set i 0} {$i < $ndummies} {incr i} {
-        lappend fingers [dict create gate [dict get $first source] w [dict get $first w] side bottom dummy 1]
+        lappend fingers [dict create w [dict get $first w] dummy 1]
         lappend sd [dict get $first source]
     }
     set prev ""
@@ -70,7 +70,7 @@ proc tiles::unit_row {units devices ndummies} {
     }
     if {[llength $sd] == [llength $fingers]} {lappend sd $prev}
     for {set i 0} {$i < $ndummies} {incr i} {
-        lappend fingers [dict create gate [dict get $last source] w [dict get $last w] side top dummy 1]
+        lappend fingers [dict create w [dict get $last w] dummy 1]
         lappend sd [dict get $last source]
     }
     list $fingers $sd

@@ -69,14 +69,6 @@ proc tiles::rule {name} {
     error "tiles: no design rule named '$name'"
 }
 
-proc tiles::rule_ref {name} {
-    variable rules
-    foreach {key value ref} $rules {
-        if {$key eq $name} {return $ref}
-    }
-    error "tiles: no design rule named '$name'"
-}
-
 proc tiles::device {name} {
     variable devices
     if {![dict exists $devices $name]} {

@@ -3,7 +3,10 @@
 # ------------------------------------------------------------------------
 
 namespace eval tiles {
-    # lower layer, upper layer, cut type, cut inset, smallest cut
+    # Lower layer, upper layer, Magic cut type, inset of the cut in the
+    # box, and the smallest cut tile.  The insets are the end enclosures
+    # licon.8a, m1.5, via.5a less via.4a and via2.4a less via2.4, because
+    # Magic's via tiles already hold the all-round enclosure.
     variable steps {
         poly li  pc   80 170
         li   m1  mcon 60 170
