@@ -135,7 +135,9 @@ via to its m2 track. The drain tracks lie above and below the row, outside the
 gate lanes and the dummy ties. In the pair the drain of A is above and that of
 B below. In the quad a drain net lies on the side of the first device that
 names it. The source tracks run through the middle of the row, one for each
-source net.
+source net. Every source strip runs the full height of the tracks, so each
+drain strip has a source strip beside it on both sides above and below the
+row as well as in it.
 
 Each dummy finger is tied on li to the outer source/drain region of its end,
 through a poly pad below the row at the left end and above it at the right
@@ -348,14 +350,6 @@ corners and the corner where it occurred. The figures come from the run of
 ``signoff run signoff/primitives.toml`` that ``make test`` makes on this
 revision, which ended SIGNOFF PASS.
 
-The drain row of prim_guard has the least margin. The drain strips of A lie
-nearer the ends of the ABBA row than those of B, and the extraction gives A
-about 45 aF more capacitance to the n-well and ring (VDD) than B. Moving the
-ring 1 µm further out, extending the drain tracks over the whole row and
-giving each unit its own gate strap did not reduce it, so the cell keeps the
-plain arrangement. The cells are extracted with capacitance alone, because
-wire resistance does not move a capacitance measured at 1 MHz.
-
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
@@ -366,29 +360,37 @@ wire resistance does not move a capacitance measured at 1 MHz.
      - Corner
    * - pair_drain_cap_imbalance
      - at most 1.0 %
-     - 0.715 %
+     - 0.058 %
      - ff_hot
    * - pair_gate_cap_imbalance
      - at most 1.0 %
-     - 0.035 %
+     - 0.057 %
      - ss_cold
    * - quad_output_cap_imbalance
      - at most 1.0 %
-     - 0.364 %
+     - 0.010 %
      - ff_hot
    * - quad_input_cap_imbalance_a
      - at most 1.0 %
-     - 0.042 %
+     - 0.039 %
      - ss_cold
    * - quad_input_cap_imbalance_b
      - at most 1.0 %
-     - 0.087 %
+     - 0.091 %
      - ss_cold
    * - guard_drain_cap_imbalance
      - at most 1.0 %
-     - 0.950 %
+     - 0.139 %
      - ff_hot
    * - guard_gate_cap_imbalance
      - at most 1.0 %
-     - 0.131 %
+     - 0.180 %
      - ss_cold
+
+The source strips were first drawn over the diffusion alone. The drain strips
+of A then lay nearer the ends of the ABBA row with no neighbour beside them
+above the row, while the two drain strips of B stood side by side below it.
+The extraction gave A about 45 aF more capacitance to the n-well and ring than
+B, and the p-channel drain row read 0.95 % at ff_hot. With the source strips
+run the full height it reads 0.14 %. The cells are extracted with capacitance
+alone, because wire resistance does not move a capacitance measured at 1 MHz.

@@ -340,6 +340,11 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
     set dx2 [tcl::mathfunc::max {*}[lmap s $strips {
         expr {[dict exists $drains [dict get $s net]] ? [lindex [dict get $s box] 2] : -1e9}}]]
 
+    # Source strips run the full height of the tracks, so that every drain
+    # strip has a source strip beside it on both sides, whatever the pattern.
+    set ty1 [tcl::mathfunc::min {*}[lmap t [dict values $trackY] {lindex $t 0}]]
+    set ty2 [tcl::mathfunc::max {*}[lmap t [dict values $trackY] {lindex $t 1}]]
+
     # strips reach their track, one via each
     foreach s $strips {
         set net [dict get $s net]
@@ -353,6 +358,10 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         set v [list [expr {$xc - $half}] [expr {$tc - $half}] [expr {$xc + $half}] [expr {$tc + $half}]]
         set y1 [expr {min($m2y1, $tc - $half - $via_end)}]
         set y2 [expr {max($m2y2, $tc + $half + $via_end)}]
+        if {$net in $sources} {
+            set y1 [expr {min($y1, $ty1)}]
+            set y2 [expr {max($y2, $ty2)}]
+        }
         tiles::plan_shape plan m1 [list $m1 $y1 $m2 $y2]
         tiles::plan_shape plan via $v
     }
