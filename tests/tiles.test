@@ -213,6 +213,17 @@ test terminal-pair-5 {terminals move with the origin} -body {
     list [format %.3f [expr {[lindex $db 0] - [lindex $da 0]}]] [format %.3f [expr {[lindex $db 1] - [lindex $da 1]}]]
 } -result {1.000 2.000}
 
+test terminal-pair-6 {every source strip spans both drain tracks} -body {
+    set p [tiles::plan_pair {*}$nfet]
+    set low [lindex [dict get $p terminals DB box] 1]
+    set high [lindex [dict get $p terminals DA box] 3]
+    set tall 0
+    foreach b [shapes_of $p m1] {
+        if {[lindex $b 1] <= $low && [lindex $b 3] >= $high} {incr tall}
+    }
+    set tall
+} -result 7
+
 test terminal-ring-1 {ring sides close around the box} -body {
     set r [tiles::result [tiles::plan_guard_ring -kind p -net VSS -box {0 0 4 3}]]
     set t [dict get $r terminals]
