@@ -49,6 +49,27 @@ proc bench {deck netlist {vdd 1.62}} {
 proc case {name} {file join $::root tests cases $name.spice}
 proc built {name} {file join $::root build spice $name.spice}
 
+# the built schematic of a cell with one device's fingers at another width
+proc skewed {cell letter width} {
+    set f [open [built $cell]]
+    set text [read $f]
+    close $f
+    set lines {}
+    set changed 0
+    foreach line [split $text \n] {
+        if {[string match "X${letter}_*" $line]} {
+            incr changed [regsub {w=\S+} $line "w=$width" line]
+        }
+        lappend lines $line
+    }
+    if {$changed == 0} {error "no device $letter in $cell"}
+    set path [file join $::work ${cell}_${letter}_$width.spice]
+    set out [open $path w]
+    puts -nonewline $out [join $lines \n]
+    close $out
+    return $path
+}
+
 # ---------------------------------------------------------------- limits
 
 test pair-equal {matched schematic gives no imbalance} -body {
@@ -57,21 +78,21 @@ test pair-equal {matched schematic gives no imbalance} -body {
 } -result {1 1}
 
 test pair-past-limit {A 1.25 % wider reads past the 1 % row} -body {
-    set f [bench pair_cap.sp [case prim_pair_past_limit]]
+    set f [bench pair_cap.sp [skewed prim_pair A 2.025]]
     expr {[dict get $f cg_imb_pct] > 1.0}
 } -result 1
 
 # gate capacitance scales with W, so 2.05 against 2.0 um gives
 # 200 * 0.05 / 4.05 = 2.47 %
 test pair-skew-a {A wider by 2.5 %} -body {
-    set f [bench pair_cap.sp [case prim_pair_skew_a]]
+    set f [bench pair_cap.sp [skewed prim_pair A 2.05]]
     set g [dict get $f cg_imb_pct]
     list [expr {$g > 2.0 && $g < 2.9}] [expr {[dict get $f cg_a_ff] > [dict get $f cg_b_ff]}]
 } -result {1 1}
 
 test pair-skew-b {B wider by 2.5 %, the same figure} -body {
-    set a [bench pair_cap.sp [case prim_pair_skew_a]]
-    set b [bench pair_cap.sp [case prim_pair_skew_b]]
+    set a [bench pair_cap.sp [skewed prim_pair A 2.05]]
+    set b [bench pair_cap.sp [skewed prim_pair B 2.05]]
     list [expr {abs([dict get $a cg_imb_pct] - [dict get $b cg_imb_pct]) < 0.01}] \
          [expr {[dict get $b cg_b_ff] > [dict get $b cg_a_ff]}]
 } -result {1 1}
@@ -93,21 +114,21 @@ test quad-equal {matched quad gives no imbalance} -body {
 
 # INP drains to DN, so DN grows with it and pair B stays balanced
 test quad-skew-inp {INP wider by 2.5 %} -body {
-    set f [bench quad_cap.sp [case prim_quad_skew_inp]]
+    set f [bench quad_cap.sp [skewed prim_quad A 4.1]]
     list [expr {[dict get $f cg_imb_a_pct] > 2.0 && [dict get $f cg_imb_a_pct] < 2.9}] \
          [expr {[dict get $f cg_imb_b_pct] < 0.01}] \
          [expr {[dict get $f cd_n_ff] > [dict get $f cd_p_ff]}]
 } -result {1 1 1}
 
 test quad-skew-refn {REFN wider by 2.5 %, drains to DN} -body {
-    set f [bench quad_cap.sp [case prim_quad_skew_refn]]
+    set f [bench quad_cap.sp [skewed prim_quad D 4.1]]
     list [expr {[dict get $f cg_imb_b_pct] > 2.0 && [dict get $f cg_imb_b_pct] < 2.9}] \
          [expr {[dict get $f cg_imb_a_pct] < 0.01}] \
          [expr {[dict get $f cd_n_ff] > [dict get $f cd_p_ff]}]
 } -result {1 1 1}
 
 test quad-skew-inn {INN wider by 2.5 %, drains to DP} -body {
-    set f [bench quad_cap.sp [case prim_quad_skew_inn]]
+    set f [bench quad_cap.sp [skewed prim_quad C 4.1]]
     list [expr {[dict get $f cg_imb_b_pct] > 2.0 && [dict get $f cg_imb_b_pct] < 2.9}] \
          [expr {[dict get $f cd_p_ff] > [dict get $f cd_n_ff]}]
 } -result {1 1}
@@ -124,7 +145,7 @@ test guard-equal {matched p-channel pair gives no imbalance} -body {
 } -result {1 1}
 
 test guard-past-limit {B 1.25 % wider reads past the 1 % row} -body {
-    set f [bench guard_cap.sp [case prim_guard_past_limit]]
+    set f [bench guard_cap.sp [skewed prim_guard B 2.025]]
     list [expr {[dict get $f cg_imb_pct] > 1.0}] [expr {[dict get $f cg_b_ff] > [dict get $f cg_a_ff]}]
 } -result {1 1}
 
