@@ -313,13 +313,14 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         incr ty [expr {$track_width + $track_space}]
     }
 
-    # drain tracks beyond the lanes and the dummy pads
+    # drain tracks beyond the lanes and the dummy pads, equally far out on
+    # both sides
+    set reach [tcl::mathfunc::max {*}[dict values $laneReach]]
+    if {[dict size $dummyPad]} {
+        set reach [expr {$reach + [tiles::rule li_space] + $dummy_pad}]
+    }
+    incr reach [tiles::rule m2_space]
     foreach side {top bottom} {
-        set reach [tcl::mathfunc::max {*}[dict values $laneReach]]
-        if {[dict size $dummyPad]} {
-            set reach [expr {$reach + [tiles::rule li_space] + $dummy_pad}]
-        }
-        incr reach [tiles::rule m2_space]
         set k 0
         dict for {net s} $drains {
             if {$s ne $side} continue
