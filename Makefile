@@ -8,15 +8,16 @@ endif
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    := tclsh
+PYTHON   := $(or $(PYTHON_EXE),python3)
 
-CELLS    := prim_pair prim_quad prim_guard
+CELLS    := prim_pair prim_quad prim_guard prim_mirror prim_ladder
 CONFIGS  := signoff/primitives.toml
 LIBTCL   := $(wildcard lib/tiles/*.tcl lib/cellgen/*.tcl)
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 SPICE    := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all build signoff test unit clean
+.PHONY: all build signoff test unit rings clean
 
 all: build signoff
 
@@ -41,10 +42,15 @@ signoff: build
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
+# the own guard-ring check on every built layout
+rings: $(GDS)
+	$(PYTHON) tools/check_guard_rings $(GDS)
+
 unit: build
 	$(TCLSH) tests/all.tcl
+	$(PYTHON) tests/guard_rings.py
 
-test: unit signoff
+test: unit rings signoff
 
 clean:
 	rm -rf build

@@ -71,7 +71,8 @@ fix is written into the architecture section named in its row.
      - LADDER is tap k − 1 for k ≤ 16 and tap k + 1 above, and a spine cell
        crosses REFP and REFN (architecture sections 5.2 and 6.1).
      - A tap-map test of the flash tile generator, and LVS of flash_5bit.
-     - Open. The flash tile generator is not built.
+     - Open. The ladder segment (tiles::ladder, prim_ladder) is built and
+       signed off, but the flash tile generator is not built.
    * - DR-7 Invented A_β
      - The kit's size multipliers (about 1.29 and 1.14) fit as a spurious A_β
        near 5 %·µm, so W × L can grow by 10 to 30 %.
@@ -145,7 +146,51 @@ bench must settle.
      - The slice bench's decision-time rows.
      - Not built yet, listed in signoff/pending.
 
-3 Open items
+3 Cases found while building the primitives
+-------------------------------------------
+
+The mirror, the ladder segment and the guard-ring check raised the three cases
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 22 16 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - Resistor implant missing from the GDS
+     - The Magic driver ran the full-rule DRC before writing the GDS. That
+       DRC style loads a CIF style of its own, and the GDS written after it
+       had no RPM layer, so every res_high_po came out as res_generic_po and
+       LVS of prim_ladder failed (8 res_generic_po against 8 res_high_po).
+     - High
+     - The driver writes the GDS before the DRC count (tools/build_layout.tcl).
+     - LVS of prim_ladder in signoff/primitives.toml.
+     - Fixed.
+   * - A removed ring also fails LVS
+     - Architecture section 3.3 expects LVS to see a removed ring only where
+       the ring was the only tie. On prim_quad the ring carries the only VSS
+       pin, so without it LVS fails on the missing VSS port as well as the
+       guard-ring check.
+     - Low
+     - None. The quad has no other tie to VSS, and the design is not weakened
+       to keep LVS passing.
+     - The [[fault]] guard_ring_removed and tests/guard_rings.py.
+     - Recorded.
+   * - Extracted ladder unit above the model
+     - Magic's resistance extraction adds about 11.5 Ω inside the heads of
+       each extracted unit, 1.1 % above the schematic's 999.9 Ω at tt.
+     - Low
+     - None needed for the taps, because the step is the same in every unit.
+       The flash ladder's current is set by its ends and is 1.1 % lower.
+     - ladder_unit_spread and the unit resistance printed by ladder_spread.
+     - Recorded.
+
+4 Open items
 ------------
 
 Every open row above also stands in signoff/pending, which CI prints.

@@ -28,8 +28,8 @@ off the grid is an error. The design rules are held in one table in
 rules.tcl, where each value in nanometres names the SkyWater periphery rule it
 comes from (for example poly.1a, licon.5a and via.4a). The same file records
 the kit devices. nfet_01v8 and pfet_01v8 take a width of at least 0.42 µm and a
-length of at least 0.15 µm. The modelled res_high_po widths (0.35, 0.69, 1.41,
-2.85 and 5.73 µm) are recorded, but no procedure draws a resistor yet.
+length of at least 0.15 µm. res_high_po is drawn only at the widths the kit
+models (0.35, 0.69, 1.41, 2.85 and 5.73 µm).
 
 The MOS rows use the fixed dimensions below, which are set in mos.tcl.
 
@@ -96,6 +96,19 @@ value pair, and an option shown without a default is required.
      - Two pairs in one row, A and B on source SA and C and D on source SB.
        A drain net named by two devices is one track, so the cross coupling
        of the pre-amplifier is drawn in the row.
+   * - ``tiles::mirror``
+     - ``-device``, ``-w`` (one finger width), ``-l``, ``-ratio`` (N of 1:N),
+       ``-pattern`` (from the ratio), ``-dummies`` (1), ``-nets``
+       ({DA DB G S}, G may equal DA), ``-origin`` ({0 0})
+     - A common-centroid current mirror of reference A and output B in rows
+       stacked by the pattern, with dummy fingers at the row ends and dummy
+       rows above and below.
+   * - ``tiles::ladder``
+     - ``-width`` (a modelled width), ``-length`` (the kit's l), ``-units``
+       (1), ``-dummies`` (1, may be 0), ``-nets`` (one tap net more than the
+       units), ``-origin`` ({0 0})
+     - res_high_po units in series as vertical stripes, with every tap on
+       m1 and dummy stripes at both ends.
    * - ``tiles::guard_ring``
      - ``-kind`` (p or n), ``-box``, ``-net``, ``-width`` (0.29, at least
        0.29)
@@ -110,6 +123,9 @@ value pair, and an option shown without a default is required.
    * - ``tiles::pin``
      - ``-name``, ``-layer`` (li, m1, m2 or m3), ``-box``
      - The box on the layer, labelled with the name and made a port.
+   * - ``tiles::wire``
+     - ``-layer`` (li, m1, m2 or m3), ``-box``, ``-net`` (empty)
+     - The box on the layer, at least the layer's minimum width.
 
 ``-origin`` places the lower-left corner of a row's bounding box. The ring
 returns its outer tap edge as its bounding box and one m1 terminal for each
@@ -152,6 +168,40 @@ break gets its own region, spaced by difftap.3. A pair with two widths and a
 quad with per-device widths are drawn this way. A p-channel row is covered by
 n-well extending 0.18 µm beyond its diffusion.
 
+The mirror's pattern is a list of rows, bottom row first, and each letter is
+again a unit of two fingers. Device A is the reference and B the output. The
+pattern must hold N units of B for each unit of A, its rows must be of equal
+length, and the centroids of A and B must coincide in both directions. Without
+a pattern, an even N gives two equal rows with A in the middle (BBABB over
+BBABB for 1:4), and an odd N gives A at opposite ends (ABBB over BBBA for
+1:3). Every row is a MOS row as above, with the drain of A on a track above
+it, the drain of B below it, the source S through its middle and all gates on
+one lane below it. The ``-dummies`` count sets both the dummy fingers at each
+row end and the number of dummy rows above and below the pattern. A dummy row
+has the same fingers, all tied to S. The rows are stacked 0.3 µm apart and
+joined by three m3 columns (DA, S and DB, each 0.37 µm wide at a 0.67 µm
+pitch) about the middle of the rows, with a via2 onto every track of their
+net. The gate pads at the right end of the rows are joined by one m1 line.
+When G equals DA the reference is diode-connected. The m1 line then runs on up
+to the top row's DA track, which is drawn out to it and joined by a via. The
+mirror returns its DA, DB and S columns on m3 and, unless it is
+diode-connected, the gate line on m1. A p-channel mirror gets one n-well over
+all its rows.
+
+A ladder stripe is a res_high_po head of 2.16 µm, the body and a second head,
+all of the stripe's width, with the stripes side by side at a pitch of the
+width plus 0.48 µm (poly.9). Each head is covered by m1 with an mcon array.
+``-length`` is the kit's l, which is measured between the contact cuts of the
+two heads and is the length Magic extracts, so the drawn body is 0.16 µm
+shorter. The shortest length is 0.51 µm. Unit u runs from tap u − 1 to tap
+u, and the units run alternately up and down. Tap k joins units k and k + 1
+with an m1 strap over their heads, at the bottom for even k and at the top
+for odd k. The first and last taps lie on the heads of the end units and
+reach over the dummies. Every tap is returned as a terminal on m1 named by
+its net. Each dummy stripe has both heads on one m1 strip along
+it and is tied to the neighbouring end tap, so it is a shorted resistor that
+LVS drops, and the segment needs no route to a ring net.
+
 3 Errors
 --------
 
@@ -167,12 +217,24 @@ that raise them.
      - Raised by
      - Condition
    * - Unknown device
-     - mos, pair, quad
+     - mos, pair, quad, mirror
      - The device is not nfet_01v8, pfet_01v8 or res_high_po. A res_high_po
        given to a MOS procedure is reported as not a MOS device.
    * - Width or length below the minimum
-     - mos, pair, quad
+     - mos, pair, quad, mirror
      - A width is below 0.42 µm or the length is below 0.15 µm.
+   * - Resistor width not modelled
+     - ladder
+     - The width is not 0.35, 0.69, 1.41, 2.85 or 5.73 µm. A length below
+       0.51 µm is also refused.
+   * - Ratio that does not tile
+     - mirror
+     - The ratio is not 1:N with N a whole number of at least 1, or the
+       pattern does not hold N units of B for each unit of A.
+   * - Pattern not common-centroid
+     - mirror
+     - The centroids of A and B differ in x or y. A pattern of one row, rows
+       of unequal length and letters other than A and B are also refused.
    * - Value off the grid or not a number
      - every procedure
      - A width, length, coordinate or ring width is not a number or is not a
@@ -203,34 +265,38 @@ that raise them.
        direction. The stack needs at least 0.33 µm for pc, 0.29 µm for mcon,
        0.32 µm for via and 0.37 µm for via2. Layers outside poly to m3, or a
        ``-to`` that does not lie above ``-from``, are also refused.
-   * - Pin on a wrong layer
-     - pin
+   * - Pin or wire on a wrong layer
+     - pin, wire
      - The layer is not li, m1, m2 or m3. A pin name not made of letters,
-       digits and underscores is also refused.
+       digits and underscores, and a wire narrower than the layer's minimum
+       width, are also refused.
    * - Bad options
      - every procedure
      - An option is unknown, a required option is missing or the options do
        not come in pairs.
    * - Bad nets or counts
-     - mos, pair, quad
+     - mos, pair, quad, mirror, ladder
      - A net list (``-nets``, ``-gates``, ``-drains`` or ``-sources``) has
        the wrong length, the pair's five nets are not all different, the
-       quad's gate, drain and source nets overlap, the number of widths is
-       wrong, or the dummy count is below 1 (pair, quad) or 0 (mos).
+       quad's gate, drain and source nets overlap, the mirror's nets overlap
+       other than G with DA, the ladder's tap nets repeat, the number of
+       widths is wrong, the unit count is not a whole number of at least 1,
+       or the dummy count is below 1 (pair, quad, mirror) or 0 (mos,
+       ladder).
 
 Each error class has a case in the project's own tests, which also check the
-returned terminals and run Magic's full design rules over twelve variants of
-the primitives, each in a guard ring.
+returned terminals and run Magic's full design rules over 25 variants of the
+primitives (tests/cases/drc_variants.tcl), each in a guard ring.
 
 4 Test cells
 ------------
 
 Each test cell places one primitive inside a guard ring of its own kind, set
-0.3 µm outside the primitive's bounding box. A pin is placed on every terminal
-of the primitive and the bulk pin on the bottom side of the ring. The
-schematic writes one kit transistor for each finger, so the layout and the
-schematic compare finger for finger. The sizes below are taken from each
-cell's parameter file.
+0.3 µm (prim_ladder 0.5 µm) outside the primitive's bounding box. A pin is
+placed on every terminal of the primitive and the bulk pin on the bottom side
+of the ring. The schematic writes one kit transistor for each finger, so the
+layout and the schematic compare finger for finger. The sizes of the MOS pair
+and quad cells below are taken from each cell's parameter file.
 
 .. list-table::
    :header-rows: 1
@@ -269,14 +335,47 @@ cell's parameter file.
      - n
      - DA DB GA GB S VDD
 
+The mirror and ladder cells are listed below, also from their parameter
+files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 30 16 26
+
+   * - Cell
+     - Device
+     - Size
+     - Ring
+     - Ports
+   * - prim_mirror
+     - nfet_01v8
+     - 2.0 / 1.0 µm fingers, 1:4, pattern BBABB over BBABB, 4 reference and
+       16 output fingers, 1 dummy all round
+     - p
+     - IREF IOUT VSS
+   * - prim_ladder
+     - res_high_po
+     - 8 units of 1.41 µm by l = 3.135 µm, 1 dummy stripe each end
+     - p
+     - T0 … T8 VSS
+
+prim_mirror is diode-connected (G equals DA, both IREF), and its source
+column S is VSS. The cell runs that column down on m3 to the bottom side of
+the ring and joins it there with a via stack, so the sources and the ring are
+one net in metal and not only through the substrate. A prim_ladder unit is
+about 1 kΩ at tt. The kit's model makes it a head of 345.83 Ω over
+(w − 0.001 + 0.1558) µm in series with a body of 325 Ω/sq over (l + 0.247) by
+(w − 0.001) µm, which is 221.0 Ω plus 780.1 Ω at 1.41 µm and 3.135 µm.
+
 The devices A to D of prim_quad are INP, REFP, INN and REFN of the
 pre-amplifier. Their drains are DN, DP, DP and DN, and A and B share source SA
 while C and D share SB. prim_guard reuses the layout and schematic scripts of
 prim_pair, so it is the same pair drawn as p-channel devices in an n-well ring
 tied to VDD.
 
-The three cells are signed off as an analog configuration for the sky130 kit,
-extracted with capacitance parasitics. The corners are tt (27 °C), ss_cold
+The five cells are signed off as an analog configuration for the sky130 kit.
+The pair, quad and guard cells are extracted with capacitance parasitics, and
+prim_mirror and prim_ladder with resistance too ("rc"). The corners are tt (27 °C), ss_cold
 (ss, −40 °C, resistors and capacitors high) and ff_hot (ff, 125 °C, low), all
 at 1.62 V. Each bench drives the drain and gate ports in turn with 1 V of AC
 at 1 MHz, holds every port at its DC bias and takes the capacitance as
@@ -299,6 +398,21 @@ C = −Im(I) / ω. The imbalance of two capacitances C1 and C2 is
    * - guard_cap
      - prim_guard
      - Drains and gates at VDD / 2, source and VDD at VDD.
+   * - mirror_ratio
+     - prim_mirror
+     - 10 µA into IREF, IOUT held at the voltage of IREF by a voltage-
+       controlled source, VSS at 0 V.
+   * - ladder_spread
+     - prim_ladder
+     - T0 at 0.875 V and T8 at 0.9875 V (eight taps of the flash ladder from
+       VREFN), VSS at 0 V.
+
+Holding IOUT at the voltage of IREF removes the output resistance from the
+mirror figure, so that only the sizes and the layout set it. The mirror bench
+prints ``ratio``, the output current over the reference current, and
+``ratio_err_pct``, 100 × \|ratio / 4 − 1\|. The ladder bench divides each
+unit's voltage by the ladder current and prints the mean, least and greatest
+unit resistance and ``spread_pct``, 100 × (greatest − least) / mean.
 
 The sign-off rows below each compare two capacitances after extraction.
 
@@ -337,6 +451,14 @@ The sign-off rows below each compare two capacitances after extraction.
    * - guard_gate_cap_imbalance
      - prim_guard
      - GA against GB
+     - at most 1.0 %
+   * - mirror_ratio_error
+     - prim_mirror
+     - IOUT against 4 × IREF
+     - at most 1.0 %
+   * - ladder_unit_spread
+     - prim_ladder
+     - the eight unit resistances
      - at most 1.0 %
 
 The figures come from ``signoff run signoff/primitives.toml``. The measured
@@ -386,6 +508,14 @@ revision, which ended SIGNOFF PASS.
      - at most 1.0 %
      - 0.180 %
      - ss_cold
+   * - mirror_ratio_error
+     - at most 1.0 %
+     - 0.046 %
+     - ss_cold
+   * - ladder_unit_spread
+     - at most 1.0 %
+     - below 10⁻⁸ %
+     - tt
 
 The source strips were first drawn over the diffusion alone. The drain strips
 of A then lay nearer the ends of the ABBA row with no neighbour beside them
@@ -394,3 +524,92 @@ The extraction gave A about 45 aF more capacitance to the n-well and ring than
 B, and the p-channel drain row read 0.95 % at ff_hot. With the source strips
 run the full height it reads 0.14 %. The cells are extracted with capacitance
 alone, because wire resistance does not move a capacitance measured at 1 MHz.
+
+The mirror's schematic gives a ratio of exactly 4, as the finger count does
+(16 output fingers against 4 reference fingers of one size). After extraction
+with wire resistance the ratio is 4.0016 at tt, 4.0018 at ss_cold and 4.0013
+at ff_hot, so the error of 0.03 to 0.05 % comes from the extracted layout.
+The reference gate sits 672 mV above VSS at tt.
+
+The project's own tests (tests/bench.test) hold the schematic's ratio to
+16 / 4 within 0.02 and its unit resistance to the hand figure within 1 %, and
+run both benches on netlists with one device resized just past the 1 % rows,
+in both senses.
+
+The extracted ladder units are equal to within 10⁻⁸ % at every corner, since
+the models hold no gradient and every unit is drawn alike. The units read
+1011.4 Ω at tt, 1113.1 Ω at ss_cold and 916.4 Ω at ff_hot. The schematic gives
+999.9 Ω at tt. The hand figure of section 4 is 1001.1 Ω at the model's
+nominal 30 °C, and the body's temperature term (tc1 = 0.514 × 10⁻³ per K)
+takes it to 999.9 Ω at 27 °C. The extracted units are 11.5 Ω (1.1 %)
+higher than the schematic, because Magic's resistance extraction adds about
+10.6 Ω inside each bottom head and 0.8 Ω inside each top head, although mcon
+covers every head. The step is the same for every unit, so the tap ratios
+and the spread row are not moved by it.
+
+6 Guard-ring check
+------------------
+
+tools/check_guard_rings is the project's own layout check. It reads a built
+GDS with KLayout's Python module ($PYTHON_EXE), flattens it and finds every
+MOS device as a gate, poly over diffusion, so dummy fingers count as devices.
+A device with nsdm on its diffusion is an nfet and one with psdm a pfet. The
+rings are the merged tap shapes with psdm (p+) or nsdm (n+), and a ring is
+closed when its merged shape has a hole. The net of a ring is found from the
+labels on the metal connected to it through licon, li, mcon, m1, via, m2, via2
+and m3. The check passes a device only when its whole diffusion lies in the
+hole of a ring of its kind tied to the right net: p+ to VSS for an nfet, and
+n+ to VDD, in the same n-well as the device, for a pfet. ``--vss`` and
+``--vdd`` name other nets.
+
+The check prints one line for each failing device, with its cell, kind and
+place, and a last line for each file with the device counts and pass or fail.
+It exits 1 on any failure and 2 on a usage error. The failures are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Condition
+   * - nfet at (x, y) um outside a closed p+ ring tied to VSS
+     - No closed p+ ring holds the whole diffusion of the nfet.
+   * - pfet at (x, y) um outside a closed n+ ring tied to VDD in its n-well
+     - No closed n+ ring holds the whole diffusion of the pfet.
+   * - in an open p+ ring (gap in the tap)
+     - A tap shape of the right kind surrounds the device but has no hole.
+   * - in a p+ ring tied to VDD, not VSS
+     - The ring is closed and encloses the device but is on another net.
+   * - in a p+ ring tied to no named net
+     - The ring's net carries no label.
+   * - in an n+ ring outside its n-well
+     - The n+ ring does not lie in the n-well of the pfet.
+   * - gate at (x, y) um on diffusion with no n+ or p+ implant
+     - A gate has neither implant.
+   * - cannot read
+     - The file is missing, empty, not a GDS stream or cut short, or has no
+       top cell, several top cells or no shape on any sky130 layer.
+
+A layout without MOS devices passes with its counts at 0, as prim_ladder does.
+``make test`` runs the check on every built layout (``make rings``), and the
+five test cells pass. Its own tests, tests/guard_rings.py, draw small layouts
+with KLayout (tests/cases/guard_ring_cases.py) and expect the check to fail on
+a ring with a gap of one grid step, a ring one grid step short of enclosing
+its device, both ring kinds swapped, a ring on the wrong net and on no net, an
+n+ ring in another n-well, two devices of which only one is enclosed (in both
+orders), a device moved out of its ring in a placed subcell, and a missing,
+empty, garbled, cut short or layer-less GDS. The clean nfet and pfet cells, a
+device in a placed subcell and a resistor layout with no MOS must pass. The
+run of ``$PYTHON_EXE tests/guard_rings.py`` on this revision gave 35 passed
+and 0 failed, with no listed miss.
+
+The planted fault "removed guard ring" (tests/faults/guard_ring_removed.patch)
+deletes the ``tiles::guard_ring`` call of prim_quad with the VSS pin drawn on
+the ring. signoff/primitives.toml enters it as a [[fault]] whose command is
+``make rings``, and the check then reports all 18 devices of prim_quad outside
+a closed p+ ring tied to VSS. The same patch is applied in the check's own
+tests. LVS fails on this layout too, because the ring carries the cell's only
+VSS pin: a run of ``signoff run signoff/primitives.toml --only lvs`` on a
+patched copy reported that the port VSS has no label on a drawn shape of the
+top cell.

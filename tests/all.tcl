@@ -10,6 +10,7 @@ set failed 0
 
 foreach file [lsort [glob -directory $here *.test]] {
     puts "== [file tail $file]"
+    set start [clock milliseconds]
     set child [interp create]
     $child eval [list set argv {}]
     $child eval [list set ::testRoot [file dirname $here]]
@@ -37,6 +38,7 @@ foreach file [lsort [glob -directory $here *.test]] {
         }
     }
     interp delete $child
+    puts "   [file tail $file] took [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
 }
 
 puts "$passed passed, $failed failed"

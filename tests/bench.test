@@ -11,16 +11,19 @@ set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spi
 set work [file join $root build tests bench]
 file mkdir $work
 
-# Run a bench deck on one netlist at tt and return its figures.  The
-# deck's title line is replaced by a header holding the models, the
+# nproc alone would follow OMP_NUM_THREADS, which holds each run to one thread
+set ::env(OMP_NUM_THREADS) 1
+set jobs [exec nproc --all]
+
+# The deck's title line is replaced by a header holding the models, the
 # netlist and vdd, as sign-off supplies them.
-proc bench {deck netlist {vdd 1.62}} {
+proc deck_for {deck netlist vdd} {
     global root models work
     set f [open [file join $root benches $deck]]
     set lines [split [read $f] \n]
     close $f
     set name [file rootname [file tail $netlist]]
-    set run [file join $work $name.sp]
+    set run [file join $work [file rootname $deck]_$name.sp]
     set out [open $run w]
     puts $out "* [file tail $deck] on $name"
     puts $out ".lib $models tt"
@@ -28,8 +31,52 @@ proc bench {deck netlist {vdd 1.62}} {
     puts $out ".param vdd = $vdd"
     puts $out [join [lrange $lines 1 end] \n]
     close $out
-    set env(OMP_NUM_THREADS) 1
-    if {[catch {exec ngspice -b $run 2>@1} log]} {
+    return $run
+}
+
+# Run decks on one thread each, at most one a core at a time, and keep
+# each run's name, exit status and log.
+proc prefetch {runs} {
+    set queue {}
+    foreach r $runs {
+        lassign $r deck netlist vdd
+        if {$vdd eq ""} {set vdd 1.62}
+        set key $deck,$netlist,$vdd
+        if {[info exists ::ran($key)]} continue
+        lappend queue [list $key [file rootname [file tail $netlist]] [deck_for $deck $netlist $vdd]]
+    }
+    set ::running 0
+    while {[llength $queue] || $::running} {
+        while {$::running < $::jobs && [llength $queue]} {
+            set queue [lassign $queue item]
+            lassign $item key name run
+            set pipe [open "|ngspice -b [list $run] 2>@1"]
+            fconfigure $pipe -blocking 0
+            set ::log($pipe) ""
+            fileevent $pipe readable [list collect $pipe $key $name]
+            incr ::running
+        }
+        vwait ::finished
+    }
+}
+
+proc collect {pipe key name} {
+    append ::log($pipe) [read $pipe]
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe}]
+    set ::ran($key) [list $name $status $::log($pipe)]
+    unset ::log($pipe)
+    incr ::running -1
+    set ::finished $key
+}
+
+# one deck on one netlist at tt, and its figures
+proc bench {deck netlist {vdd 1.62}} {
+    set key $deck,$netlist,$vdd
+    if {![info exists ::ran($key)]} {prefetch [list [list $deck $netlist $vdd]]}
+    lassign $::ran($key) name status log
+    if {$status} {
         error "ngspice failed on $name"
     }
     if {[regexp -line {^.*[Ee]rror.*$} $log line]} {
@@ -69,6 +116,62 @@ proc skewed {cell letter width} {
     close $out
     return $path
 }
+
+# the built schematic with one instance's parameter at another value
+proc resized {cell instance key value} {
+    set f [open [built $cell]]
+    set text [read $f]
+    close $f
+    set lines {}
+    set changed 0
+    foreach line [split $text \n] {
+        if {[string match "$instance *" $line]} {
+            incr changed [regsub "$key=\\S+" $line "$key=$value" line]
+        }
+        lappend lines $line
+    }
+    if {$changed != 1} {error "no $key on $instance in $cell"}
+    set path [file join $::work ${cell}_${instance}_$value.spice]
+    set out [open $path w]
+    puts -nonewline $out [join $lines \n]
+    close $out
+    return $path
+}
+
+# every run the cases below make, started together
+set runs {}
+foreach {deck netlist} [list \
+    pair_cap.sp      [built prim_pair] \
+    pair_cap.sp      [skewed prim_pair A 2.025] \
+    pair_cap.sp      [skewed prim_pair A 2.05] \
+    pair_cap.sp      [skewed prim_pair B 2.05] \
+    pair_cap.sp      [case prim_pair_garbled] \
+    pair_cap.sp      [case no_cell] \
+    quad_cap.sp      [built prim_quad] \
+    quad_cap.sp      [skewed prim_quad A 4.1] \
+    quad_cap.sp      [skewed prim_quad C 4.1] \
+    quad_cap.sp      [skewed prim_quad D 4.1] \
+    quad_cap.sp      [case no_cell] \
+    guard_cap.sp     [built prim_guard] \
+    guard_cap.sp     [skewed prim_guard B 2.025] \
+    guard_cap.sp     [case no_cell] \
+    mirror_ratio.sp  [built prim_mirror] \
+    mirror_ratio.sp  [skewed prim_mirror B 2.025] \
+    mirror_ratio.sp  [skewed prim_mirror B 1.975] \
+    mirror_ratio.sp  [skewed prim_mirror A 2.025] \
+    mirror_ratio.sp  [skewed prim_mirror B 2.015] \
+    mirror_ratio.sp  [case prim_mirror_garbled] \
+    mirror_ratio.sp  [case no_cell] \
+    ladder_spread.sp [built prim_ladder] \
+    ladder_spread.sp [resized prim_ladder XR1 l 3.185] \
+    ladder_spread.sp [resized prim_ladder XR8 l 3.185] \
+    ladder_spread.sp [resized prim_ladder XR4 l 3.085] \
+    ladder_spread.sp [resized prim_ladder XR1 l 3.165] \
+    ladder_spread.sp [case prim_ladder_garbled] \
+    ladder_spread.sp [case no_cell]] {
+    lappend runs [list $deck $netlist]
+}
+prefetch $runs
 
 # ---------------------------------------------------------------- limits
 
@@ -153,6 +256,82 @@ test guard-missing {a netlist without the cell fails} -body {
     catch {bench guard_cap.sp [case no_cell]}
 } -result 1
 
+# ---------------------------------------------------------------- mirror
+
+test mirror-equal {the schematic mirrors 1:4 exactly} -body {
+    set f [bench mirror_ratio.sp [built prim_mirror]]
+    expr {[dict get $f ratio_err_pct] < 1e-6}
+} -result 1
+
+# the output current follows the width of B, so 1.25 % reads past 1 %
+test mirror-past-limit-wide {output fingers 1.25 % wider} -body {
+    set f [bench mirror_ratio.sp [skewed prim_mirror B 2.025]]
+    list [expr {[dict get $f ratio_err_pct] > 1.0}] [expr {[dict get $f ratio] > 4}]
+} -result {1 1}
+
+test mirror-past-limit-narrow {output fingers 1.25 % narrower} -body {
+    set f [bench mirror_ratio.sp [skewed prim_mirror B 1.975]]
+    list [expr {[dict get $f ratio_err_pct] > 1.0}] [expr {[dict get $f ratio] < 4}]
+} -result {1 1}
+
+test mirror-past-limit-reference {reference fingers 1.25 % wider} -body {
+    set f [bench mirror_ratio.sp [skewed prim_mirror A 2.025]]
+    list [expr {[dict get $f ratio_err_pct] > 1.0}] [expr {[dict get $f ratio] < 4}]
+} -result {1 1}
+
+test mirror-inside-limit {output fingers 0.75 % wider stays inside} -body {
+    set f [bench mirror_ratio.sp [skewed prim_mirror B 2.015]]
+    dict get $f ratio_err_pct
+} -match regexp -result {^0\.[5-9]}
+
+test mirror-missing {a netlist without the cell fails} -body {
+    catch {bench mirror_ratio.sp [case no_cell]}
+} -result 1
+
+test mirror-garbled {a garbled netlist fails} -body {
+    catch {bench mirror_ratio.sp [case prim_mirror_garbled]}
+} -result 1
+
+# ---------------------------------------------------------------- ladder
+
+test ladder-equal {equal units give no spread} -body {
+    set f [bench ladder_spread.sp [built prim_ladder]]
+    expr {[dict get $f spread_pct] < 1e-6}
+} -result 1
+
+# 0.05 um more body adds 325 * 0.05 / 1.409 = 11.5 Ohm to one unit of
+# about 1001 Ohm, or 1.15 %
+test ladder-past-limit-first {first unit 1.15 % high} -body {
+    set f [bench ladder_spread.sp [resized prim_ladder XR1 l 3.185]]
+    list [expr {[dict get $f spread_pct] > 1.0}] [expr {[dict get $f r_max_ohm] > [dict get $f r_unit_ohm]}]
+} -result {1 1}
+
+test ladder-past-limit-last {last unit 1.15 % high, the same figure} -body {
+    set first [bench ladder_spread.sp [resized prim_ladder XR1 l 3.185]]
+    set last [bench ladder_spread.sp [resized prim_ladder XR8 l 3.185]]
+    list [expr {[dict get $last spread_pct] > 1.0}] \
+         [expr {abs([dict get $first spread_pct] - [dict get $last spread_pct]) < 0.01}]
+} -result {1 1}
+
+test ladder-past-limit-low {a middle unit 1.15 % low} -body {
+    set f [bench ladder_spread.sp [resized prim_ladder XR4 l 3.085]]
+    list [expr {[dict get $f spread_pct] > 1.0}] [expr {[dict get $f r_min_ohm] < [dict get $f r_unit_ohm]}]
+} -result {1 1}
+
+test ladder-inside-limit {one unit 0.7 % high stays inside} -body {
+    set f [bench ladder_spread.sp [resized prim_ladder XR1 l 3.165]]
+    set spread [dict get $f spread_pct]
+    expr {$spread > 0.5 && $spread < 1.0}
+} -result 1
+
+test ladder-missing {a netlist without the cell fails} -body {
+    catch {bench ladder_spread.sp [case no_cell]}
+} -result 1
+
+test ladder-garbled {a garbled netlist fails} -body {
+    catch {bench ladder_spread.sp [case prim_ladder_garbled]}
+} -result 1
+
 # ---------------------------------------------------------------- hand figure
 
 # Four fingers of 2 x 0.5 um in saturation: two thirds of Cox W L with
@@ -163,6 +342,22 @@ test pair-gate-hand {gate capacitance against Cox W L} -body {
     set full [expr {$cox * 4 * 2.0 * 0.5}]
     set ratio [expr {[dict get $f cg_a_ff] / $full}]
     expr {$ratio > 0.6 && $ratio < 1.0}
+} -result 1
+
+# 16 output fingers against 4 reference fingers of one size
+test mirror-ratio-hand {ratio against the finger count} -body {
+    set f [bench mirror_ratio.sp [built prim_mirror]]
+    expr {abs([dict get $f ratio] - 16.0 / 4.0) < 0.02}
+} -result 1
+
+# The kit's res_high_po is a head of 345.83 Ohm over (w - 0.001 + 0.1558)
+# um in series with a body of 325 Ohm/sq over (l + 0.247) by (w - 0.001)
+# um; the body's temperature term is 0.15 % at 27 C and left out.
+test ladder-unit-hand {unit resistance against sheet resistance and heads} -body {
+    set f [bench ladder_spread.sp [built prim_ladder]]
+    set w [expr {1.41 - 0.001}]
+    set hand [expr {345.83 / ($w + 0.1558) + 325.0 * (3.135 + 0.247) / $w}]
+    expr {abs([dict get $f r_unit_ohm] / $hand - 1) < 0.01}
 } -result 1
 
 cleanupTests

@@ -9,46 +9,7 @@ configure -verbose e
 lappend auto_path [file join $::testRoot lib]
 package require tiles
 
-# Magic's painting commands, recorded
-set ::painted {}
-proc box {args} {set ::lastBox [lrange $args 1 end]}
-proc paint {layer} {lappend ::painted [list $layer $::lastBox]}
-proc label {args} {lappend ::painted [list label $args]}
-proc port {args} {}
-
-proc draws {script} {
-    set ::painted {}
-    catch {uplevel 1 $script}
-    llength $::painted
-}
-
-# the message of a call expected to fail, and nothing painted
-proc refusal {script} {
-    set ::painted {}
-    if {![catch {uplevel 1 $script} message]} {
-        return "no error"
-    }
-    if {[llength $::painted]} {
-        return "painted [llength $::painted] shapes before: $message"
-    }
-    return $message
-}
-
-proc shapes_of {plan layer} {
-    lmap s [dict get $plan shapes] {
-        if {[lindex $s 0] ne $layer} continue
-        lindex $s 1
-    }
-}
-
-proc covered {plan layer box} {
-    lassign $box x1 y1 x2 y2
-    foreach s [shapes_of $plan $layer] {
-        lassign $s a1 b1 a2 b2
-        if {$a1 <= $x1 && $b1 <= $y1 && $a2 >= $x2 && $b2 >= $y2} {return 1}
-    }
-    return 0
-}
+source [file join $::testRoot tests painting.tcl]
 
 set nfet {-device nfet_01v8 -w 1 -l 0.15}
 
@@ -275,6 +236,93 @@ test quad-drains-2 {the two sources break the diffusion} -body {
     set two [tiles::plan_quad {*}$nfet -fingers 2 -pattern ABCD]
     list [llength [shapes_of $one ndc]] [llength [shapes_of $two ndc]]
 } -result {11 12}
+
+# ---------------------------------------------------------------- mirror
+
+set mirror {-device nfet_01v8 -w 2 -l 1}
+
+test error-mirror-1 {a ratio that does not tile the pattern} -body {
+    refusal {tiles::mirror {*}$mirror -ratio 2 -pattern {ABBA BAAB}}
+} -match glob -result {*ratio 1:2 does not tile pattern 'ABBA BAAB'*}
+
+test error-mirror-2 {a ratio that is not whole} -body {
+    refusal {tiles::mirror {*}$mirror -ratio 2.5}
+} -match glob -result {*ratio 1:2.5 is not 1:N*}
+
+test error-mirror-3 {a pattern off the centroid} -body {
+    refusal {tiles::mirror {*}$mirror -ratio 1 -pattern {AB AB}}
+} -match glob -result {*is not common-centroid*}
+
+test error-mirror-4 {rows of unequal length} -body {
+    refusal {tiles::mirror {*}$mirror -ratio 1 -pattern {ABBA BA}}
+} -match glob -result {*differ in length*}
+
+test error-mirror-5 {a single row is not a 2-D pattern} -body {
+    refusal {tiles::mirror {*}$mirror -ratio 1 -pattern ABBA}
+} -match glob -result {*needs at least two rows*}
+
+test error-mirror-6 {a third letter} -body {
+    refusal {tiles::mirror {*}$mirror -ratio 1 -pattern {ABCA ACBA}}
+} -match glob -result {*only the letters A and B*}
+
+test error-mirror-7 {unknown device} -body {
+    refusal {tiles::mirror -device nfet_05v0 -w 2 -l 1 -ratio 4}
+} -match glob -result {*unknown device 'nfet_05v0'*}
+
+test error-mirror-8 {finger width off the grid} -body {
+    refusal {tiles::mirror -device pfet_01v8 -w 2.001 -l 1 -ratio 4}
+} -match glob -result {*2.001 um is off the 5 nm grid*}
+
+test error-mirror-9 {gate on the output drain} -body {
+    refusal {tiles::mirror {*}$mirror -ratio 4 -nets {IREF IOUT IOUT VSS}}
+} -match glob -result {*only G may equal DA*}
+
+test error-mirror-10 {a mirror needs dummies all round} -body {
+    refusal {tiles::mirror {*}$mirror -ratio 4 -dummies 0}
+} -match glob -result {*dummy count '0'*}
+
+test mirror-pattern-1 {default patterns, even and odd ratio} -body {
+    list [tiles::mirror_pattern test 4 {}] [tiles::mirror_pattern test 3 {}] [tiles::mirror_pattern test 1 {}]
+} -result {{BBABB BBABB} {ABBB BBBA} {AB BA}}
+
+test mirror-terminals-1 {diode connection leaves three terminals} -body {
+    set r [tiles::result [tiles::plan_mirror {*}$mirror -ratio 4 -nets {IREF IOUT IREF VSS}]]
+    lsort [lmap {name t} [dict get $r terminals] {list $name [dict get $t layer]}]
+} -result {{IOUT m3} {IREF m3} {VSS m3}}
+
+test mirror-terminals-2 {plain mirror has its gate on m1} -body {
+    set r [tiles::result [tiles::plan_mirror {*}$mirror -ratio 1]]
+    lsort [lmap {name t} [dict get $r terminals] {list $name [dict get $t layer]}]
+} -result {{DA m3} {DB m3} {G m1} {S m3}}
+
+# two rows of five units with a dummy each end, and a dummy row above and
+# below: 4 rows of 12 fingers
+test mirror-fingers-1 {dummies all round} -body {
+    set p [tiles::plan_mirror {*}$mirror -ratio 4]
+    llength [shapes_of $p ndiff]
+} -result 48
+
+test mirror-well-1 {one n-well over a p-channel mirror} -body {
+    set p [tiles::plan_mirror -device pfet_01v8 -w 1 -l 0.5 -ratio 1 -dummies 2]
+    llength [shapes_of $p nwell]
+} -result 1
+
+test mirror-terminals-3 {every terminal box is painted on its layer} -body {
+    set p [tiles::plan_mirror {*}$mirror -ratio 3]
+    set missing {}
+    dict for {name t} [dict get $p terminals] {
+        if {![covered $p [dict get $t layer] [dict get $t box]]} {lappend missing $name}
+    }
+    set missing
+} -result {}
+
+test error-wire-1 {wire narrower than its layer allows} -body {
+    refusal {tiles::wire -layer m3 -box {0 0 0.295 2}}
+} -match glob -result {*narrower than 0.300 um*}
+
+test error-wire-2 {wire on poly} -body {
+    refusal {tiles::wire -layer poly -box {0 0 1 1}}
+} -match glob -result {*not 'poly'*}
 
 # ---------------------------------------------------------------- painting
 

@@ -14,19 +14,26 @@ proc fail {message} {
     exit 1
 }
 
-# a test cell's guard ring around its primitive, and a pin on every
-# terminal and on the ring's bottom side
-proc ring_and_pins {primitive params} {
-    set bulk [lindex [dict get $params ports] end]
-    set margin [dict get $params margin]
-    lassign [dict get $primitive bbox] x1 y1 x2 y2
-    set ring [tiles::guard_ring -kind [dict get $params ring] -net $bulk -box [list \
-        [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]]
+# a pin on every terminal of a primitive
+proc pin_terminals {primitive} {
     dict for {name term} [dict get $primitive terminals] {
         tiles::pin -name $name -layer [dict get $term layer] -box [dict get $term box]
     }
+}
+
+# a test cell's guard ring, margin clear of its primitive
+proc ring_around {primitive params} {
+    tiles::guard_ring -kind [dict get $params ring] -net [lindex [dict get $params ports] end] \
+        -box [tiles::grow_um [dict get $primitive bbox] [dict get $params margin]]
+}
+
+# pins on the terminals, the ring, and the bulk pin on its bottom side
+proc ring_and_pins {primitive params} {
+    pin_terminals $primitive
+    set ring [ring_around $primitive $params]
     set t [dict get $ring terminals bottom]
-    tiles::pin -name $bulk -layer [dict get $t layer] -box [dict get $t box]
+    tiles::pin -name [lindex [dict get $params ports] end] -layer [dict get $t layer] -box [dict get $t box]
+    return $ring
 }
 
 if {[catch {
@@ -41,6 +48,11 @@ if {[catch {
     cellname rename (UNNAMED) $cell
     source $script
 
+    # GDS first: the full DRC style loads a CIF style of its own, and a GDS
+    # written after it lacks the resistor implant (RPM)
+    file mkdir [file join $root build gds]
+    gds write [file join $root build gds $cell.gds]
+
     # Magic's own count, as a first look; sign-off runs the full decks
     drc style drc(full)
     drc on
@@ -49,9 +61,6 @@ if {[catch {
     drc catchup
     set count [drc list count total]
     puts "build_layout: $cell Magic DRC count $count"
-
-    file mkdir [file join $root build gds]
-    gds write [file join $root build gds $cell.gds]
 } message]} {
     fail "$message"
 }

@@ -35,6 +35,13 @@ proc cellgen::mos {name device d g s b w l fingers} {
     join $lines \n
 }
 
+# one kit resistor, written as the sized subcircuit of its width with l
+# alone, which is how Magic extracts a precision resistor
+proc cellgen::res {name device a b bulk w l} {
+    format "X%s %s %s %s sky130_fd_pr__%s_%s l=%s" \
+        $name $a $b $bulk $device [string map {. p} [format %.2f $w]] $l
+}
+
 proc cellgen::subckt {cell ports body} {
     set out {}
     lappend out "* $cell, written by cells/$cell/schematic.tcl from its params.tcl"

@@ -40,6 +40,11 @@ proc tiles::grow {box d} {
     list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]
 }
 
+# a box in micrometres grown by d micrometres, on the grid
+proc tiles::grow_um {box d} {
+    tiles::box_um [tiles::grow [tiles::box_nm $box] [tiles::nm $d margin]]
+}
+
 proc tiles::grow_xy {box dx dy} {
     lassign $box x1 y1 x2 y2
     list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]

@@ -4,8 +4,8 @@
 
 namespace eval tiles {
     # painting order, so that no later paint covers a contact
-    variable order {nwell ndiff pdiff psd nsd poly li m1 m2 m3
-                    ndc pdc psc nsc pc mcon via via2}
+    variable order {nwell ndiff pdiff psd nsd poly xhrpoly li m1 m2 m3
+                    ndc pdc psc nsc pc xpc mcon via via2}
 
     # fixed dimensions of the row, in nm
     variable sd_width    290   ;# contact 170 with 60 to the gate each side
@@ -280,8 +280,10 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
     for {set i 0} {$i < $nf} {incr i} {
         if {![dict get [lindex $fingers $i] dummy]} {lappend real $i}
     }
-    set gx1 [expr {[lindex $gates [lindex $real 0] 0] - [tiles::rule li_licon_end]}]
-    set gx2 [expr {[lindex $gates [lindex $real end] 1] + [tiles::rule li_licon_end]}]
+    if {[llength $real]} {
+        set gx1 [expr {[lindex $gates [lindex $real 0] 0] - [tiles::rule li_licon_end]}]
+        set gx2 [expr {[lindex $gates [lindex $real end] 1] + [tiles::rule li_licon_end]}]
+    }
     set step [expr {$pad_size + [tiles::rule li_space]}]
     foreach side {top bottom} {
         set k 0
@@ -419,13 +421,9 @@ proc tiles::plan_mos {args} {
         d wnm lnm
     if {[llength $wnm] != 1} {error "tiles::mos: one width for all fingers"}
     set n [dict get $o -fingers]
-    if {![string is integer -strict $n] || $n < 1} {
-        error "tiles::mos: finger count '$n' is not a whole number of at least 1"
-    }
+    tiles::check_count tiles::mos "finger count" $n 1
     set nd [dict get $o -dummies]
-    if {![string is integer -strict $nd] || $nd < 0} {
-        error "tiles::mos: dummy count '$nd' is not a whole number"
-    }
+    tiles::check_count tiles::mos "dummy count" $nd 0
     if {[llength [dict get $o -nets]] != 3} {
         error "tiles::mos: -nets takes drain, gate and source"
     }

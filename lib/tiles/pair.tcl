@@ -76,10 +76,14 @@ proc tiles::unit_row {units devices ndummies} {
     list $fingers $sd
 }
 
-proc tiles::check_dummies {proc n} {
-    if {![string is integer -strict $n] || $n < 1} {
-        error "$proc: dummy count '$n' must be a whole number of at least 1"
+proc tiles::check_count {proc what n least} {
+    if {![string is integer -strict $n] || $n < $least} {
+        error "$proc: $what '$n' is not a whole number of at least $least"
     }
+}
+
+proc tiles::check_dummies {proc n} {
+    tiles::check_count $proc "dummy count" $n 1
 }
 
 proc tiles::widths {proc w n} {

@@ -51,6 +51,11 @@ namespace eval tiles {
         m3_space          300   m3.2
         m3_via2            65   m3.4
         nwell_width       840   nwell.1
+        res_head         2160   licon.1c+li.5
+        res_cut_inset      80   li.5
+        res_body_min      350   p+poly.1a
+        res_space         480   poly.9
+        res_diff_space    480   poly.9
     }
 
     # kit devices and the smallest sizes their models take

@@ -90,3 +90,28 @@ proc tiles::plan_pin {args} {
 proc tiles::pin {args} {
     tiles::emit [tiles::plan_pin {*}$args]
 }
+
+# ---------------------------------------------------------------- wire
+
+proc tiles::plan_wire {args} {
+    set o [tiles::options {-layer -required- -box -required- -net ""} $args tiles::wire]
+    set layer [dict get $o -layer]
+    if {$layer ni {li m1 m2 m3}} {
+        error "tiles::wire: a wire runs on li, m1, m2 or m3, not '$layer'"
+    }
+    set b [tiles::box_nm [dict get $o -box] "wire box"]
+    set width [expr {min([lindex $b 2] - [lindex $b 0], [lindex $b 3] - [lindex $b 1])}]
+    set least [tiles::rule [dict get {li li_width m1 m1_width m2 m2_width m3 m3_width} $layer]]
+    if {$width < $least} {
+        error "tiles::wire: $layer wire [tiles::box_um $b] is narrower than [tiles::um $least] um"
+    }
+    set plan [tiles::plan_new]
+    tiles::plan_shape plan $layer $b
+    tiles::plan_terminal plan wire [dict get $o -net] $layer $b
+    dict set plan bbox $b
+    return $plan
+}
+
+proc tiles::wire {args} {
+    tiles::emit [tiles::plan_wire {*}$args]
+}

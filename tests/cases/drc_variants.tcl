@@ -6,33 +6,47 @@
 lappend auto_path [file join [pwd] lib]
 package require tiles
 
-# ring kind around the variant (none for the rings themselves), script
+# ring kind around the variant (none for the rings themselves), its
+# margin, script.  The ladders' rings sit at the poly.9 resistor space, the
+# closest a cell may draw.
 set variants {
-    mos_odd      p    {tiles::mos -device nfet_01v8 -w 0.42 -l 0.15 -fingers 3}
-    mos_pfet     n    {tiles::mos -device pfet_01v8 -w 1 -l 0.15 -fingers 2 -dummies 0}
-    pair_min     p    {tiles::pair -device nfet_01v8 -w 0.42 -l 0.15}
-    pair_widths  p    {tiles::pair -device nfet_01v8 -w {1 0.75} -l 0.15 -pattern AABB}
-    pair_long    n    {tiles::pair -device pfet_01v8 -w 3 -l 2 -fingers 8 -pattern ABAB -dummies 3}
-    quad_preamp  p    {tiles::quad -device nfet_01v8 -w {4 4 4 4} -l 1 -fingers 4}
-    quad_skew    p    {tiles::quad -device nfet_01v8 -w {3 4 4 4} -l 1 -fingers 4}
-    quad_small   p    {tiles::quad -device nfet_01v8 -w 1 -l 0.5 -fingers 2 -pattern ABCD}
-    quad_short   p    {tiles::quad -device nfet_01v8 -w 0.42 -l 0.15 -fingers 2 -pattern ABCD}
-    ring_p       none {tiles::guard_ring -kind p -net VSS -box {0 0 3 2}}
-    ring_n_wide  none {tiles::guard_ring -kind n -net VDD -box {0 0 5 0.3} -width 0.5}
-    stack        none {tiles::via_stack -from poly -to m3 -box {0 0 0.5 0.5}}
+    mos_odd      p    0.3  {tiles::mos -device nfet_01v8 -w 0.42 -l 0.15 -fingers 3}
+    mos_pfet     n    0.3  {tiles::mos -device pfet_01v8 -w 1 -l 0.15 -fingers 2 -dummies 0}
+    pair_min     p    0.3  {tiles::pair -device nfet_01v8 -w 0.42 -l 0.15}
+    pair_widths  p    0.3  {tiles::pair -device nfet_01v8 -w {1 0.75} -l 0.15 -pattern AABB}
+    pair_long    n    0.3  {tiles::pair -device pfet_01v8 -w 3 -l 2 -fingers 8 -pattern ABAB -dummies 3}
+    quad_preamp  p    0.3  {tiles::quad -device nfet_01v8 -w {4 4 4 4} -l 1 -fingers 4}
+    quad_skew    p    0.3  {tiles::quad -device nfet_01v8 -w {3 4 4 4} -l 1 -fingers 4}
+    quad_small   p    0.3  {tiles::quad -device nfet_01v8 -w 1 -l 0.5 -fingers 2 -pattern ABCD}
+    quad_short   p    0.3  {tiles::quad -device nfet_01v8 -w 0.42 -l 0.15 -fingers 2 -pattern ABCD}
+    mirror_diode p    0.3  {tiles::mirror -device nfet_01v8 -w 2 -l 1 -ratio 4 -nets {IREF IOUT IREF VSS}}
+    mirror_pfet  n    0.3  {tiles::mirror -device pfet_01v8 -w 1 -l 0.5 -ratio 1 -dummies 2}
+    mirror_odd   p    0.3  {tiles::mirror -device nfet_01v8 -w 0.42 -l 0.15 -ratio 3}
+    mirror_user  n    0.3  {tiles::mirror -device pfet_01v8 -w 1 -l 0.15 -ratio 1 -pattern {ABBA BAAB}}
+    wire_m3      none -    {tiles::wire -layer m3 -box {0 0 0.3 2}}
+    ladder_1     p    0.48 {tiles::ladder -width 0.35 -length 0.51 -units 1 -nets {A B}}
+    ladder_8     p    0.48 {tiles::ladder -width 0.35 -length 4 -units 8 -nets {T0 T1 T2 T3 T4 T5 T6 T7 T8}}
+    ladder_slice p    0.48 {tiles::ladder -width 1.41 -length 3.135 -units 1 -nets {LADDER REFP}}
+    ladder_cell  p    0.48 {tiles::ladder -width 1.41 -length 3.135 -units 8 -nets {T0 T1 T2 T3 T4 T5 T6 T7 T8}}
+    ladder_mid   p    0.48 {tiles::ladder -width 0.69 -length 10 -units 3 -dummies 2 -nets {A B C D}}
+    ladder_bare  p    0.48 {tiles::ladder -width 2.85 -length 1 -units 2 -dummies 0 -nets {A B C}}
+    ladder_wide1 p    0.48 {tiles::ladder -width 5.73 -length 0.51 -units 1 -nets {A B}}
+    ladder_wide8 p    0.48 {tiles::ladder -width 5.73 -length 3 -units 8 -nets {T0 T1 T2 T3 T4 T5 T6 T7 T8}}
+    ring_p       none -    {tiles::guard_ring -kind p -net VSS -box {0 0 3 2}}
+    ring_n_wide  none -    {tiles::guard_ring -kind n -net VDD -box {0 0 5 0.3} -width 0.5}
+    stack        none -    {tiles::via_stack -from poly -to m3 -box {0 0 0.5 0.5}}
 }
 
 drc style drc(full)
 set n 0
-foreach {name ring script} $variants {
+foreach {name ring margin script} $variants {
     incr n
     load variant$n -silent
     drc off
     set result [eval $script]
     if {$ring ne "none"} {
-        lassign [dict get $result bbox] x1 y1 x2 y2
         tiles::guard_ring -kind $ring -net [expr {$ring eq "p" ? "VSS" : "VDD"}] \
-            -box [list [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]]
+            -box [tiles::grow_um [dict get $result bbox] $margin]
     }
     drc on
     select top cell

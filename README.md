@@ -11,12 +11,14 @@ buklatch-tiles is a Tcl library of Magic layout primitives, the package
 (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and
 sky130_fd_pr__res_high_po). A flash comparator slice and a 5-bit flash
 converter are to be built from it, followed by a residue DAC and a two-step
-converter. The library core exists now. It contains `tiles::mos`,
-`tiles::pair`, `tiles::quad`, `tiles::guard_ring`, `tiles::via_stack` and
-`tiles::pin`, together with three test cells (prim_pair, prim_quad and
-prim_guard) that are signed off in signoff/primitives.toml with
-capacitance-imbalance benches. The comparator slice and the flash converter
-are not built yet.
+converter. The library exists now. It contains `tiles::mos`,
+`tiles::pair`, `tiles::quad`, `tiles::mirror`, `tiles::ladder`,
+`tiles::guard_ring`, `tiles::via_stack`, `tiles::pin` and `tiles::wire`,
+together with five test cells (prim_pair, prim_quad, prim_guard, prim_mirror
+and prim_ladder) that are signed off in signoff/primitives.toml with
+capacitance-imbalance, mirror-ratio and ladder-spread benches. The project's
+own guard-ring check, tools/check_guard_rings, runs on every built layout. The
+comparator slice and the flash converter are not built yet.
 
 ## 1 Use
 
@@ -30,9 +32,10 @@ make test   # the project's own tests, then the same sign-off
 `make` draws every cell's layout in Magic and writes its GDS, writes its SPICE
 netlist and runs `signoff run` on every configuration. `make test` runs the
 project's own tests first. They check the primitives' errors and terminals
-in a plain tclsh, run Magic's full design rules over twelve primitive
-variants, and run the capacitance benches with ngspice on netlists whose
-imbalance is known. CI runs `bash .ci/run`, which installs what is
+in a plain tclsh, run Magic's full design rules over 25 primitive variants,
+run the benches with ngspice on netlists whose imbalance is known, and test
+the guard-ring check on small layouts drawn for it. The guard-ring check then
+runs on every built layout (`make rings`). CI runs `bash .ci/run`, which installs what is
 missing, prints signoff/pending and calls `make test`. Build output goes to
 build/ and is not committed.
 
@@ -53,7 +56,7 @@ The flow uses the tools below.
 | Magic       | `magic` on PATH, with the kit's sky130A.magicrc      | layouts and GDS, extraction in signoff          |
 | netgen      | `netgen` on PATH                                     | LVS, run by signoff                             |
 | ngspice     | `ngspice` on PATH                                    | benches, run by signoff on one thread           |
-| KLayout     | `klayout` on PATH, Python module through $PYTHON_EXE | DRC deck in signoff, later the guard-ring check |
+| KLayout     | `klayout` on PATH, Python module through $PYTHON_EXE | DRC deck in signoff, the guard-ring check       |
 | tclsh 8.6   | `tclsh` on PATH, with tcltest                        | schematic generators and the own tests          |
 | sky130A kit | $PDK_ROOT, set by the machine                        | models, magicrc, DRC and LVS setup              |
 | signoff     | `signoff` on PATH                                    | sign-off of every configuration                 |
@@ -71,8 +74,8 @@ The repository is laid out as follows.
 | cells/NAME  | params.tcl, schematic.tcl and layout.tcl of each cell               |
 | benches     | ngspice testbenches, and probes/ for studies outside sign-off       |
 | signoff     | configurations, locked limits copies, pending                       |
-| tools       | Magic driver that writes one cell's GDS                             |
-| tests       | own tests (tcltest) run by all.tcl, with their inputs in cases/     |
+| tools       | Magic driver that writes one cell's GDS, the guard-ring check       |
+| tests       | own tests (tcltest and Python), inputs in cases/, faults in faults/ |
 | doc         | datasheets and the design review (reStructuredText)                 |
 
 The primitive library datasheet gives the procedures, their errors and the
