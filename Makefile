@@ -11,11 +11,12 @@ TCLSH    := tclsh
 PYTHON   := $(or $(PYTHON_EXE),python3)
 
 CELLS    := prim_pair prim_quad prim_guard prim_mirror prim_ladder
-CONFIGS  := signoff/primitives.toml
+DRAWING  := comparator_slice
+CONFIGS  := signoff/primitives.toml signoff/comparator_slice.toml
 LIBTCL   := $(wildcard lib/tiles/*.tcl lib/cellgen/*.tcl)
 
 GDS      := $(CELLS:%=build/gds/%.gds)
-SPICE    := $(CELLS:%=build/spice/%.spice)
+SPICE    := $(CELLS:%=build/spice/%.spice) $(DRAWING:%=build/spice/%.spice)
 
 .PHONY: all build signoff test unit rings clean
 

@@ -39,8 +39,9 @@ fix is written into the architecture section named in its row.
      - High
      - power_uw = -mean(i(VDD)) × VDD (architecture section 5.3, step 6).
      - A hand calculation of power against the slice bench figure.
-     - Open, issue "Input-pair sizing and the comparator slice on its
-       schematic".
+     - Fixed in benches/slice.sp. tests/slice.test holds power_uw at tap 16
+       between the static 64.8 µW of the two tails and 1.3 times it. The
+       power rows are met on the schematic and wait for the layout.
    * - DR-3 Mis-sized fault cannot be drawn
      - One 0.42 × 0.15 µm finger is an odd count that tiles::quad refuses, and
        the smallest legal quad gives about 78 mV of offset sigma.
@@ -57,14 +58,20 @@ fix is written into the architecture section named in its row.
      - High
      - A 0.5 pF or larger REFP decoupling capacitor (architecture section 5.4).
      - The kickback rows at tap 16, and a hand calculation of the kick.
-     - Open, same issue as DR-2.
+     - Fixed with more than the plan asked, see section 4. Each slice
+       decouples REFP and REFN with about 2 pF each. tests/slice.test doubles
+       both capacitors and expects the kick to fall to 0.4 to 0.65 of its
+       value. The kickback rows are met on the schematic and wait for the
+       layout.
    * - DR-5 Pre-amplifier gain out of reach hot
      - With gm/Id at most 22 V⁻¹ and 0.42 V of load drop, the gain is at most
        4.7 at ss_hot and 3.5 at ff_hot.
      - Medium
      - Gain targets of 3 hot and 4 at 27 °C (architecture sections 5.1 and 5.4).
      - The offset rows at ff_hot and the project's own pre_gain row.
-     - Open, same issue as DR-2.
+     - Met on the schematic: the rows pre_gain_hot and pre_gain_room in
+       signoff/comparator_slice.toml, with the quad in weak inversion
+       (W / L of 69). The rows wait for the layout.
    * - DR-6 LADDER port and spine short
      - Slice 31 ends at tap 32, not 30, and abutted REFP pins short the taps.
      - Medium
@@ -79,13 +86,16 @@ fix is written into the architecture section named in its row.
      - Medium
      - A_VT fitted at the drawn fingers and A_β = 0 (architecture section 4).
      - The sizing package's tests, with one 40-sample Monte Carlo check.
-     - Open, same issue as DR-2.
+     - Fixed in lib/mismatch, which carries the kit's size multiplier and
+       records A_β = 0 with its reason. tests/mismatch.test compares the
+       package with a fresh 40-sample Monte Carlo and every row of the
+       fitted table with the kit's formula.
 
 2 Cases from a second review of the plan
 ----------------------------------------
 
-A second review of the plan raised the two cases below. The slice is not
-built yet, so neither has been run on it. The first was run on a stand-in
+A second review of the plan raised the two cases below. Both are now part of
+the slice bench. Before the slice existed, the first was run on a stand-in
 pre-amplifier, the probe benches/probes/preamp_recovery.sp at tt, with kit
 input devices of 33 × 0.48 µm, ideal 20 µA tails and ideal 21 kΩ loads. After a
 full-scale cycle its output starts at 0.83 V differential, and its gain is
@@ -134,8 +144,9 @@ bench must settle.
      - Precede every tested cycle with a full-scale input of the required
        sense, change the input at the falling CLK edge and use that instant in
        the slice bench, and drop the reuse of near-trip cycles.
-     - The slice bench's hysteresis rows and a project row.
-     - Held in the probe above. Not built yet, listed in signoff/pending.
+     - The slice bench's hysteresis rows.
+     - Built into benches/slice.sp. The hysteresis rows are met on the
+       schematic and wait for the layout.
    * - Second review case 2, decision time for a falling OUT
      - Decision time is measured only for a rising OUT. A NAND SR latch behind
        a latch whose outputs reset low can fall two gates later than it rises,
@@ -144,7 +155,9 @@ bench must settle.
      - Also measure 1 mV below the trip point from above, after a high
        decision, to the falling OUT edge, and print the larger as tdec_ns.
      - The slice bench's decision-time rows.
-     - Not built yet, listed in signoff/pending.
+     - Built into benches/slice.sp, which prints tdec_rise_ns and
+       tdec_fall_ns and takes the larger. The rows are met on the schematic
+       and wait for the layout.
 
 3 Cases found while building the primitives
 -------------------------------------------
@@ -190,7 +203,95 @@ below.
      - ladder_unit_spread and the unit resistance printed by ladder_spread.
      - Recorded.
 
-4 Open items
+4 Review of the second decoupling capacitor
+-------------------------------------------
+
+The slice bench showed that the plan's single REFP capacitor cannot meet the
+kickback row at taps 1 and 31. There the full-scale input step at the falling
+CLK edge moves a quad tail node by about 0.43 V, and the reference device of
+that pair put a spike of 27 mV on the undecoupled REFN tap. The slice
+therefore decouples REFN as well, with about 2 pF on each reference (15
+fingers of 8 × 2 µm each). With 1 pF on each the kick was 5.1 to 6.8 mV at
+taps 1 and 31. With 2 pF on each it is 4.3 mV at worst. The change was given,
+with the requirements and the plan alone, to a reviewer who had no part in
+it. The reviewer's figures come from a numerical model of the ladder and are
+estimates where marked. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 22 16 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - RC-1 The 8 kΩ × C rule cannot hold
+     - Tap 16 carries 4 pF, 32 ns against the plan's 10 ns. In the flash
+       every tap carries 4 pF and the ladder's slowest time constant is about
+       415 ns (estimate). About 1.9 mV of a kick remains at the next
+       decision in the bench, common to REFP and REFN of slice 16.
+     - Medium
+     - None in the slice, because the residue at tap 16 is common to both
+       references. The flash bench is to bound the difference tap k less
+       tap 32 − k at the next decision instead.
+     - The flash bench (not built).
+     - Open, listed under brief:flash_5bit.
+   * - RC-2 Area stretch rows
+     - 480 µm² of capacitor gate takes about 750 µm² with its ring
+       (estimate), so the slice comes to about 1,550 µm² against the
+       1,000 µm² stretch row, and 31 slices exceed the flash's stretch row.
+     - Medium
+     - None yet. A MIM capacitor is less dense than the nfet's gate, so only
+       less capacitance would help.
+     - The area rows, once the layout exists.
+     - Open. The stretch rows gate nothing but are to be reported unmet.
+   * - RC-3 The bench's REFN kick is larger than the flash's
+     - In the flash a tap feeds the REFP device of one slice and the REFN
+       device of the opposite slice, whose charges nearly cancel. Half of the
+       flash's capacitance then serves the single-slice bench.
+     - Medium
+     - None. The locked row measures the slice fed from the 32-unit ladder,
+       and the bench is not changed to suit the design.
+     - The kickback rows.
+     - Recorded.
+   * - RC-4 Kickback budget missed
+     - 4.3 mV at ss_hot, tap 1, against the plan's 2.5 mV budget and the
+       5 mV row. The budget assumed the latch's 1.3 fC, but the input step
+       now injects about 11 fC (estimate).
+     - Low
+     - None yet. About 2.6 pF on each reference would give 3.5 mV
+       (estimate) at more area.
+     - The kickback rows after extraction.
+     - Open, the margin is to be confirmed on the extracted slice.
+   * - RC-5 The input edge is not stated by the plan
+     - The kick scales with the input edge once it is longer than the tail
+       node's slew. The bench uses 100 ps, as for the clock. A 4 ns edge
+       would remove the need for the capacitors but adds about 2 mV of
+       hysteresis (estimate).
+     - Medium
+     - The datasheet states the 100 ps input edge of the bench.
+     - doc/comparator_slice.rst section 4.
+     - Recorded.
+   * - RC-6 Reference settling
+     - With 4 pF on every tap the flash thresholds settle to 0.08 LSB only
+       0.5 µs after a step on VREFP (estimate).
+     - Low
+     - The flash bench starts every evaluation from its operating point.
+     - The flash bench (not built).
+     - Open, listed under brief:flash_5bit.
+   * - RC-7 The settled value of kick_mv
+     - With a 32 ns time constant a value taken at the start of a cycle
+       carries the previous kick.
+     - Low
+     - None needed. The bench takes the settled value from the operating
+       point, where the gates draw no current, so it does not depend on the
+       previous cycle or on the input.
+     - benches/slice.sp.
+     - Recorded.
+
+5 Open items
 ------------
 
 Every open row above also stands in signoff/pending, which CI prints.

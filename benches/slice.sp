@@ -1,0 +1,307 @@
+* comparator slice testbench
+* ------------------------------------------------------------------------
+* slice.sp                          comparator slice characterisation
+* ------------------------------------------------------------------------
+
+.param tap     = 16
+.param period  = {1 / 60e6}
+.param vcm     = 1.1
+.param lsb     = 0.028125
+.param over    = 1m
+.param vrefn   = 0.875
+.param vrefp   = 1.325
+
+* The slice holds ladder unit tap (tap <= 16) or tap + 1 (tap >= 17), and
+* its LADDER port is that unit's other end.
+.param own     = {tap <= 16 ? tap : tap + 1}
+.param far     = {tap <= 16 ? tap - 1 : tap + 1}
+
+* The history cycle starts 1 ns after the operating point, which already
+* holds the reset state; its falling CLK edge at tchange is where the
+* input moves.  tedge is the rising edge of the cycle under test.
+.param tfirst  = 1n
+.param tchange = {tfirst + period / 2}
+.param tedge   = {tchange + period / 2}
+
+Xdut vdd 0 inp inn refp ladder refn clk vbn out comparator_slice
+
+* ---------------------------------------------------------------- supplies
+Vdd    vdd 0 {vdd}
+Vrefn  t0  0 {vrefn}
+Vrefp  t32 0 {vrefp}
+* IBIAS into two fingers of the tail's size, so that each tail of four
+* fingers carries 20 uA
+Ibias  0 vbn 10u
+Xbias  vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=1.0
+Xbias2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=1.0
+
+* ---------------------------------------------------------------- ladder
+* 32 units of the kit resistor from VREFN to VREFP; unit u runs from tap
+* u - 1 to tap u and is cut out where the slice holds it.  Selection is by
+* resistors of 1 mOhm or 1 TOhm, because ngspice's .if loses the kit's
+* resistor parameters.
+.subckt unit a b u=0
+X1 a m 0 sky130_fd_pr__res_high_po_1p41 l=3.135
+Rcut m b {u == own ? 1e12 : 1e-3}
+.ends unit
+
+* REFP to tap, REFN to tap 32 - tap, LADDER to the far end of the unit
+.subckt taps t refp refn ladder j=0
+Rrefp   refp   t {j == tap ? 1e-3 : 1e12}
+Rrefn   refn   t {j == 32 - tap ? 1e-3 : 1e12}
+Rladder ladder t {j == far ? 1e-3 : 1e12}
+.ends taps
+
+Xu1  t0  t1  unit u=1
+Xu2  t1  t2  unit u=2
+Xu3  t2  t3  unit u=3
+Xu4  t3  t4  unit u=4
+Xu5  t4  t5  unit u=5
+Xu6  t5  t6  unit u=6
+Xu7  t6  t7  unit u=7
+Xu8  t7  t8  unit u=8
+Xu9  t8  t9  unit u=9
+Xu10 t9  t10 unit u=10
+Xu11 t10 t11 unit u=11
+Xu12 t11 t12 unit u=12
+Xu13 t12 t13 unit u=13
+Xu14 t13 t14 unit u=14
+Xu15 t14 t15 unit u=15
+Xu16 t15 t16 unit u=16
+Xu17 t16 t17 unit u=17
+Xu18 t17 t18 unit u=18
+Xu19 t18 t19 unit u=19
+Xu20 t19 t20 unit u=20
+Xu21 t20 t21 unit u=21
+Xu22 t21 t22 unit u=22
+Xu23 t22 t23 unit u=23
+Xu24 t23 t24 unit u=24
+Xu25 t24 t25 unit u=25
+Xu26 t25 t26 unit u=26
+Xu27 t26 t27 unit u=27
+Xu28 t27 t28 unit u=28
+Xu29 t28 t29 unit u=29
+Xu30 t29 t30 unit u=30
+Xu31 t30 t31 unit u=31
+Xu32 t31 t32 unit u=32
+
+Xt0  t0  refp refn ladder taps j=0
+Xt1  t1  refp refn ladder taps j=1
+Xt2  t2  refp refn ladder taps j=2
+Xt3  t3  refp refn ladder taps j=3
+Xt4  t4  refp refn ladder taps j=4
+Xt5  t5  refp refn ladder taps j=5
+Xt6  t6  refp refn ladder taps j=6
+Xt7  t7  refp refn ladder taps j=7
+Xt8  t8  refp refn ladder taps j=8
+Xt9  t9  refp refn ladder taps j=9
+Xt10 t10 refp refn ladder taps j=10
+Xt11 t11 refp refn ladder taps j=11
+Xt12 t12 refp refn ladder taps j=12
+Xt13 t13 refp refn ladder taps j=13
+Xt14 t14 refp refn ladder taps j=14
+Xt15 t15 refp refn ladder taps j=15
+Xt16 t16 refp refn ladder taps j=16
+Xt17 t17 refp refn ladder taps j=17
+Xt18 t18 refp refn ladder taps j=18
+Xt19 t19 refp refn ladder taps j=19
+Xt20 t20 refp refn ladder taps j=20
+Xt21 t21 refp refn ladder taps j=21
+Xt22 t22 refp refn ladder taps j=22
+Xt23 t23 refp refn ladder taps j=23
+Xt24 t24 refp refn ladder taps j=24
+Xt25 t25 refp refn ladder taps j=25
+Xt26 t26 refp refn ladder taps j=26
+Xt27 t27 refp refn ladder taps j=27
+Xt28 t28 refp refn ladder taps j=28
+Xt29 t29 refp refn ladder taps j=29
+Xt30 t30 refp refn ladder taps j=30
+Xt31 t31 refp refn ladder taps j=31
+Xt32 t32 refp refn ladder taps j=32
+
+* ---------------------------------------------------------------- stimulus
+* CLK evaluates while high.  The differential input is the history
+* value until tchange and the test value after it; the control block
+* sets both, and the toggle amplitude for the power run, with alter, so
+* that one parse of the netlist (and one mismatch sample) serves every
+* analysis.
+Vclk  clk  0 pulse(0 {vdd} {tfirst} 100p 100p {period / 2 - 100p} {period})
+Vhist hist 0 dc -0.45
+Vtest test 0 dc 0
+Vamp  amp  0 dc 0
+Vunit unit 0 pulse(-1 1 {tchange} 100p 100p {period - 100p} {2 * period})
+Bvd   vd   0 v = v(hist) + (v(test) - v(hist)) * min(max((time - {tchange}) / 1e-10, 0), 1) + v(amp) * v(unit)
+Binp  inp  0 v = {vcm} + 0.5 * v(vd)
+Binn  inn  0 v = {vcm} - 0.5 * v(vd)
+Cout  out  0 10f
+
+* ideal threshold and instants, read by the control block; their nodes
+* are named apart from the control block's vectors
+Vthr     mark_thr     0 {(tap - 16) * lsb}
+Vover    mark_over    0 {over}
+Vtchange mark_tchange 0 {tchange}
+Vtedge   mark_tedge   0 {tedge}
+
+* ---------------------------------------------------------------- measure
+.control
+set noaskquit
+
+* Values that outlive an analysis are kept in the const plot, because
+* each analysis makes a plot of its own and every plot is destroyed
+* after use.  A const vector must exist before another plot can write
+* to it, and one of length 1 enters a waveform's arithmetic as a number
+* ($&name), since ngspice cuts a sum of two vectors to the shorter.
+* Comparisons are written gt, because ngspice reads > as a redirection.
+setplot const
+foreach name vth over dc_refp dc_refn supply half period tchange tedge tread tkick bad n lo hi dlo dhi mid d trip_low trip_high level t_rise t_fall k_rise k_fall oa ob pfrom pstop iavg
+  let $name = 0
+end
+op
+let const.vth = v(mark_thr)
+let const.over = v(mark_over)
+let const.dc_refp = v(refp)
+let const.dc_refn = v(refn)
+let const.supply = v(vdd)
+let const.tchange = v(mark_tchange)
+let const.tedge = v(mark_tedge)
+destroy all
+setplot const
+let half = supply / 2
+let period = 1 / 60e6
+let tread = tedge + 5e-9
+let tkick = tedge + period / 2 + 3e-9
+
+* Trip points.  Each evaluation is a full-scale cycle of one sense
+* followed by the cycle under test, and OUT is read 5 ns after the edge
+* under test.  The low end of the bracket must decide low and the high
+* end high, or the run prints no figure.
+foreach hist -0.45 0.45
+  alter vhist dc = $hist
+  let const.lo = vth - 0.05
+  let const.hi = vth + 0.05
+  alter vtest dc = $&lo
+  tran 50p $&tread
+  let const.dlo = v(out)[length(time) - 1] gt half
+  destroy all
+  setplot const
+  alter vtest dc = $&hi
+  tran 50p $&tread
+  let const.dhi = v(out)[length(time) - 1] gt half
+  destroy all
+  setplot const
+  if dlo eq dhi
+    echo "bracket from $hist: both ends decide $&dlo"
+    let bad = 1
+  end
+  if dlo gt dhi
+    echo "bracket from $hist: the decision has the wrong sense"
+    let bad = 1
+  end
+  repeat 11
+    let mid = (lo + hi) / 2
+    alter vtest dc = $&mid
+    tran 50p $&tread
+    let const.d = v(out)[length(time) - 1] gt half
+    destroy all
+    setplot const
+    if d gt 0.5
+      let hi = mid
+    else
+      let lo = mid
+    end
+  end
+  if n eq 0
+    let trip_low = (lo + hi) / 2
+  else
+    let trip_high = (lo + hi) / 2
+  end
+  let n = n + 1
+end
+
+* Decision time, rising an overdrive (1 mV) above the trip point after a
+* low cycle and falling that much below it after a high one.  Both runs go on past the next
+* falling edge, and the reference taps are watched from the edge under
+* test to the end.
+let n = 0
+foreach hist -0.45 0.45
+  alter vhist dc = $hist
+  if n eq 0
+    let level = trip_low + over
+  else
+    let level = trip_high - over
+  end
+  alter vtest dc = $&level
+  tran 50p $&tkick
+  meas tran tclk when v(clk)=$&half rise=2
+  if n eq 0
+    meas tran tout when v(out)=$&half rise=1 td=$&tchange
+  else
+    meas tran tout when v(out)=$&half fall=1 td=$&tchange
+  end
+  let window = time gt $&tchange
+  let kp = vecmax(abs(v(refp) - $&dc_refp) * window)
+  let kn = vecmax(abs(v(refn) - $&dc_refn) * window)
+  if n eq 0
+    let const.t_rise = tout - tclk
+    let const.k_rise = kp gt kn ? kp : kn
+  else
+    let const.t_fall = tout - tclk
+    let const.k_fall = kp gt kn ? kp : kn
+  end
+  destroy all
+  setplot const
+  let n = n + 1
+end
+
+* pre-amplifier gain at the trip point, CLK low
+let level = (trip_low + trip_high) / 2 - 1e-3
+alter vhist dc = $&level
+op
+let const.oa = v(xdut.dp) - v(xdut.dn)
+destroy all
+setplot const
+let level = (trip_low + trip_high) / 2 + 1e-3
+alter vhist dc = $&level
+op
+let const.ob = v(xdut.dp) - v(xdut.dn)
+destroy all
+setplot const
+
+* Power over 8 cycles, the input toggling a full scale about the threshold
+* every cycle.  The ladder and bias currents come from their own sources.
+alter vhist dc = $&vth
+alter vtest dc = $&vth
+alter vamp dc = 0.45
+let pfrom = tchange + period
+let pstop = pfrom + 8 * period
+tran 50p $&pstop
+meas tran ivdd avg i(vdd) from=$&pfrom to=$&pstop
+let const.iavg = ivdd
+destroy all
+setplot const
+
+* figures
+if bad eq 0
+  let vos_mv = 1000 * ((trip_low + trip_high) / 2 - vth)
+  let hyst_mv = 1000 * abs(trip_high - trip_low)
+  let tdec_ns = 1e9 * (t_rise gt t_fall ? t_rise : t_fall)
+  let kick_mv = 1000 * (k_rise gt k_fall ? k_rise : k_fall)
+  let power_uw = -iavg * supply * 1e6
+  let pre_gain = (ob - oa) / 2e-3
+  let trip_low_mv = 1000 * trip_low
+  let trip_high_mv = 1000 * trip_high
+  let tdec_rise_ns = 1e9 * t_rise
+  let tdec_fall_ns = 1e9 * t_fall
+  echo "trip_low_mv = $&trip_low_mv"
+  echo "trip_high_mv = $&trip_high_mv"
+  echo "tdec_rise_ns = $&tdec_rise_ns"
+  echo "tdec_fall_ns = $&tdec_fall_ns"
+  echo "vos_mv = $&vos_mv"
+  echo "hyst_mv = $&hyst_mv"
+  echo "tdec_ns = $&tdec_ns"
+  echo "kick_mv = $&kick_mv"
+  echo "power_uw = $&power_uw"
+  echo "pre_gain = $&pre_gain"
+end
+.endc
+.end

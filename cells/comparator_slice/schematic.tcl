@@ -1,0 +1,78 @@
+# ------------------------------------------------------------------------
+# schematic.tcl                     SPICE netlist of the comparator slice
+# ------------------------------------------------------------------------
+
+lappend auto_path [file join [file dirname [info script]] .. .. lib]
+package require cellgen
+
+set cell [lindex $argv 0]
+set p [cellgen::params $cell]
+
+# one group of fingers from a size entry of the parameter file
+proc fet {name size d g s b} {
+    global p
+    set z [dict get $p $size]
+    cellgen::mos $name [dict get $z device] $d $g $s $b [dict get $z w] [dict get $z l] [dict get $z fingers]
+}
+
+proc res {name size a b} {
+    global p
+    set z [dict get $p $size]
+    cellgen::res $name [dict get $z device] $a $b VSS [dict get $z width] [dict get $z length]
+}
+
+set lines {}
+
+# pre-amplifier: pair A (INP, REFP) on SA, pair B (INN, REFN) on SB, drains
+# crossed onto the loads so that DP rises when INP - INN > REFP - REFN
+lappend lines [fet INP  quad DN INP  SA VSS]
+lappend lines [fet REFP quad DP REFP SA VSS]
+lappend lines [fet INN  quad DP INN  SB VSS]
+lappend lines [fet REFN quad DN REFN SB VSS]
+lappend lines [fet TAILA tail SA VBN VSS VSS]
+lappend lines [fet TAILB tail SB VBN VSS VSS]
+lappend lines [res LOADN load VDD DN]
+lappend lines [res LOADP load VDD DP]
+
+# clock buffer
+lappend lines [fet CKN1 clock_n CLKN CLK  VSS VSS]
+lappend lines [fet CKP1 clock_p CLKN CLK  VDD VDD]
+lappend lines [fet CKN2 clock_n CLKI CLKN VSS VSS]
+lappend lines [fet CKP2 clock_p CLKI CLKN VDD VDD]
+
+# StrongARM latch, reset high while CLK is low; QN falls when DP > DN
+lappend lines [fet LTAIL latch_tail LT CLKI VSS VSS]
+lappend lines [fet LINP  latch_in X1 DP LT VSS]
+lappend lines [fet LINN  latch_in X2 DN LT VSS]
+lappend lines [fet LN1   latch_n QN QP X1 VSS]
+lappend lines [fet LN2   latch_n QP QN X2 VSS]
+lappend lines [fet LP1   latch_p QN QP VDD VDD]
+lappend lines [fet LP2   latch_p QP QN VDD VDD]
+lappend lines [fet RQN   reset QN CLKI VDD VDD]
+lappend lines [fet RQP   reset QP CLKI VDD VDD]
+lappend lines [fet RX1   reset X1 CLKI VDD VDD]
+lappend lines [fet RX2   reset X2 CLKI VDD VDD]
+
+# Inverters buffer the latch outputs, so that the SR latch loads both
+# alike whatever its state.
+lappend lines [fet IVN1 inverter_n SET QN VSS VSS]
+lappend lines [fet IVP1 inverter_p SET QN VDD VDD]
+lappend lines [fet IVN2 inverter_n CLR QP VSS VSS]
+lappend lines [fet IVP2 inverter_p CLR QP VDD VDD]
+
+# NOR SR latch: SET drives OUT high, CLR low
+lappend lines [fet NRN1 nor_n OUT  CLR  VSS VSS]
+lappend lines [fet NRN2 nor_n OUT  OUTB VSS VSS]
+lappend lines [fet NRP1 nor_p NR1  CLR  VDD VDD]
+lappend lines [fet NRP2 nor_p OUT  OUTB NR1 VDD]
+lappend lines [fet NSN1 nor_n OUTB SET  VSS VSS]
+lappend lines [fet NSN2 nor_n OUTB OUT  VSS VSS]
+lappend lines [fet NSP1 nor_p NS1  SET  VDD VDD]
+lappend lines [fet NSP2 nor_p OUTB OUT  NS1 VDD]
+
+# ladder unit, and decoupling of both reference inputs
+lappend lines [res UNIT unit LADDER REFP]
+lappend lines [fet DECP decap VSS REFP VSS VSS]
+lappend lines [fet DECN decap VSS REFN VSS VSS]
+
+puts [cellgen::subckt $cell [dict get $p ports] [join $lines \n]]

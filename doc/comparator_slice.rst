@@ -1,0 +1,328 @@
+..
+   ------------------------------------------------------------------------
+   comparator_slice.rst              flash comparator slice datasheet
+   ------------------------------------------------------------------------
+
+Flash comparator slice
+======================
+
+1 Design
+--------
+
+The slice is one comparator of the 5-bit flash converter, with its share of
+the reference ladder. It decides whether INP − INN exceeds REFP − REFN and
+holds the decision on OUT until the next one. It is drawn only from the kit's
+nfet_01v8, pfet_01v8 and res_high_po, and its schematic is generated from
+cells/comparator_slice/params.tcl by cells/comparator_slice/schematic.tcl. The
+layout is not drawn yet, so every figure below is of the schematic.
+
+The pre-amplifier is the four-input stage of the thesis "10-Bit 60 MS/s
+Two-Step Flash ADC Design" (section 2.2.1.2). Pair A compares INP with REFP
+on tail SA, and pair B compares INN with REFN on tail SB. The INP and REFN
+drains share the load on DN, and the REFP and INN drains share the load on
+DP, so DP − DN is proportional to (INP − INN) − (REFP − REFN). Each tail
+mirrors 20 µA from VBN. The loads are res_high_po resistors of about 21 kΩ,
+so the output common mode sits about 0.42 V below VDD. The quad works in weak
+inversion (W / L of 69) for the highest gain the load drop allows.
+
+A StrongARM latch takes DP and DN on its NMOS input pair. It is reset with
+its outputs and inner nodes high while CLK is low, and it decides while CLK
+is high. Its outputs drive two inverters, and only the inverters drive the NOR
+SR latch that holds OUT, so that the SR latch's state does not load the two
+latch outputs unequally. Two inverters buffer CLK inside the slice.
+
+One ladder unit (res_high_po 1.41 µm wide, about 1 kΩ) runs from LADDER to
+REFP. A MOS capacitor of about 2 pF (nfet_01v8 with source, drain and body on
+VSS) decouples REFP, and a second one decouples REFN. The plan asked for one
+capacitor on REFP of about 0.5 pF. The bench showed that the full-scale input
+step at the falling CLK edge, coupled through the quad's reference devices,
+is the larger disturbance of the taps, and that REFN needs decoupling as much
+as REFP. The design review's section 4 records this change and its findings.
+
+2 Ports
+-------
+
+The ports are listed below in the order of the schematic's subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.62 V to 1.98 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - INP
+     - input
+     - positive input
+   * - INN
+     - input
+     - negative input
+   * - REFP
+     - inout
+     - own tap k, top end of the slice's ladder unit
+   * - LADDER
+     - inout
+     - far end of the ladder unit, tap k − 1 for k ≤ 16 and tap k + 1 for
+       k ≥ 17
+   * - REFN
+     - input
+     - opposite tap 32 − k
+   * - CLK
+     - input
+     - clock, evaluate while high
+   * - VBN
+     - input
+     - tail bias, the gate of a mirror carrying 10 µA in two tail fingers
+   * - OUT
+     - output
+     - high when INP − INN > REFP − REFN, held until the next decision
+
+3 Sizes
+-------
+
+The devices are sized as follows. Every finger is a separate device in the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 26 26
+
+   * - Group
+     - Device
+     - Finger (µm)
+     - Fingers
+   * - Quad, each of INP, REFP, INN, REFN
+     - nfet_01v8
+     - 8.28 / 0.48
+     - 4
+   * - Tails A and B
+     - nfet_01v8
+     - 5.0 / 1.0
+     - 4 each
+   * - Loads N and P
+     - res_high_po
+     - 0.69 wide, l = 43.6
+     - 1 each
+   * - Latch tail
+     - nfet_01v8
+     - 2.0 / 0.15
+     - 2
+   * - Latch input pair
+     - nfet_01v8
+     - 2.0 / 0.5
+     - 2 each
+   * - Latch cross-coupled
+     - nfet_01v8, pfet_01v8
+     - 2.0 / 0.3
+     - 1 each
+   * - Latch reset
+     - pfet_01v8
+     - 0.5 / 0.15
+     - 1 each, 4 devices
+   * - Inverters
+     - nfet_01v8, pfet_01v8
+     - 0.5 / 0.15, 1.0 / 0.15
+     - 1 each
+   * - NOR SR latch
+     - nfet_01v8, pfet_01v8
+     - 0.5 / 0.15, 2.0 / 0.15
+     - 1 each
+   * - Clock buffer
+     - nfet_01v8, pfet_01v8
+     - 1.0 / 0.15, 2.0 / 0.15
+     - 1 each, 2 stages
+   * - Ladder unit
+     - res_high_po
+     - 1.41 wide, l = 3.135
+     - 1
+   * - REFP and REFN capacitors
+     - nfet_01v8
+     - 8.0 / 2.0
+     - 15 each
+
+The quad's finger width comes from the sizing package lib/mismatch
+(doc/mismatch.rst). ``tclsh tools/size_quad.tcl`` gives the narrowest finger
+of 0.48 µm length, in four fingers, whose pair has a threshold-difference
+sigma of at most ``quad_sigma`` = 1.35 mV by the kit's own mismatch formula.
+That is 8.28 µm, and ``tools/size_quad.tcl check``, run by the tests, fails
+wherever params.tcl differs from it. The quad then contributes √2 × 1.35 =
+1.91 mV of input-referred offset sigma.
+
+4 Testbench
+-----------
+
+The bench ``slice`` (benches/slice.sp) prints every figure of the
+specification in one ngspice run. The slice sits at tap ``tap`` of a 32-unit
+ladder of res_high_po units (1.41 µm, l = 3.135 µm) between ideal sources of
+0.875 V and 1.325 V. The unit that the slice holds is cut out of the bench's
+ladder, REFP goes to tap k, REFN to tap 32 − k and LADDER to the far end of
+the slice's unit. IBIAS is an ideal 10 µA into a diode of two tail fingers.
+CLK runs at 60 MHz with 100 ps edges. The differential input is applied about
+VCM = 1.1 V and moves only at a falling CLK edge, with a 100 ps ramp. OUT
+carries 10 fF.
+
+Each evaluation is one transient from the operating point. A history cycle
+of full-scale input (−0.45 V or +0.45 V) is evaluated first, the input then
+moves to the test value at the falling edge, and OUT is read 5 ns after the
+next rising edge. The test value is set with ``alter`` on a source, so that
+one parse of the netlist, and so one mismatch sample, serves the whole run.
+The run proceeds as follows.
+
+1. The trip point from below is bisected from a bracket of ±50 mV about the
+   ideal threshold (k − 16) × 28.125 mV, after a low history, in 11 steps to
+   0.05 mV. The low end of the bracket must decide low and the high end high,
+   or the run prints no figure. The figure is never clipped to the bracket.
+2. The trip point from above is bisected in the same way after a high
+   history.
+3. ``vos_mv`` is the midpoint of the two trip points less the ideal threshold,
+   and ``hyst_mv`` the absolute difference of the two.
+4. ``tdec_ns`` is the larger of two delays from CLK at 50 % to OUT at 50 %: a
+   rising OUT 1 mV above the trip point from below after a low history, and a
+   falling OUT 1 mV below the trip point from above after a high history.
+5. ``kick_mv`` is the largest deviation of REFP or REFN from its operating
+   point value over the cycle under test of the two runs of step 4, in which
+   the decision toggles. Those runs continue 3 ns past the next falling edge.
+6. ``pre_gain`` is the change of DP − DN over a step of 2 mV about the
+   midpoint of the trip points, from two operating points with CLK low.
+7. ``power_uw`` is −mean(i(VDD)) × VDD over 8 cycles in which the input
+   toggles a full scale about the threshold every cycle, so the decision
+   toggles every cycle. The ladder and bias currents come from their own
+   sources and are not counted.
+
+A run takes 13.4 s on one core of this machine (tt, tap 16, from the command
+``taskset -c 3 ngspice -b run.sp`` in the sign-off run's folder, with one
+thread). The plan's budget is 10 s.
+
+5 Specification
+---------------
+
+The specification is the locked file signoff/comparator_slice.limits.toml, to
+which signoff/comparator_slice.toml adds the two gain rows of the design
+review's DR-5. Plain rows run at all seven corners at 1.62 V and at taps 1,
+16 and 31. Monte Carlo rows run 40 samples at tt, ss_cold and ff_hot at tap
+31. The figures below come from the run of ``signoff run
+signoff/comparator_slice.toml`` on this revision, which judged every row on
+the schematic because the layout is not drawn, and are the worst over all
+corners, taps and samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 18 40
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+   * - offset_sigma
+     - at most 4 mV
+     - 2.96 mV
+     - ff_hot (tt 2.51 mV, ss_cold 2.27 mV)
+   * - offset_systematic
+     - within ±1 mV
+     - −0.29 mV
+     - ss_hot, tap 1
+   * - hysteresis
+     - at most 1 mV
+     - 0.63 mV
+     - ss_hot, tap 1
+   * - hysteresis_mc
+     - at most 1 mV
+     - 0.73 mV
+     - ss_cold, tap 31
+   * - decision_time
+     - at most 3 ns
+     - 1.39 ns
+     - ff_cold, tap 31
+   * - decision_time_mc
+     - at most 3 ns
+     - 1.22 ns
+     - ss_cold, tap 31
+   * - kickback
+     - at most 5 mV
+     - 4.29 mV
+     - ss_hot, tap 1
+   * - kickback_mc
+     - at most 5 mV
+     - 4.24 mV
+     - ff_hot, tap 31
+   * - power
+     - at most 150 µW
+     - 76.1 µW
+     - ff_hot, tap 16
+   * - power_mc
+     - at most 150 µW
+     - 78.5 µW
+     - ff_hot, tap 31
+   * - pre_gain_hot
+     - at least 3
+     - 3.24
+     - ff_hot, taps 1 and 31
+   * - pre_gain_room
+     - at least 4
+     - 4.23
+     - fs, taps 1 and 31
+   * - area (stretch)
+     - at most 1000 µm²
+     - not measured
+     - no layout
+
+Every row is met on the schematic. The rows stay open in signoff/pending
+until they are judged on the extracted layout.
+
+6 Budgets
+---------
+
+The plan budgets each figure below its row. The figures on the schematic
+compare with those budgets as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 24 24
+
+   * - Figure
+     - Budget
+     - Schematic
+     - Status
+   * - Offset sigma
+     - 2.5 mV at tt, 2.9 mV at ff_hot
+     - 2.51 mV, 2.96 mV
+     - just over both
+   * - Power
+     - 110 µW
+     - 76 µW
+     - within
+   * - Decision time
+     - 1.2 ns at ss_cold
+     - 0.93 ns at ss_cold, 1.39 ns at ff_cold
+     - within at ss_cold
+   * - Kickback
+     - 2.5 mV
+     - 4.3 mV
+     - missed
+   * - Hysteresis
+     - 0.3 mV
+     - 0.63 mV plain, 0.73 mV with mismatch
+     - missed
+
+The kickback budget assumed the latch's charge alone. The input step, coupled
+through the quad's reference devices, now sets the kick at taps 1 and 31,
+while the latch's kick at tap 16 is 1.6 to 2.1 mV. The hysteresis at taps 1
+and 31 comes from the same step. A probe at ss_hot, tap 1, with the input
+at the trip point just before the evaluation, found REFP − REFN 0.43 mV apart
+between the two histories and DP − DN 2.9 mV apart, which is 0.72 mV at the
+input. The rising OUT is slower than the falling one (1.39 ns against 0.56 ns
+at ff_cold), because it passes both NOR gates of the SR latch.
+
+The offset sigma compares with the sizing package's prediction as follows.
+The quad gives 1.91 mV. The latch input pair, two fingers of 2.0 × 0.5 µm,
+has a pair sigma of 4.11 mV in the fitted table of lib/mismatch, or 0.96 mV
+at the input with the pre-amplifier gain of 4.28 at tt. Together they predict
+2.14 mV against the Monte Carlo's 2.51 mV at tt, 15 % lower. The prediction
+leaves out the loads and the latch's cross-coupled devices, and the
+difference was not divided among them.

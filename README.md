@@ -18,7 +18,10 @@ together with five test cells (prim_pair, prim_quad, prim_guard, prim_mirror
 and prim_ladder) that are signed off in signoff/primitives.toml with
 capacitance-imbalance, mirror-ratio and ladder-spread benches. The project's
 own guard-ring check, tools/check_guard_rings, runs on every built layout. The
-comparator slice and the flash converter are not built yet.
+comparator slice is designed on its schematic, with its input quad sized by
+the mismatch package lib/mismatch, and meets every row of its specification
+there (signoff/comparator_slice.toml); its layout is not drawn yet. The flash
+converter is not built yet.
 
 ## 1 Use
 
@@ -33,8 +36,10 @@ make test   # the project's own tests, then the same sign-off
 netlist and runs `signoff run` on every configuration. `make test` runs the
 project's own tests first. They check the primitives' errors and terminals
 in a plain tclsh, run Magic's full design rules over 25 primitive variants,
-run the benches with ngspice on netlists whose imbalance is known, and test
-the guard-ring check on small layouts drawn for it. The guard-ring check then
+run the benches with ngspice on netlists whose imbalance is known, compare
+the slice bench's figures with hand figures and second simulations, check
+the mismatch package against a Monte Carlo, and test the guard-ring check on
+small layouts drawn for it. The guard-ring check then
 runs on every built layout (`make rings`). CI runs `bash .ci/run`, which installs what is
 missing, prints signoff/pending and calls `make test`. Build output goes to
 build/ and is not committed.
@@ -67,16 +72,18 @@ The magicrc lies at $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc.
 
 The repository is laid out as follows.
 
-| Path        | Contents                                                            |
-|-------------|---------------------------------------------------------------------|
-| lib/tiles   | layout primitive package `tiles`                                    |
-| lib/cellgen | package `cellgen`, parameter files and SPICE schematics of cells    |
-| cells/NAME  | params.tcl, schematic.tcl and layout.tcl of each cell               |
-| benches     | ngspice testbenches, and probes/ for studies outside sign-off       |
-| signoff     | configurations, locked limits copies, pending                       |
-| tools       | Magic driver that writes one cell's GDS, the guard-ring check       |
-| tests       | own tests (tcltest and Python), inputs in cases/, faults in faults/ |
-| doc         | datasheets and the design review (reStructuredText)                 |
+| Path         | Contents                                                            |
+|--------------|---------------------------------------------------------------------|
+| lib/tiles    | layout primitive package `tiles`                                    |
+| lib/cellgen  | package `cellgen`, parameter files and SPICE schematics of cells    |
+| lib/mismatch | package `mismatch`, mismatch-area sizing and the kit's A_VT table   |
+| cells/NAME   | params.tcl, schematic.tcl and layout.tcl of each cell               |
+| benches      | ngspice testbenches, characterise/ for the A_VT table, probes/      |
+| signoff      | configurations, locked limits copies, pending                       |
+| tools        | Magic driver, the guard-ring check, the quad sizing                 |
+| tests        | own tests (tcltest and Python), inputs in cases/, faults in faults/ |
+| doc          | datasheets and the design review (reStructuredText)                 |
 
-The primitive library datasheet gives the procedures, their errors and the
-test cells. The architecture gives the plan for the blocks that follow.
+The datasheets are doc/tiles.rst (the primitive library, its errors and test
+cells), doc/mismatch.rst (the sizing package) and doc/comparator_slice.rst
+(the slice). The architecture gives the plan for the blocks that follow.
