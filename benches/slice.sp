@@ -218,70 +218,72 @@ foreach hist -0.45 0.45
   let n = n + 1
 end
 
-* Decision time, rising an overdrive (1 mV) above the trip point after a
-* low cycle and falling that much below it after a high one.  Both runs go on past the next
-* falling edge, and the reference taps are watched from the edge under
-* test to the end.
-let n = 0
-foreach hist -0.45 0.45
-  alter vhist dc = $hist
-  if n eq 0
-    let level = trip_low + over
-  else
-    let level = trip_high - over
+* The rest runs only on a trip point found in its bracket.
+if bad eq 0
+
+  * Decision time, rising an overdrive (1 mV) above the trip point after a
+  * low cycle and falling that much below it after a high one.  Both runs go
+  * on past the next falling edge, and the reference taps are watched over
+  * the whole cycle under test, from the falling edge where the input moves.
+  let n = 0
+  foreach hist -0.45 0.45
+    alter vhist dc = $hist
+    if n eq 0
+      let level = trip_low + over
+    else
+      let level = trip_high - over
+    end
+    alter vtest dc = $&level
+    tran 50p $&tkick
+    meas tran tclk when v(clk)=$&half rise=2
+    if n eq 0
+      meas tran tout when v(out)=$&half rise=1 td=$&tchange
+    else
+      meas tran tout when v(out)=$&half fall=1 td=$&tchange
+    end
+    let window = time gt $&tchange
+    let kp = vecmax(abs(v(refp) - $&dc_refp) * window)
+    let kn = vecmax(abs(v(refn) - $&dc_refn) * window)
+    if n eq 0
+      let const.t_rise = tout - tclk
+      let const.k_rise = kp gt kn ? kp : kn
+    else
+      let const.t_fall = tout - tclk
+      let const.k_fall = kp gt kn ? kp : kn
+    end
+    destroy all
+    setplot const
+    let n = n + 1
   end
-  alter vtest dc = $&level
-  tran 50p $&tkick
-  meas tran tclk when v(clk)=$&half rise=2
-  if n eq 0
-    meas tran tout when v(out)=$&half rise=1 td=$&tchange
-  else
-    meas tran tout when v(out)=$&half fall=1 td=$&tchange
-  end
-  let window = time gt $&tchange
-  let kp = vecmax(abs(v(refp) - $&dc_refp) * window)
-  let kn = vecmax(abs(v(refn) - $&dc_refn) * window)
-  if n eq 0
-    let const.t_rise = tout - tclk
-    let const.k_rise = kp gt kn ? kp : kn
-  else
-    let const.t_fall = tout - tclk
-    let const.k_fall = kp gt kn ? kp : kn
-  end
+
+  * pre-amplifier gain at the trip point, CLK low
+  let level = (trip_low + trip_high) / 2 - 1e-3
+  alter vhist dc = $&level
+  op
+  let const.oa = v(xdut.dp) - v(xdut.dn)
   destroy all
   setplot const
-  let n = n + 1
-end
+  let level = (trip_low + trip_high) / 2 + 1e-3
+  alter vhist dc = $&level
+  op
+  let const.ob = v(xdut.dp) - v(xdut.dn)
+  destroy all
+  setplot const
 
-* pre-amplifier gain at the trip point, CLK low
-let level = (trip_low + trip_high) / 2 - 1e-3
-alter vhist dc = $&level
-op
-let const.oa = v(xdut.dp) - v(xdut.dn)
-destroy all
-setplot const
-let level = (trip_low + trip_high) / 2 + 1e-3
-alter vhist dc = $&level
-op
-let const.ob = v(xdut.dp) - v(xdut.dn)
-destroy all
-setplot const
+  * Power over 8 cycles, the input toggling a full scale about the threshold
+  * every cycle.  The ladder and bias currents come from their own sources.
+  alter vhist dc = $&vth
+  alter vtest dc = $&vth
+  alter vamp dc = 0.45
+  let pfrom = tchange + period
+  let pstop = pfrom + 8 * period
+  tran 50p $&pstop
+  meas tran ivdd avg i(vdd) from=$&pfrom to=$&pstop
+  let const.iavg = ivdd
+  destroy all
+  setplot const
 
-* Power over 8 cycles, the input toggling a full scale about the threshold
-* every cycle.  The ladder and bias currents come from their own sources.
-alter vhist dc = $&vth
-alter vtest dc = $&vth
-alter vamp dc = 0.45
-let pfrom = tchange + period
-let pstop = pfrom + 8 * period
-tran 50p $&pstop
-meas tran ivdd avg i(vdd) from=$&pfrom to=$&pstop
-let const.iavg = ivdd
-destroy all
-setplot const
-
-* figures
-if bad eq 0
+  * figures
   let vos_mv = 1000 * ((trip_low + trip_high) / 2 - vth)
   let hyst_mv = 1000 * abs(trip_high - trip_low)
   let tdec_ns = 1e9 * (t_rise gt t_fall ? t_rise : t_fall)
@@ -292,10 +294,14 @@ if bad eq 0
   let trip_high_mv = 1000 * trip_high
   let tdec_rise_ns = 1e9 * t_rise
   let tdec_fall_ns = 1e9 * t_fall
+  let kick_rise_mv = 1000 * k_rise
+  let kick_fall_mv = 1000 * k_fall
   echo "trip_low_mv = $&trip_low_mv"
   echo "trip_high_mv = $&trip_high_mv"
   echo "tdec_rise_ns = $&tdec_rise_ns"
   echo "tdec_fall_ns = $&tdec_fall_ns"
+  echo "kick_rise_mv = $&kick_rise_mv"
+  echo "kick_fall_mv = $&kick_fall_mv"
   echo "vos_mv = $&vos_mv"
   echo "hyst_mv = $&hyst_mv"
   echo "tdec_ns = $&tdec_ns"

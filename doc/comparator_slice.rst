@@ -29,7 +29,10 @@ A StrongARM latch takes DP and DN on its NMOS input pair. It is reset with
 its outputs and inner nodes high while CLK is low, and it decides while CLK
 is high. Its outputs drive two inverters, and only the inverters drive the NOR
 SR latch that holds OUT, so that the SR latch's state does not load the two
-latch outputs unequally. Two inverters buffer CLK inside the slice.
+latch outputs unequally. Both latch outputs sag to about 0.73 V before the
+losing one recovers, so the inverters switch low, with a wide NMOS and a
+narrow PMOS. With inverters at VDD / 2 the sag pulsed SET and CLR together,
+which delayed a rising OUT. Two inverters buffer CLK inside the slice.
 
 One ladder unit (res_high_po 1.41 µm wide, about 1 kΩ) runs from LADDER to
 REFP. A MOS capacitor of about 2 pF (nfet_01v8 with source, drain and body on
@@ -127,7 +130,7 @@ schematic.
      - 1 each, 4 devices
    * - Inverters
      - nfet_01v8, pfet_01v8
-     - 0.5 / 0.15, 1.0 / 0.15
+     - 1.0 / 0.15, 0.42 / 0.15
      - 1 each
    * - NOR SR latch
      - nfet_01v8, pfet_01v8
@@ -222,7 +225,7 @@ corners, taps and samples.
    * - offset_sigma
      - at most 4 mV
      - 2.96 mV
-     - ff_hot (tt 2.51 mV, ss_cold 2.27 mV)
+     - ff_hot (tt 2.50 mV, ss_cold 2.27 mV)
    * - offset_systematic
      - within ±1 mV
      - −0.29 mV
@@ -233,15 +236,15 @@ corners, taps and samples.
      - ss_hot, tap 1
    * - hysteresis_mc
      - at most 1 mV
-     - 0.73 mV
+     - 0.68 mV
      - ss_cold, tap 31
    * - decision_time
      - at most 3 ns
-     - 1.39 ns
+     - 1.26 ns
      - ff_cold, tap 31
    * - decision_time_mc
      - at most 3 ns
-     - 1.22 ns
+     - 1.51 ns
      - ss_cold, tap 31
    * - kickback
      - at most 5 mV
@@ -253,11 +256,11 @@ corners, taps and samples.
      - ff_hot, tap 31
    * - power
      - at most 150 µW
-     - 76.1 µW
+     - 75.8 µW
      - ff_hot, tap 16
    * - power_mc
      - at most 150 µW
-     - 78.5 µW
+     - 78.2 µW
      - ff_hot, tap 31
    * - pre_gain_hot
      - at least 3
@@ -291,23 +294,23 @@ compare with those budgets as follows.
      - Status
    * - Offset sigma
      - 2.5 mV at tt, 2.9 mV at ff_hot
-     - 2.51 mV, 2.96 mV
-     - just over both
+     - 2.50 mV, 2.96 mV
+     - met at tt, just over at ff_hot
    * - Power
      - 110 µW
      - 76 µW
      - within
    * - Decision time
      - 1.2 ns at ss_cold
-     - 0.93 ns at ss_cold, 1.39 ns at ff_cold
-     - within at ss_cold
+     - 1.13 ns at ss_cold, 1.26 ns at ff_cold, 1.51 ns with mismatch
+     - within at ss_cold without mismatch
    * - Kickback
      - 2.5 mV
      - 4.3 mV
      - missed
    * - Hysteresis
      - 0.3 mV
-     - 0.63 mV plain, 0.73 mV with mismatch
+     - 0.63 mV plain, 0.68 mV with mismatch
      - missed
 
 The kickback budget assumed the latch's charge alone. The input step, coupled
@@ -316,13 +319,63 @@ while the latch's kick at tap 16 is 1.6 to 2.1 mV. The hysteresis at taps 1
 and 31 comes from the same step. A probe at ss_hot, tap 1, with the input
 at the trip point just before the evaluation, found REFP − REFN 0.43 mV apart
 between the two histories and DP − DN 2.9 mV apart, which is 0.72 mV at the
-input. The rising OUT is slower than the falling one (1.39 ns against 0.56 ns
+input. The rising OUT is slower than the falling one (1.26 ns against 0.90 ns
 at ff_cold), because it passes both NOR gates of the SR latch.
 
 The offset sigma compares with the sizing package's prediction as follows.
 The quad gives 1.91 mV. The latch input pair, two fingers of 2.0 × 0.5 µm,
 has a pair sigma of 4.11 mV in the fitted table of lib/mismatch, or 0.96 mV
 at the input with the pre-amplifier gain of 4.28 at tt. Together they predict
-2.14 mV against the Monte Carlo's 2.51 mV at tt, 15 % lower. The prediction
+2.14 mV against the Monte Carlo's 2.50 mV at tt, 14 % lower. The prediction
 leaves out the loads and the latch's cross-coupled devices, and the
 difference was not divided among them.
+
+7 Checks of the bench
+---------------------
+
+Each kind of figure the bench prints is compared once with a hand figure or
+a second simulation in tests/slice.test, which runs the bench on the built
+schematic and on variants of it derived inside the test, at tt and tap 16
+unless stated. The figures below come from the run of ``tclsh tests/all.tcl``
+on this revision (15 ngspice runs, 42 s on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Figure
+     - Hand figure or second simulation
+     - Result
+   * - power_uw
+     - Static 2 × 20 µA × 1.62 V = 64.8 µW, and about 10.5 µW of C V² f
+       from about 67 fF switched each cycle
+     - 73.5 µW; the operating point of a second deck gives 63.1 µW static,
+       so 10.3 µW is dynamic
+   * - kick_mv
+     - Charge over tap capacitance: doubling both capacitors gives
+       (4.0 + 0.3) / (8.0 + 0.3) = 0.52 of the kick
+     - 1.97 mV, then 1.08 mV with the capacitors doubled, 0.545
+   * - tdec_ns
+     - Regeneration: each decade of overdrive takes τ ln 10 off while the
+       latch input stays small
+     - 1.27, 0.89 and 0.60 ns at 0.1, 1 and 10 mV, so 0.39 and 0.29 ns a
+       decade (τ about 0.14 ns)
+   * - vos_mv
+     - INP fingers 5 % wider trip n UT ln 1.05 = 1.77 mV low (n = 1.4), REFP
+       fingers 5 % wider as far high; REFP gates moved 40 mV trip at −40 mV
+     - −1.59 mV and +1.59 mV (0.90 of the hand figure), −39.87 mV
+   * - pre_gain
+     - An ac analysis of DP − DN at the trip point with CLK low, and gm R by
+       hand (gm / Id of 27.6 V⁻¹ at n = 1.4, 10 µA, a load of 21.09 kΩ from
+       the kit's model)
+     - 4.2758 against 4.2759 from the ac analysis, and 0.73 of gm R = 5.83
+   * - hyst_mv
+     - The difference of the two printed trip points
+     - equal to the printed figure in every run
+
+The same file checks that a bench run fails, printing no figure, when the
+decision has the wrong sense (INP and INN swapped), when the trip point lies
+outside the ±50 mV bracket (REFP gates moved 60 mV), and when the netlist is
+missing or cut short. It also checks the port order, that every device is a
+kit device with no multiplier and no ideal element, and that the quad's width
+is the one lib/mismatch gives.

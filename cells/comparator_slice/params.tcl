@@ -22,8 +22,8 @@ set params {
     latch_p    {device pfet_01v8 w 2.0 l 0.3 fingers 1}
     reset      {device pfet_01v8 w 0.5 l 0.15 fingers 1}
 
-    inverter_n {device nfet_01v8 w 0.5 l 0.15 fingers 1}
-    inverter_p {device pfet_01v8 w 1.0 l 0.15 fingers 1}
+    inverter_n {device nfet_01v8 w 1.0 l 0.15 fingers 1}
+    inverter_p {device pfet_01v8 w 0.42 l 0.15 fingers 1}
     nor_n      {device nfet_01v8 w 0.5 l 0.15 fingers 1}
     nor_p      {device pfet_01v8 w 2.0 l 0.15 fingers 1}
     clock_n    {device nfet_01v8 w 1.0 l 0.15 fingers 1}

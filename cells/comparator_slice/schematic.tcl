@@ -54,7 +54,9 @@ lappend lines [fet RX1   reset X1 CLKI VDD VDD]
 lappend lines [fet RX2   reset X2 CLKI VDD VDD]
 
 # Inverters buffer the latch outputs, so that the SR latch loads both
-# alike whatever its state.
+# alike whatever its state.  Their switching point is set low, because
+# both latch outputs sag to about 0.73 V before the loser recovers, and
+# an inverter at VDD / 2 then pulsed SET and CLR together.
 lappend lines [fet IVN1 inverter_n SET QN VSS VSS]
 lappend lines [fet IVP1 inverter_p SET QN VDD VDD]
 lappend lines [fet IVN2 inverter_n CLR QP VSS VSS]

@@ -29,6 +29,10 @@ Vinp   inp 0 dc {vcm + vd / 2} ac 0.5
 Vinn   inn 0 dc {vcm - vd / 2} ac 0.5 180
 Cout   out 0 10f
 
+* The SR latch would otherwise rest at its metastable point, where both
+* NOR gates conduct.
+.nodeset v(out) = 0 v(xdut.outb) = {vdd}
+
 * ---------------------------------------------------------------- measure
 .control
 set noaskquit
@@ -37,8 +41,6 @@ let static_uw = -i(vdd) * v(vdd) * 1e6
 echo "static_uw = $&static_uw"
 ac lin 1 1 1
 let gain = real(v(xdut.dp) - v(xdut.dn))
-let gain_imag = imag(v(xdut.dp) - v(xdut.dn))
 echo "ac_gain = $&gain"
-echo "ac_gain_imag = $&gain_imag"
 .endc
 .end
