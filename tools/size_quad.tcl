@@ -2,9 +2,6 @@
 # size_quad.tcl                     pre-amplifier quad from its offset target
 # ------------------------------------------------------------------------
 
-# tclsh tools/size_quad.tcl          prints the quad entry for params.tcl
-# tclsh tools/size_quad.tcl check    fails where params.tcl differs from it
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require cellgen
@@ -18,6 +15,7 @@ set size [mismatch::size -device [dict get $quad device] -sigma [dict get $p qua
 set w [format %g [dict get $size w]]
 set entry [dict replace $quad w $w]
 
+# with "check", fail where params.tcl differs; else print its quad entry
 if {[lindex $argv 0] eq "check"} {
     if {abs([dict get $quad w] - $w) > 1e-9} {
         puts "size_quad: params.tcl has w [dict get $quad w], lib/mismatch gives $w for\
