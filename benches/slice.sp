@@ -143,6 +143,11 @@ Vtchange mark_tchange 0 {tchange}
 Vtedge   mark_tedge   0 {tedge}
 
 * ---------------------------------------------------------------- measure
+* The latch regenerates from a few millivolts, which the default reltol of
+* 1e-3 does not resolve: at ff_cold it read the decision time 50 % long
+* against a run at 1e-5 and 20 ps steps, where 1e-4 agrees within 2 %.
+.options reltol=1e-4
+
 .control
 set noaskquit
 
@@ -180,12 +185,12 @@ foreach hist -0.45 0.45
   let const.lo = vth - 0.05
   let const.hi = vth + 0.05
   alter vtest dc = $&lo
-  tran 50p $&tread
+  tran 200p $&tread
   let const.dlo = v(out)[length(time) - 1] gt half
   destroy all
   setplot const
   alter vtest dc = $&hi
-  tran 50p $&tread
+  tran 200p $&tread
   let const.dhi = v(out)[length(time) - 1] gt half
   destroy all
   setplot const
@@ -200,7 +205,7 @@ foreach hist -0.45 0.45
   repeat 11
     let mid = (lo + hi) / 2
     alter vtest dc = $&mid
-    tran 50p $&tread
+    tran 200p $&tread
     let const.d = v(out)[length(time) - 1] gt half
     destroy all
     setplot const
@@ -234,7 +239,7 @@ if bad eq 0
       let level = trip_high - over
     end
     alter vtest dc = $&level
-    tran 50p $&tkick
+    tran 200p $&tkick
     meas tran tclk when v(clk)=$&half rise=2
     if n eq 0
       meas tran tout when v(out)=$&half rise=1 td=$&tchange
@@ -277,7 +282,7 @@ if bad eq 0
   alter vamp dc = 0.45
   let pfrom = tchange + period
   let pstop = pfrom + 8 * period
-  tran 50p $&pstop
+  tran 200p $&pstop
   meas tran ivdd avg i(vdd) from=$&pfrom to=$&pstop
   let const.iavg = ivdd
   destroy all

@@ -198,9 +198,13 @@ The run proceeds as follows.
    toggles every cycle. The ladder and bias currents come from their own
    sources and are not counted.
 
-A run takes 13.4 s on one core of this machine (tt, tap 16, from the command
-``taskset -c 3 ngspice -b run.sp`` in the sign-off run's folder, with one
-thread). The plan's budget is 10 s.
+A run takes 10.5 s on one core of this machine (ff_cold, tap 31, ``ngspice
+-b run.sp`` on the sign-off run's deck with one thread, while other runs
+shared the machine). The plan's budget is 10 s. The bench runs at reltol
+1e-4 with 200 ps steps. At the default reltol the latch's regeneration from a
+few millivolts was not resolved: at ff_cold the decision time read 1.27 ns
+against 0.84 ns from a run at reltol 1e-5 with 20 ps steps, which the bench
+now matches within 2 %, and the run took 14.3 s.
 
 5 Specification
 ---------------
@@ -224,8 +228,8 @@ corners, taps and samples.
      - Where
    * - offset_sigma
      - at most 4 mV
-     - 2.96 mV
-     - ff_hot (tt 2.50 mV, ss_cold 2.27 mV)
+     - 2.94 mV
+     - ff_hot (tt 2.48 mV, ss_cold 2.28 mV)
    * - offset_systematic
      - within ±1 mV
      - −0.29 mV
@@ -236,15 +240,15 @@ corners, taps and samples.
      - ss_hot, tap 1
    * - hysteresis_mc
      - at most 1 mV
-     - 0.68 mV
-     - ss_cold, tap 31
+     - 0.44 mV
+     - tt, tap 31
    * - decision_time
      - at most 3 ns
-     - 1.26 ns
-     - ff_cold, tap 31
+     - 1.18 ns
+     - ss_cold, tap 31
    * - decision_time_mc
      - at most 3 ns
-     - 1.51 ns
+     - 1.22 ns
      - ss_cold, tap 31
    * - kickback
      - at most 5 mV
@@ -252,7 +256,7 @@ corners, taps and samples.
      - ss_hot, tap 1
    * - kickback_mc
      - at most 5 mV
-     - 4.24 mV
+     - 4.26 mV
      - ff_hot, tap 31
    * - power
      - at most 150 µW
@@ -294,7 +298,7 @@ compare with those budgets as follows.
      - Status
    * - Offset sigma
      - 2.5 mV at tt, 2.9 mV at ff_hot
-     - 2.50 mV, 2.96 mV
+     - 2.48 mV, 2.94 mV
      - met at tt, just over at ff_hot
    * - Power
      - 110 µW
@@ -302,15 +306,15 @@ compare with those budgets as follows.
      - within
    * - Decision time
      - 1.2 ns at ss_cold
-     - 1.13 ns at ss_cold, 1.26 ns at ff_cold, 1.51 ns with mismatch
-     - within at ss_cold without mismatch
+     - 1.18 ns at ss_cold, 1.22 ns with mismatch
+     - within without mismatch
    * - Kickback
      - 2.5 mV
      - 4.3 mV
      - missed
    * - Hysteresis
      - 0.3 mV
-     - 0.63 mV plain, 0.68 mV with mismatch
+     - 0.63 mV plain, 0.44 mV with mismatch
      - missed
 
 The kickback budget assumed the latch's charge alone. The input step, coupled
@@ -319,14 +323,14 @@ while the latch's kick at tap 16 is 1.6 to 2.1 mV. The hysteresis at taps 1
 and 31 comes from the same step. A probe at ss_hot, tap 1, with the input
 at the trip point just before the evaluation, found REFP − REFN 0.43 mV apart
 between the two histories and DP − DN 2.9 mV apart, which is 0.72 mV at the
-input. The rising OUT is slower than the falling one (1.26 ns against 0.90 ns
-at ff_cold), because it passes both NOR gates of the SR latch.
+input. The rising OUT is slower than the falling one (1.18 ns against 1.06 ns
+at ss_cold, tap 31), because it passes both NOR gates of the SR latch.
 
 The offset sigma compares with the sizing package's prediction as follows.
 The quad gives 1.91 mV. The latch input pair, two fingers of 2.0 × 0.5 µm,
 has a pair sigma of 4.11 mV in the fitted table of lib/mismatch, or 0.96 mV
 at the input with the pre-amplifier gain of 4.28 at tt. Together they predict
-2.14 mV against the Monte Carlo's 2.50 mV at tt, 14 % lower. The prediction
+2.14 mV against the Monte Carlo's 2.48 mV at tt, 14 % lower. The prediction
 leaves out the loads and the latch's cross-coupled devices, and the
 difference was not divided among them.
 
@@ -337,7 +341,7 @@ Each kind of figure the bench prints is compared once with a hand figure or
 a second simulation in tests/slice.test, which runs the bench on the built
 schematic and on variants of it derived inside the test, at tt and tap 16
 unless stated. The figures below come from the run of ``tclsh tests/all.tcl``
-on this revision (15 ngspice runs, 42 s on 8 cores).
+on this revision (15 ngspice runs, 44 s on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -350,7 +354,7 @@ on this revision (15 ngspice runs, 42 s on 8 cores).
      - Static 2 × 20 µA × 1.62 V = 64.8 µW, and about 10.5 µW of C V² f
        from about 67 fF switched each cycle
      - 73.5 µW; the operating point of a second deck gives 63.1 µW static,
-       so 10.3 µW is dynamic
+       so 10.4 µW is dynamic
    * - kick_mv
      - Charge over tap capacitance: doubling both capacitors gives
        (4.0 + 0.3) / (8.0 + 0.3) = 0.52 of the kick
@@ -358,8 +362,10 @@ on this revision (15 ngspice runs, 42 s on 8 cores).
    * - tdec_ns
      - Regeneration: each decade of overdrive takes τ ln 10 off while the
        latch input stays small
-     - 1.27, 0.89 and 0.60 ns at 0.1, 1 and 10 mV, so 0.39 and 0.29 ns a
-       decade (τ about 0.14 ns)
+     - 1.22, 0.85 and 0.59 ns at 0.1, 1 and 10 mV, so 0.37 and 0.26 ns a
+       decade (τ of 0.16 and 0.11 ns). The case allows the two decades to
+       differ by 40 % and they differ by 45 %, so it stands as a listed
+       miss.
    * - vos_mv
      - INP fingers 5 % wider trip n UT ln 1.05 = 1.77 mV low (n = 1.4), REFP
        fingers 5 % wider as far high; REFP gates moved 40 mV trip at −40 mV

@@ -11,9 +11,14 @@ set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spi
 set work [file join $root build tests bench]
 file mkdir $work
 
-# nproc alone would follow OMP_NUM_THREADS, which holds each run to one thread
+# ngspice takes its thread count from the .spiceinit of its working
+# directory, not from OMP_NUM_THREADS, so every run starts in work.
+# nproc alone would follow OMP_NUM_THREADS.
 set ::env(OMP_NUM_THREADS) 1
 set jobs [exec nproc --all]
+set f [open [file join $work .spiceinit] w]
+puts $f "set num_threads=1"
+close $f
 
 # The deck's title line is replaced by a header holding the models, the
 # netlist and vdd, as sign-off supplies them.
@@ -46,6 +51,8 @@ proc prefetch {runs} {
         lappend queue [list $key [file rootname [file tail $netlist]] [deck_for $deck $netlist $vdd]]
     }
     set ::running 0
+    set here [pwd]
+    cd $::work
     while {[llength $queue] || $::running} {
         while {$::running < $::jobs && [llength $queue]} {
             set queue [lassign $queue item]
@@ -58,6 +65,7 @@ proc prefetch {runs} {
         }
         vwait ::finished
     }
+    cd $here
 }
 
 proc collect {pipe key name} {

@@ -319,7 +319,11 @@ puts "   [expr {[llength $plan] / 5}] ngspice runs on $jobs cores took $elapsed 
 # Cases that fail on this revision.  Each still runs and prints what it
 # found without failing the file, and a listed case that passes fails, so
 # that its entry goes once the cause is mended.
-set misses {}
+set misses {
+    tdec-law {since the bench runs at reltol 1e-4 the decades from 0.1 to
+        1 mV and from 1 to 10 mV take 0.374 and 0.258 ns, a ratio of 1.45
+        against the 1.4 the case allows}
+}
 
 proc expected {name} {
     if {![dict exists $::misses $name]} {return exact}

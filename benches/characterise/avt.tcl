@@ -24,7 +24,7 @@ namespace eval avt {
 
 source [file join $avt::root lib mismatch mismatch.tcl]
 
-# one thread for each ngspice run
+# one thread for each ngspice run, with the .spiceinit of each deck
 set ::env(OMP_NUM_THREADS) 1
 
 proc avt::models {} {
@@ -51,6 +51,7 @@ proc avt::check {w l fingers samples seed} {
 proc avt::deck {directory name w l fingers samples seed} {
     variable here
     avt::check $w $l $fingers $samples $seed
+    set directory [file normalize $directory]
     file mkdir $directory
 
     set pairs [file join $directory $name.pairs.spice]
@@ -71,6 +72,12 @@ proc avt::deck {directory name w l fingers samples seed} {
     set lines [split [read $f] \n]
     close $f
     set deck [file join $directory $name.sp]
+
+    # ngspice takes its thread count from the .spiceinit of its working
+    # directory, not from OMP_NUM_THREADS
+    set init [open [file join $directory .spiceinit] w]
+    puts $init "set num_threads=1"
+    close $init
     set out [open $deck w]
     puts $out "* avt.sp, $samples pairs of $fingers x $w x $l um, seed $seed"
     puts $out ".lib [avt::models] tt_mm"
@@ -94,7 +101,10 @@ proc avt::run {decks} {
     while {[llength $queue] || $running} {
         while {$running < $jobs && [llength $queue]} {
             set queue [lassign $queue deck]
+            set here [pwd]
+            cd [file dirname $deck]
             set pipe [open "|ngspice -b [list $deck] 2>@1"]
+            cd $here
             fconfigure $pipe -blocking 0
             set result($pipe) [list $deck [clock milliseconds] ""]
             fileevent $pipe readable [list avt::collect $pipe]
