@@ -385,3 +385,43 @@ outside the ±50 mV bracket (REFP gates moved 60 mV), and when the netlist is
 missing or cut short. It also checks the port order, that every device is a
 kit device with no multiplier and no ideal element, and that the quad's width
 is the one lib/mismatch gives.
+
+8 Crossings
+-----------
+
+The slice's bench was run once outside CI at the crossings of the ranges in
+the plan's section 7.5, on the schematic and without mismatch. Slow and cold
+and fast and hot at 1.62 V are the corners ss_cold and ff_hot of section 5.
+The two crossings of passives against transistors are in
+signoff/crossings.toml, run with ``signoff sim signoff/crossings.toml slice
+--schematic --samples 0``, and gave the figures below, worst over taps 1, 16
+and 31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Crossing
+     - vos_mv
+     - hyst_mv
+     - kick_mv
+     - pre_gain
+   * - ss, 27 °C, resistors and capacitors low
+     - −0.02 to 0.02
+     - 0.10
+     - 3.65
+     - 3.60
+   * - ff, 27 °C, resistors and capacitors high
+     - −0.22 to 0.22
+     - 0.49
+     - 4.18
+     - 4.87
+
+Decision time was at most 1.11 ns and power at most 73.7 µW at both. Every
+plain row of the specification holds at both crossings; the Monte Carlo rows
+were not run there. The gain target of 4 at
+27 °C (DR-5) is missed at ss with low passives, at 3.60, because the load is
+about 10 % below nominal there. Loads 10 % longer (l = 48 µm) raised that
+gain to 3.93 but moved the kick at ss_hot, tap 1, to 6.35 mV and the
+hysteresis there to 0.88 mV, so the change was taken back. The miss stays
+listed in signoff/pending under brief:crossings.

@@ -50,7 +50,8 @@ build/ and is not committed.
 describes it. A configuration counts as signed off only when the last line of
 its run is SIGNOFF PASS. Open items of the specification are listed in
 signoff/pending, which CI prints. The locked specification files
-signoff/*.limits.toml are copies and are never edited.
+signoff/*.limits.toml are copies and are never edited. signoff/crossings.toml
+holds the slice's crossing runs, which are made by hand outside CI.
 
 ## 3 Tools
 
