@@ -320,10 +320,11 @@ compare with those budgets as follows.
 The kickback budget assumed the latch's charge alone. The input step, coupled
 through the quad's reference devices, now sets the kick at taps 1 and 31,
 while the latch's kick at tap 16 is 1.6 to 2.1 mV. The hysteresis at taps 1
-and 31 comes from the same step. A probe at ss_hot, tap 1, with the input
-at the trip point just before the evaluation, found REFP − REFN 0.43 mV apart
-between the two histories and DP − DN 2.9 mV apart, which is 0.72 mV at the
-input. The rising OUT is slower than the falling one (1.18 ns against 1.06 ns
+and 31 comes in part from the same step. A probe deck made from the sign-off
+run's deck at ss_hot, tap 1 (not kept, and run before the inverters were
+resized), with the input at the trip point just before the evaluation, found
+REFP − REFN 0.43 mV apart between the two histories and DP − DN 2.9 mV apart,
+which is 0.72 mV at the input. The rising OUT is slower than the falling one (1.18 ns against 1.06 ns
 at ss_cold, tap 31), because it passes both NOR gates of the SR latch.
 
 The offset sigma compares with the sizing package's prediction as follows.

@@ -209,10 +209,14 @@ below.
 The slice bench showed that the plan's single REFP capacitor cannot meet the
 kickback row at taps 1 and 31. There the full-scale input step at the falling
 CLK edge moves a quad tail node by about 0.43 V, and the reference device of
-that pair put a spike of 27 mV on the undecoupled REFN tap. The slice
-therefore decouples REFN as well, with about 2 pF on each reference (15
+that pair put a spike of 27 mV on the undecoupled REFN tap (a probe deck at
+tt, tap 31, with 1 pF on REFP alone, made from the bench and not kept). The
+slice therefore decouples REFN as well, with about 2 pF on each reference (15
 fingers of 8 × 2 µm each). With 1 pF on each the kick was 5.1 to 6.8 mV at
-taps 1 and 31. With 2 pF on each it is 4.3 mV at worst. The change was given,
+taps 1 and 31 (``signoff sim signoff/comparator_slice.toml slice --schematic
+--samples 0`` with those sizes). With 2 pF on each it is 4.3 mV at worst, in
+the run of ``signoff run signoff/comparator_slice.toml`` that
+doc/comparator_slice.rst section 5 names. The change was given,
 with the requirements and the plan alone, to a reviewer who had no part in
 it. The reviewer's figures come from a numerical model of the ladder and are
 estimates where marked. The findings are listed below.

@@ -350,7 +350,7 @@ proc sizing_copy {name pattern replacement} {
     file delete -force $tree
     file mkdir [file join $tree tools] [file join $tree lib] [file join $tree cells $::cell]
     file copy [file join $::root tools size_quad.tcl] [file join $tree tools]
-    foreach package {cellgen mismatch} {
+    foreach package {cellgen mismatch tiles} {
         file copy [file join $::root lib $package] [file join $tree lib]
     }
     set f [open [file join $::root cells $::cell params.tcl]]

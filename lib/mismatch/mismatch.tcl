@@ -2,6 +2,9 @@
 # mismatch.tcl                      mismatch-area sizing of input pairs
 # ------------------------------------------------------------------------
 
+# the option parser of the layout library, which needs no Magic
+package require tiles
+
 namespace eval mismatch {
     variable grid 5
 
@@ -20,23 +23,6 @@ namespace eval mismatch {
     variable devices {
         nfet_01v8 {avt_device 3.356 abeta 0.0}
     }
-}
-
-proc mismatch::options {defaults arguments proc} {
-    if {[llength $arguments] % 2 != 0} {
-        error "$proc: options come in pairs, got '$arguments'"
-    }
-    set options $defaults
-    foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
-            error "$proc: unknown option '$key' (known: [join [dict keys $defaults] {, }])"
-        }
-        dict set options $key $value
-    }
-    dict for {key value} $options {
-        if {$value eq "-required-"} {error "$proc: option $key is required"}
-    }
-    return $options
 }
 
 # A finite decimal number.  string is double alone would take NaN, Inf
@@ -134,7 +120,7 @@ proc mismatch::fitted {w l} {
 # overdrive is Vgs - Vt (V).
 proc mismatch::area {args} {
     set proc mismatch::area
-    set o [mismatch::options {-avt "" -abeta "" -sigma -required- -overdrive -required-} $args $proc]
+    set o [tiles::options {-avt "" -abeta "" -sigma -required- -overdrive -required-} $args $proc]
     set avt [mismatch::number $proc "coefficient -avt" [dict get $o -avt] zero]
     set abeta [mismatch::number $proc "coefficient -abeta" [dict get $o -abeta] zero]
     set sigma [mismatch::number $proc "target -sigma" [dict get $o -sigma]]
@@ -187,7 +173,7 @@ proc mismatch::required {device avt abeta sigma overdrive wnm lnm} {
 proc mismatch::size {args} {
     variable limits
     set proc mismatch::size
-    set o [mismatch::options {-device "" -avt "" -abeta "" -sigma -required-
+    set o [tiles::options {-device "" -avt "" -abeta "" -sigma -required-
         -overdrive -required- -length "" -width "" -fingers 1} $args $proc]
     lassign [mismatch::coefficients $proc $o] device avt abeta
     set sigma [mismatch::number $proc "target -sigma" [dict get $o -sigma]]
@@ -252,7 +238,7 @@ proc mismatch::meets {device avt abeta sigma overdrive fingers free held step} {
 # um, with the coefficients as for mismatch::size.
 proc mismatch::sigma {args} {
     set proc mismatch::sigma
-    set o [mismatch::options {-device "" -avt "" -abeta "" -overdrive -required-
+    set o [tiles::options {-device "" -avt "" -abeta "" -overdrive -required-
         -width -required- -length -required- -fingers 1} $args $proc]
     lassign [mismatch::coefficients $proc $o] device avt abeta
     set overdrive [mismatch::number $proc "-overdrive" [dict get $o -overdrive]]

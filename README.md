@@ -51,7 +51,7 @@ describes it. A configuration counts as signed off only when the last line of
 its run is SIGNOFF PASS. Open items of the specification are listed in
 signoff/pending, which CI prints. The locked specification files
 signoff/*.limits.toml are copies and are never edited. signoff/crossings.toml
-holds the slice's crossing runs, which are made by hand outside CI.
+holds the slice's crossing runs, which run outside CI.
 
 ## 3 Tools
 
