@@ -295,7 +295,54 @@ estimates where marked. The findings are listed below.
      - benches/slice.sp.
      - Recorded.
 
-5 Open items
+5 Review of the library core
+----------------------------
+
+A review of the primitive library core was run on a fresh clone of main. It
+changed copies of the project in two ways and raised the two cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 22 16 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - Common centroid not shown
+     - With prim_quad's pattern set to ABCDABCD, and prim_pair's and
+       prim_guard's to AABB, the build, the own tests and the sign-off of the
+       primitives all passed. The capacitance rows cannot see a gradient, and
+       nothing checked where each device's fingers sit.
+     - High
+     - tiles::pair, tiles::quad and tiles::mirror return each device's
+       gate-area centroid and the array's centre. With ``-centroid required``
+       a pattern whose device misses the centre by more than one grid step
+       (5 nm) in either axis is refused before anything is drawn, and the
+       message names each such device and its offset. The four test cells
+       require it.
+     - tests/tiles.test centroid-1 to centroid-15. With the patterns above,
+       ``make build`` stops on the refusal, so ``make test`` fails.
+     - Fixed.
+   * - Lone short finger never drawn
+     - In tiles::plan_row the gate strap of a finger group narrower than
+       0.27 µm is widened to ``x1 + need``. Flipping that to ``x1 - need``
+       failed nothing, because no case drew a lone finger shorter than
+       0.27 µm. Drawing one showed two DRC errors as well: the gate lane's li
+       ended 0.07 µm short of the widened contact (li.5), and the dummy pad
+       came 0.20 µm from the widened strap (poly.2).
+     - High
+     - The gate lanes reach every contact, and the dummy pads clear the
+       straps by the poly space.
+     - tests/tiles.test lone-finger-1 to lone-finger-3 (L = 0.15, 0.265 and
+       0.27 µm), and the DRC variants mos_lone, mos_lone_265 and mos_lone_270
+       in tests/magic.test. With the sign flipped, lone-finger-1 and
+       lone-finger-2 fail, and the Magic run stops at mos_lone.
+     - Fixed.
+
+6 Open items
 ------------
 
 Every open row above also stands in signoff/pending, which CI prints.

@@ -60,6 +60,9 @@ Every procedure returns a dict with the keys ``bbox`` and ``terminals``.
 ``bbox`` is the bounding box {x1 y1 x2 y2} in micrometres. ``terminals`` maps
 each terminal name to a dict holding its ``net``, its ``layer`` and its
 ``box`` in micrometres. Routing and pins are meant to use only these boxes.
+The matched arrays (pair, quad and mirror) also return ``centroids``, which maps
+each device letter to its gate-area weighted centroid {x y}, and ``centre``,
+the middle of the box around every real gate, both in micrometres.
 The MOS rows name their terminals after their nets, with gates on m1 pads and
 drains and sources on m2 tracks.
 
@@ -85,22 +88,25 @@ value pair, and an option shown without a default is required.
    * - ``tiles::pair``
      - ``-device``, ``-w`` (one width, or two for A and B), ``-l``,
        ``-fingers`` (4 for each device), ``-pattern`` (ABBA), ``-dummies`` (1),
-       ``-nets`` ({DA DB GA GB S}, five different nets), ``-origin`` ({0 0})
+       ``-nets`` ({DA DB GA GB S}, five different nets), ``-centroid``
+       (any), ``-origin`` ({0 0})
      - A matched pair A and B with a common source, interdigitated by the
        pattern, with dummies at both ends.
    * - ``tiles::quad``
      - ``-device``, ``-w`` (one width, or four for A to D), ``-l``,
        ``-fingers`` (4 for each device), ``-pattern`` (ABCDDCBA),
        ``-dummies`` (1), ``-gates`` ({GA GB GC GD}), ``-drains``
-       ({DA DB DC DD}), ``-sources`` ({SA SB}), ``-origin`` ({0 0})
+       ({DA DB DC DD}), ``-sources`` ({SA SB}), ``-centroid`` (any),
+       ``-origin`` ({0 0})
      - Two pairs in one row, A and B on source SA and C and D on source SB.
        A drain net named by two devices is one track, so the cross coupling
        of the pre-amplifier is drawn in the row.
    * - ``tiles::mirror``
      - ``-device``, ``-w`` (one finger width), ``-l``, ``-ratio`` (N of 1:N),
        ``-pattern`` (from the ratio), ``-dummies`` (1), ``-nets``
-       ({DA DB G S}, G may equal DA), ``-origin`` ({0 0})
-     - A common-centroid current mirror of reference A and output B in rows
+       ({DA DB G S}, G may equal DA), ``-centroid`` (any), ``-origin``
+       ({0 0})
+     - A current mirror of reference A and output B in rows
        stacked by the pattern, with dummy fingers at the row ends and dummy
        rows above and below.
    * - ``tiles::ladder``
@@ -162,6 +168,17 @@ shorted and LVS drops it. In the pair and the quad the dummies are tied to the
 source of the end unit. In ``tiles::mos`` with an odd finger count the right
 end region is a drain, and the right dummies are tied to the drain.
 
+With ``-centroid required`` a pair, quad or mirror is drawn only if every
+device's centroid lies within one grid step (5 nm) of the array's centre in
+both directions. ABBA, ABCDDCBA and the mirror's default patterns pass, also
+with unequal finger widths for each device. ABAB, AABB and ABCDABCD are
+refused and stay available with ``-centroid any``. The test cells require the
+centroid.
+
+The gate strap of a finger group narrower than a poly contact needs (0.27 µm)
+is widened to 0.27 µm about the group's centre. Its lane then reaches the
+widened contact, and a dummy pad on that side keeps the poly space from it.
+
 The diffusion is broken where neighbouring fingers differ in width or where
 the source net changes, between the SA and SB units of the quad. Each side of a
 break gets its own region, spaced by difftap.3. A pair with two widths and a
@@ -171,7 +188,7 @@ n-well extending 0.18 µm beyond its diffusion.
 The mirror's pattern is a list of rows, bottom row first, and each letter is
 again a unit of two fingers. Device A is the reference and B the output. The
 pattern must hold N units of B for each unit of A, its rows must be of equal
-length, and the centroids of A and B must coincide in both directions. Without
+length. Without
 a pattern, an even N gives two equal rows with A in the middle (BBABB over
 BBABB for 1:4), and an odd N gives A at opposite ends (ABBB over BBBA for
 1:3). Every row is a MOS row as above, with the drain of A on a track above
@@ -232,9 +249,17 @@ that raise them.
      - The ratio is not 1:N with N a whole number of at least 1, or the
        pattern does not hold N units of B for each unit of A.
    * - Pattern not common-centroid
+     - pair, quad, mirror
+     - With ``-centroid required``, a device's centroid misses the array's
+       centre by more than 5 nm in x or y. The message names each such
+       device and its offset in micrometres.
+   * - Mirror pattern malformed
      - mirror
-     - The centroids of A and B differ in x or y. A pattern of one row, rows
-       of unequal length and letters other than A and B are also refused.
+     - A pattern of one row, rows of unequal length and letters other than
+       A and B are refused.
+   * - Unknown centroid requirement
+     - pair, quad, mirror
+     - ``-centroid`` is neither required nor any.
    * - Value off the grid or not a number
      - every procedure
      - A width, length, coordinate or ring width is not a number or is not a
@@ -285,7 +310,7 @@ that raise them.
        ladder).
 
 Each error class has a case in the project's own tests, which also check the
-returned terminals and run Magic's full design rules over 25 variants of the
+returned terminals and run Magic's full design rules over 28 variants of the
 primitives (tests/cases/drc_variants.tcl), each in a guard ring.
 
 4 Test cells

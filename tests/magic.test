@@ -21,7 +21,7 @@ foreach {all name count} [regexp -all -inline -line {^variant (\w+) (\d+)$} $log
     dict set counts $name $count
 }
 
-foreach name {mos_odd mos_pfet pair_min pair_widths pair_long quad_preamp
+foreach name {mos_odd mos_lone mos_lone_265 mos_lone_270 mos_pfet pair_min pair_widths pair_long quad_preamp
               quad_skew quad_small quad_short mirror_diode mirror_pfet mirror_odd
               mirror_user wire_m3 ladder_1 ladder_8 ladder_slice ladder_cell
               ladder_mid ladder_bare ladder_wide1 ladder_wide8 ring_p ring_n_wide

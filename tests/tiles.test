@@ -237,9 +237,143 @@ test quad-drains-2 {the two sources break the diffusion} -body {
     list [llength [shapes_of $one ndc]] [llength [shapes_of $two ndc]]
 } -result {11 12}
 
-# ---------------------------------------------------------------- mirror
+# ---------------------------------------------------------------- centroids
 
 set mirror {-device nfet_01v8 -w 2 -l 1}
+
+# offsets of each device from the array's centre, in um
+proc offsets {result} {
+    lassign [dict get $result centre] cx cy
+    set offsets {}
+    foreach device [lsort [dict keys [dict get $result centroids]]] {
+        lassign [dict get $result centroids $device] x y
+        dict set offsets $device [list [format %.3f [expr {$x - $cx}]] [format %.3f [expr {$y - $cy}]]]
+    }
+    return $offsets
+}
+
+# a plan of bare gate boxes, in nm
+proc gate_plan {gates} {
+    dict create shapes {} labels {} terminals {} bbox {} gates $gates
+}
+
+test centroid-1 {ABBA and ABCDDCBA sit on the centre} -body {
+    list [offsets [tiles::result [tiles::plan_pair {*}$nfet]]] \
+         [offsets [tiles::result [tiles::plan_quad {*}$nfet]]]
+} -result {{A {0.000 0.000} B {0.000 0.000}} {A {0.000 0.000} B {0.000 0.000} C {0.000 0.000} D {0.000 0.000}}}
+
+test centroid-2 {unequal finger widths keep the centroid} -body {
+    set pair [tiles::result [tiles::plan_pair -device nfet_01v8 -w {1 0.75} -l 0.15 -centroid required]]
+    set quad [tiles::result [tiles::plan_quad -device nfet_01v8 -w {3 4 4 4} -l 1 -centroid required]]
+    list [offsets $pair] [offsets $quad]
+} -result {{A {0.000 0.000} B {0.000 0.000}} {A {0.000 0.000} B {0.000 0.000} C {0.000 0.000} D {0.000 0.000}}}
+
+test centroid-3 {centroids and centre move with the origin} -body {
+    set a [tiles::result [tiles::plan_quad {*}$nfet]]
+    set b [tiles::result [tiles::plan_quad {*}$nfet -origin {10 -5}]]
+    list [expr {[lindex [dict get $b centre] 0] - [lindex [dict get $a centre] 0]}] \
+         [expr {[lindex [dict get $b centroids] 1 1] - [lindex [dict get $a centroids] 1 1]}]
+} -result {10.0 -5.0}
+
+test centroid-4 {ABCDABCD refused where the centroid is required} -body {
+    refusal {tiles::quad {*}$nfet -pattern ABCDABCD -centroid required}
+} -match regexp -result {pattern 'ABCDABCD' is not common-centroid: A off by \(-[0-9.]+, 0.000\) um, B off by \(-[0-9.]+, 0.000\) um, C off by \([0-9.]+, 0.000\) um, D off by \([0-9.]+, 0.000\) um$}
+
+test centroid-5 {AABB refused where the centroid is required} -body {
+    refusal {tiles::pair {*}$nfet -pattern AABB -centroid required}
+} -match regexp -result {pattern 'AABB' is not common-centroid: A off by \(-[0-9.]+, 0.000\) um, B off by \([0-9.]+, 0.000\) um$}
+
+test centroid-6 {ABAB refused where the centroid is required} -body {
+    refusal {tiles::pair {*}$nfet -pattern ABAB -centroid required}
+} -match glob -result {*pattern 'ABAB' is not common-centroid: A off by (-0.*, 0.000) um, B off by (0.*, 0.000) um}
+
+test centroid-7 {the same patterns are drawn where it is not required} -body {
+    list [expr {[draws {tiles::quad {*}$nfet -pattern ABCDABCD}] > 0}] \
+         [expr {[draws {tiles::pair {*}$nfet -pattern AABB}] > 0}] \
+         [expr {[draws {tiles::pair {*}$nfet -pattern ABAB -centroid any}] > 0}] \
+         [expr {[draws {tiles::mirror {*}$mirror -ratio 1 -pattern {AB AB}}] > 0}]
+} -result {1 1 1 1}
+
+test centroid-8 {an off-centre pattern reports its offsets} -body {
+    offsets [tiles::result [tiles::plan_pair {*}$nfet -pattern AABB]]
+} -result {A {-0.880 0.000} B {0.880 0.000}}
+
+test centroid-9 {mirror patterns, default and user, on the centre} -body {
+    lmap ratio {1 3 4} {
+        offsets [tiles::result [tiles::plan_mirror {*}$mirror -ratio $ratio -centroid required]]
+    }
+} -result {{A {0.000 0.000} B {0.000 0.000}} {A {0.000 0.000} B {0.000 0.000}} {A {0.000 0.000} B {0.000 0.000}}}
+
+test centroid-10 {a mirror off the centre in y alone} -body {
+    refusal {tiles::mirror {*}$mirror -ratio 1 -pattern {AA BB} -centroid required}
+} -match regexp -result {pattern 'AA BB' is not common-centroid: A off by \(0.000, -[0-9.]+\) um, B off by \(0.000, [0-9.]+\) um$}
+
+test centroid-11 {an unknown centroid requirement} -body {
+    refusal {tiles::pair {*}$nfet -centroid yes}
+} -match glob -result {*-centroid takes required or any, got 'yes'}
+
+# one grid step either side of the tolerance, each device off in turn
+test centroid-12 {one grid step off passes} -body {
+    tiles::require_centroid test [gate_plan {{A {0 0 100 100}} {B {10 0 110 100}}}] AB
+} -result {}
+
+test centroid-13 {two grid steps off is refused, A first} -body {
+    refusal {tiles::require_centroid test [gate_plan {{A {0 0 100 100}} {B {20 0 120 100}}}] AB}
+} -result {test: pattern 'AB' is not common-centroid: A off by (-0.010, 0.000) um, B off by (0.010, 0.000) um}
+
+test centroid-14 {only the device off the centre is named, either letter} -body {
+    set one [gate_plan {{A {0 0 100 100}} {A {200 0 300 100}} {B {100 0 200 100}} {B {280 0 300 100}}}]
+    set two [gate_plan {{B {0 0 100 100}} {B {200 0 300 100}} {A {100 0 200 100}} {A {280 0 300 100}}}]
+    list [refusal {tiles::require_centroid test $one X}] [refusal {tiles::require_centroid test $two X}]
+} -result {{test: pattern 'X' is not common-centroid: B off by (0.023, 0.000) um} {test: pattern 'X' is not common-centroid: A off by (0.023, 0.000) um}}
+
+test centroid-15 {a device off in y is named, either order} -body {
+    set one [gate_plan {{A {0 0 100 100}} {A {200 0 300 100}} {B {100 -20 200 80}}}]
+    set two [gate_plan {{B {100 0 200 100}} {A {0 20 100 120}} {A {200 20 300 120}}}]
+    list [refusal {tiles::require_centroid test $one X}] [refusal {tiles::require_centroid test $two X}]
+} -result {{test: pattern 'X' is not common-centroid: A off by (0.000, 0.010) um, B off by (0.000, -0.010) um} {test: pattern 'X' is not common-centroid: B off by (0.000, -0.010) um, A off by (0.000, 0.010) um}}
+
+# ---------------------------------------------------------------- lone finger
+#
+# A finger narrower than its gate contact needs (0.27 um) gets a wider
+# strap centred on it; at 0.27 um the strap is the finger itself.
+
+proc lone_finger {l} {
+    set p [tiles::plan_mos -device nfet_01v8 -w 0.42 -l $l -dummies 0]
+    set diff [lindex [shapes_of $p ndiff] 0]
+    set gate {}
+    foreach b [shapes_of $p poly] {
+        if {[lindex $b 1] < [lindex $diff 1] && [lindex $b 3] > [lindex $diff 3]} {set gate $b}
+    }
+    lassign [shapes_of $p pc] contact
+    set strap {}
+    foreach b [shapes_of $p poly] {
+        if {[lindex $b 0] <= [lindex $contact 0] - 50 && [lindex $b 2] >= [lindex $contact 2] + 50
+            && [lindex $b 1] <= [lindex $contact 1] && [lindex $b 3] >= [lindex $contact 3]} {
+            set strap $b
+        }
+    }
+    set gc [expr {([lindex $gate 0] + [lindex $gate 2]) / 2.0}]
+    set cc [expr {([lindex $contact 0] + [lindex $contact 2]) / 2.0}]
+    list [expr {[lindex $contact 2] - [lindex $contact 0]}] \
+         [expr {[lindex $strap 2] - [lindex $strap 0]}] \
+         [expr {abs($cc - $gc) <= 2.5}] \
+         [expr {[lindex $strap 0] <= [lindex $gate 0] && [lindex $strap 2] >= [lindex $gate 2]}]
+}
+
+test lone-finger-1 {one finger at L = 0.15 um} -body {
+    lone_finger 0.15
+} -result {170 270 1 1}
+
+test lone-finger-2 {one finger one grid step below the widening limit} -body {
+    lone_finger 0.265
+} -result {170 270 1 1}
+
+test lone-finger-3 {one finger at the widening limit} -body {
+    lone_finger 0.27
+} -result {170 270 1 1}
+
+# ---------------------------------------------------------------- mirror
 
 test error-mirror-1 {a ratio that does not tile the pattern} -body {
     refusal {tiles::mirror {*}$mirror -ratio 2 -pattern {ABBA BAAB}}
@@ -250,8 +384,8 @@ test error-mirror-2 {a ratio that is not whole} -body {
 } -match glob -result {*ratio 1:2.5 is not 1:N*}
 
 test error-mirror-3 {a pattern off the centroid} -body {
-    refusal {tiles::mirror {*}$mirror -ratio 1 -pattern {AB AB}}
-} -match glob -result {*is not common-centroid*}
+    refusal {tiles::mirror {*}$mirror -ratio 1 -pattern {AB AB} -centroid required}
+} -match glob -result {*pattern 'AB AB' is not common-centroid: A off by (-*, 0.000) um, B off by (*, 0.000) um}
 
 test error-mirror-4 {rows of unequal length} -body {
     refusal {tiles::mirror {*}$mirror -ratio 1 -pattern {ABBA BA}}

@@ -6,7 +6,7 @@ lassign [dict get $params ports] iref iout bulk
 set mirror [tiles::mirror -device [dict get $params device] -w [dict get $params w] \
     -l [dict get $params l] -ratio [dict get $params ratio] \
     -pattern [dict get $params pattern] -dummies [dict get $params dummies] \
-    -nets [list $iref $iout $iref $bulk]]
+    -nets [list $iref $iout $iref $bulk] -centroid required]
 
 set ring [ring_and_pins $mirror $params]
 

@@ -83,7 +83,7 @@ proc tiles::snap_up {v}   {expr {int(ceil($v / double($tiles::grid))) * $tiles::
 # so a bad argument raises before anything reaches the layout.
 
 proc tiles::plan_new {} {
-    dict create shapes {} labels {} terminals {} bbox {}
+    dict create shapes {} labels {} terminals {} bbox {} gates {}
 }
 
 proc tiles::plan_shape {planVar layer box} {
@@ -108,6 +108,7 @@ proc tiles::plan_merge {planVar mode other {prefix ""}} {
     upvar 1 $planVar plan
     foreach s [dict get $other shapes] {dict lappend plan shapes $s}
     if {$mode eq "-shapes"} return
+    foreach g [dict get $other gates] {dict lappend plan gates $g}
     foreach l [dict get $other labels] {dict lappend plan labels $l}
     dict for {name term} [dict get $other terminals] {
         dict set plan terminals $prefix$name $term
@@ -151,7 +152,68 @@ proc tiles::result {plan} {
             net [dict get $term net] layer [dict get $term layer] \
             box [tiles::box_um [dict get $term box]]]
     }
-    dict create bbox [tiles::box_um [dict get $plan bbox]] terminals $terms
+    set result [dict create bbox [tiles::box_um [dict get $plan bbox]] terminals $terms]
+    if {[llength [dict get $plan gates]]} {
+        lassign [tiles::centroids $plan] centre centroids
+        dict set result centre [lmap v $centre {format %.4f [expr {$v / 1000.0}]}]
+        dict set result centroids [dict map {device c} $centroids {
+            lmap v $c {format %.4f [expr {$v / 1000.0}]}
+        }]
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------- centroids
+#
+# A plan's gates are one {device box} a real finger of a matched array.
+# Each device's centroid is weighted by gate area; the array's centre is
+# the middle of the box around every gate.  Both come back in nm.
+
+proc tiles::centroids {plan} {
+    set sums {}
+    foreach g [dict get $plan gates] {
+        lassign $g device box
+        lassign $box x1 y1 x2 y2
+        set a [expr {double($x2 - $x1) * ($y2 - $y1)}]
+        if {![dict exists $sums $device]} {dict set sums $device {0.0 0.0 0.0}}
+        lassign [dict get $sums $device] sa sx sy
+        dict set sums $device [list [expr {$sa + $a}] \
+            [expr {$sx + $a * ($x1 + $x2) / 2.0}] [expr {$sy + $a * ($y1 + $y2) / 2.0}]]
+    }
+    lassign [tiles::union [lmap g [dict get $plan gates] {lindex $g 1}]] x1 y1 x2 y2
+    set centre [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    set centroids [dict map {device s} $sums {
+        lassign $s sa sx sy
+        list [expr {$sx / $sa}] [expr {$sy / $sa}]
+    }]
+    list $centre $centroids
+}
+
+# Refuses a plan whose devices miss the array's centre by more than one
+# grid step in either axis, naming each device that does.
+proc tiles::require_centroid {proc plan pattern} {
+    lassign [tiles::centroids $plan] centre centroids
+    lassign $centre cx cy
+    set misses {}
+    dict for {device c} $centroids {
+        lassign $c x y
+        set dx [expr {$x - $cx}]
+        set dy [expr {$y - $cy}]
+        if {abs($dx) > $tiles::grid + 1e-6 || abs($dy) > $tiles::grid + 1e-6} {
+            lappend misses [format "%s off by (%.3f, %.3f) um" $device \
+                [expr {$dx / 1000.0}] [expr {$dy / 1000.0}]]
+        }
+    }
+    if {[llength $misses]} {
+        error "$proc: pattern '$pattern' is not common-centroid: [join $misses {, }]"
+    }
+}
+
+proc tiles::check_centroid_option {proc value} {
+    if {$value ni {required any}} {
+        error "$proc: -centroid takes required or any, got '$value'"
+    }
+    expr {$value eq "required"}
 }
 
 # ---------------------------------------------------------------- options

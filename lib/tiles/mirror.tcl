@@ -30,8 +30,6 @@ proc tiles::mirror_pattern {proc ratio pattern} {
     }
     set length [string length [lindex $pattern 0]]
     set count {A 0 B 0}
-    set sum {A {0 0} B {0 0}}
-    set r 0
     foreach row $pattern {
         if {![regexp {^[AB]+$} $row]} {
             error "$proc: pattern row '$row' must hold only the letters A and B"
@@ -39,26 +37,12 @@ proc tiles::mirror_pattern {proc ratio pattern} {
         if {[string length $row] != $length} {
             error "$proc: pattern rows '[join $pattern { }]' differ in length"
         }
-        set c 0
-        foreach letter [split $row ""] {
-            dict incr count $letter
-            lassign [dict get $sum $letter] sx sy
-            dict set sum $letter [list [expr {$sx + $c}] [expr {$sy + $r}]]
-            incr c
-        }
-        incr r
+        foreach letter [split $row ""] {dict incr count $letter}
     }
     set na [dict get $count A]
     set nb [dict get $count B]
     if {$na == 0 || $nb != $ratio * $na} {
         error "$proc: ratio 1:$ratio does not tile pattern '[join $pattern { }]' ($na units of A, $nb of B)"
-    }
-
-    # centroids compared without division
-    foreach k {0 1} {
-        if {[lindex [dict get $sum A] $k] * $nb != [lindex [dict get $sum B] $k] * $na} {
-            error "$proc: pattern '[join $pattern { }]' is not common-centroid"
-        }
     }
     return $pattern
 }
@@ -66,8 +50,9 @@ proc tiles::mirror_pattern {proc ratio pattern} {
 proc tiles::plan_mirror {args} {
     variable row_gap
     set o [tiles::options {-device -required- -w -required- -l -required- -ratio -required-
-        -pattern {} -dummies 1 -nets {DA DB G S} -origin {0 0}} $args tiles::mirror]
+        -pattern {} -dummies 1 -nets {DA DB G S} -centroid any -origin {0 0}} $args tiles::mirror]
     set proc tiles::mirror
+    set required [tiles::check_centroid_option $proc [dict get $o -centroid]]
     lassign [tiles::check_mos [dict get $o -device] [dict get $o -w] [dict get $o -l] $proc] d wnm lnm
     if {[llength $wnm] != 1} {error "$proc: one finger width for both devices"}
     set nd [dict get $o -dummies]
@@ -115,6 +100,9 @@ proc tiles::plan_mirror {args} {
                 tiles::plan_shape plan $layer [tiles::move $box 0 $dy]
             }
         }
+        foreach gate [dict get $p gates] {
+            dict lappend plan gates [list [lindex $gate 0] [tiles::move [lindex $gate 1] 0 $dy]]
+        }
         set terms {}
         dict for {name t} [dict get $p terminals] {
             dict set terms $name [tiles::move [dict get $t box] 0 $dy]
@@ -126,6 +114,7 @@ proc tiles::plan_mirror {args} {
         tiles::plan_shape plan nwell [tiles::union $wells]
     }
     set real [lrange $placed $nd end-$nd]
+    if {$required} {tiles::require_centroid $proc $plan [join $rows { }]}
 
     # m3 columns for DA, S and DB about the middle of the rows
     set xl [lindex [dict get [lindex $placed 0] $s] 0]

@@ -103,6 +103,15 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         lappend ys [list $y1 [expr {$y1 + $w}]]
     }
     set ytop [tcl::mathfunc::max {*}[lmap y $ys {lindex $y 1}]]
+
+    # gate areas of the devices of a matched array
+    for {set i 0} {$i < $nf} {incr i} {
+        set f [lindex $fingers $i]
+        if {[dict get $f dummy] || ![dict exists $f device]} continue
+        lassign [lindex $gates $i] g1 g2
+        lassign [lindex $ys $i] y1 y2
+        dict lappend plan gates [list [dict get $f device] [list $g1 $y1 $g2 $y2]]
+    }
     set ybot [tcl::mathfunc::min {*}[lmap y $ys {lindex $y 0}]]
 
     # diffusion, one box a finger from its left region to its right one
@@ -190,6 +199,7 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
     # Left dummies are tied below the row and right dummies above it, each
     # on li to its outer region, where no gate lane runs.
     set dummyPad {}
+    set padReach {}
     foreach {end group} [list left $leftDummies right $rightDummies] {
         if {[llength $group] == 0} continue
         set side [expr {$end eq "left" ? "bottom" : "top"}]
@@ -198,12 +208,19 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         set xc [expr {($x1 + $x2) / 2}]
         set hw [tiles::snap_up [expr {max($dummy_pad, $x2 - $x1) / 2.0}]]
         set reach [expr {[dict get $laneReach $side] + [tiles::rule li_space]}]
+        # clear the gate straps by the poly space too, as a strap widened
+        # over a lone short finger comes within 0.15 um of the pad
+        if {[llength [dict get $lanes $side]]} {
+            set strapEdge [expr {[dict get $laneReach $side] - ($pad_size - $lane_height) / 2 + [tiles::rule poly_licon_end]}]
+            set reach [expr {max($reach, $strapEdge + [tiles::rule poly_space])}]
+        }
         if {$side eq "top"} {
             set pb [list [expr {$xc - $hw}] [expr {$ytop + $reach}] [expr {$xc + $hw}] [expr {$ytop + $reach + $dummy_pad}]]
         } else {
             set pb [list [expr {$xc - $hw}] [expr {$ybot - $reach - $dummy_pad}] [expr {$xc + $hw}] [expr {$ybot - $reach}]]
         }
         dict set dummyPad $end $pb
+        dict set padReach $side [expr {$reach + $dummy_pad}]
         tiles::plan_merge plan -shapes [tiles::plan_via_stack -from poly -to li -box [tiles::box_um $pb]]
         foreach i $group {
             lassign [lindex $gates $i] g1 g2
@@ -244,6 +261,7 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
     }
     if {[llength $cur]} {lappend groups $cur}
 
+    set contactX {}
     foreach group $groups {
         set f [lindex $fingers [lindex $group 0]]
         set side [dict get $f side]
@@ -260,6 +278,7 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         tiles::plan_shape plan poly [list $x1 [expr {$ly1 - $e}] $x2 [expr {$ly2 + $e}]]
         tiles::plan_shape plan pc [list [expr {$x1 + [tiles::rule poly_licon]}] $ly1 \
                                         [expr {$x2 - [tiles::rule poly_licon]}] $ly2]
+        lappend contactX [expr {$x1 + [tiles::rule poly_licon]}] [expr {$x2 - [tiles::rule poly_licon]}]
         foreach i $group {
             lassign [lindex $gates $i] g1 g2
             lassign [lindex $ys $i] y1 y2
@@ -281,8 +300,8 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         if {![dict get [lindex $fingers $i] dummy]} {lappend real $i}
     }
     if {[llength $real]} {
-        set gx1 [expr {[lindex $gates [lindex $real 0] 0] - [tiles::rule li_licon_end]}]
-        set gx2 [expr {[lindex $gates [lindex $real end] 1] + [tiles::rule li_licon_end]}]
+        set gx1 [expr {[tcl::mathfunc::min [lindex $gates [lindex $real 0] 0] {*}$contactX] - [tiles::rule li_licon_end]}]
+        set gx2 [expr {[tcl::mathfunc::max [lindex $gates [lindex $real end] 1] {*}$contactX] + [tiles::rule li_licon_end]}]
     }
     set step [expr {$pad_size + [tiles::rule li_space]}]
     foreach side {top bottom} {
@@ -319,7 +338,7 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
     # both sides
     set reach [tcl::mathfunc::max {*}[dict values $laneReach]]
     if {[dict size $dummyPad]} {
-        set reach [expr {$reach + [tiles::rule li_space] + $dummy_pad}]
+        set reach [tcl::mathfunc::max [expr {$reach + [tiles::rule li_space] + $dummy_pad}] {*}[dict values $padReach]]
     }
     incr reach [tiles::rule m2_space]
     foreach side {top bottom} {
@@ -408,6 +427,9 @@ proc tiles::plan_place {plan origin} {
         dict set terms $name $t
     }
     dict set plan terminals $terms
+    dict set plan gates [lmap g [dict get $plan gates] {
+        list [lindex $g 0] [tiles::move [lindex $g 1] $dx $dy]
+    }]
     dict set plan bbox [tiles::move [dict get $plan bbox] $dx $dy]
     return $plan
 }

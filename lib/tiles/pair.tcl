@@ -63,7 +63,8 @@ proc tiles::unit_row {units devices ndummies} {
             lappend sd $s
         }
         foreach k {0 1} {
-            lappend fingers [dict create gate [dict get $d gate] w [dict get $d w] side [dict get $d side] dummy 0]
+            lappend fingers [dict create gate [dict get $d gate] w [dict get $d w] \
+                side [dict get $d side] device $letter dummy 0]
         }
         lappend sd [dict get $d drain] $s
         set prev $s
@@ -98,8 +99,9 @@ proc tiles::widths {proc w n} {
 
 proc tiles::plan_pair {args} {
     set o [tiles::options {-device -required- -w -required- -l -required- -fingers 4
-        -pattern ABBA -dummies 1 -nets {DA DB GA GB S} -origin {0 0}} $args tiles::pair]
+        -pattern ABBA -dummies 1 -nets {DA DB GA GB S} -centroid any -origin {0 0}} $args tiles::pair]
     set proc tiles::pair
+    set required [tiles::check_centroid_option $proc [dict get $o -centroid]]
     set w [tiles::widths $proc [dict get $o -w] 2]
     lassign [tiles::check_mos [dict get $o -device] $w [dict get $o -l] $proc] d wnm lnm
     tiles::check_dummies $proc [dict get $o -dummies]
@@ -119,6 +121,7 @@ proc tiles::plan_pair {args} {
     lassign [tiles::unit_row $units $devices [dict get $o -dummies]] fingers sd
     set plan [tiles::plan_row [dict get $o -device] $lnm $fingers $sd \
         [dict create $da top $db bottom] [list $s]]
+    if {$required} {tiles::require_centroid $proc $plan [dict get $o -pattern]}
     tiles::plan_place $plan [dict get $o -origin]
 }
 
@@ -135,8 +138,9 @@ proc tiles::pair {args} {
 proc tiles::plan_quad {args} {
     set o [tiles::options {-device -required- -w -required- -l -required- -fingers 4
         -pattern ABCDDCBA -dummies 1 -gates {GA GB GC GD} -drains {DA DB DC DD}
-        -sources {SA SB} -origin {0 0}} $args tiles::quad]
+        -sources {SA SB} -centroid any -origin {0 0}} $args tiles::quad]
     set proc tiles::quad
+    set required [tiles::check_centroid_option $proc [dict get $o -centroid]]
     set w [tiles::widths $proc [dict get $o -w] 4]
     lassign [tiles::check_mos [dict get $o -device] $w [dict get $o -l] $proc] d wnm lnm
     tiles::check_dummies $proc [dict get $o -dummies]
@@ -161,6 +165,7 @@ proc tiles::plan_quad {args} {
     }
     lassign [tiles::unit_row $units $devices [dict get $o -dummies]] fingers sd
     set plan [tiles::plan_row [dict get $o -device] $lnm $fingers $sd $drainSide [list $sa $sb]]
+    if {$required} {tiles::require_centroid $proc $plan [dict get $o -pattern]}
     tiles::plan_place $plan [dict get $o -origin]
 }
 

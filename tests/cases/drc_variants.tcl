@@ -11,6 +11,9 @@ package require tiles
 # closest a cell may draw.
 set variants {
     mos_odd      p    0.3  {tiles::mos -device nfet_01v8 -w 0.42 -l 0.15 -fingers 3}
+    mos_lone     p    0.3  {tiles::mos -device nfet_01v8 -w 0.42 -l 0.15}
+    mos_lone_265 p    0.3  {tiles::mos -device nfet_01v8 -w 0.42 -l 0.265 -dummies 0}
+    mos_lone_270 p    0.3  {tiles::mos -device nfet_01v8 -w 0.42 -l 0.27 -dummies 0}
     mos_pfet     n    0.3  {tiles::mos -device pfet_01v8 -w 1 -l 0.15 -fingers 2 -dummies 0}
     pair_min     p    0.3  {tiles::pair -device nfet_01v8 -w 0.42 -l 0.15}
     pair_widths  p    0.3  {tiles::pair -device nfet_01v8 -w {1 0.75} -l 0.15 -pattern AABB}
