@@ -10,8 +10,8 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    := tclsh
 PYTHON   := $(or $(PYTHON_EXE),python3)
 
-CELLS    := prim_pair prim_quad prim_guard prim_mirror prim_ladder
-DRAWING  := comparator_slice
+CELLS    := prim_pair prim_quad prim_guard prim_mirror prim_ladder comparator_slice
+DRAWING  :=
 CONFIGS  := signoff/primitives.toml signoff/comparator_slice.toml
 LIBTCL   := $(wildcard lib/tiles/*.tcl lib/cellgen/*.tcl)
 

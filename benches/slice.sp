@@ -29,11 +29,13 @@ Xdut vdd 0 inp inn refp ladder refn clk vbn out comparator_slice
 Vdd    vdd 0 {vdd}
 Vrefn  t0  0 {vrefn}
 Vrefp  t32 0 {vrefp}
-* IBIAS into two fingers of the tail's size, so that each tail of four
+* IBIAS into four fingers of the tail's size, so that each tail of eight
 * fingers carries 20 uA
 Ibias  0 vbn 10u
-Xbias  vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=1.0
-Xbias2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=1.0
+Xbias1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=1.0
+Xbias2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=1.0
+Xbias3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=1.0
+Xbias4 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=1.0
 
 * ---------------------------------------------------------------- ladder
 * 32 units of the kit resistor from VREFN to VREFP; unit u runs from tap

@@ -12,17 +12,19 @@ Flash comparator slice
 The slice is one comparator of the 5-bit flash converter, with its share of
 the reference ladder. It decides whether INP − INN exceeds REFP − REFN and
 holds the decision on OUT until the next one. It is drawn only from the kit's
-nfet_01v8, pfet_01v8 and res_high_po, and its schematic is generated from
-cells/comparator_slice/params.tcl by cells/comparator_slice/schematic.tcl. The
-layout is not drawn yet, so every figure below is of the schematic.
+nfet_01v8, pfet_01v8 and res_high_po. Its schematic and its layout are both
+generated from cells/comparator_slice/params.tcl, by
+cells/comparator_slice/schematic.tcl and cells/comparator_slice/layout.tcl,
+and every figure of section 6 is of the extracted layout.
 
 The pre-amplifier is the four-input stage of the thesis "10-Bit 60 MS/s
 Two-Step Flash ADC Design" (section 2.2.1.2). Pair A compares INP with REFP
 on tail SA, and pair B compares INN with REFN on tail SB. The INP and REFN
 drains share the load on DN, and the REFP and INN drains share the load on
 DP, so DP − DN is proportional to (INP − INN) − (REFP − REFN). Each tail
-mirrors 20 µA from VBN. The loads are res_high_po resistors of about 21 kΩ,
-so the output common mode sits about 0.42 V below VDD. The quad works in weak
+mirrors 20 µA from VBN. Each load is four res_high_po units of 0.69 µm in
+series, about 21.8 kΩ in all, so the output common mode sits about 0.43 V
+below VDD. The quad works in weak
 inversion (W / L of 69) for the highest gain the load drop allows.
 
 A StrongARM latch takes DP and DN on its NMOS input pair. It is reset with
@@ -30,9 +32,17 @@ its outputs and inner nodes high while CLK is low, and it decides while CLK
 is high. Its outputs drive two inverters, and only the inverters drive the NOR
 SR latch that holds OUT, so that the SR latch's state does not load the two
 latch outputs unequally. Both latch outputs sag to about 0.73 V before the
-losing one recovers, so the inverters switch low, with a wide NMOS and a
-narrow PMOS. With inverters at VDD / 2 the sag pulsed SET and CLR together,
-which delayed a rising OUT. Two inverters buffer CLK inside the slice.
+losing one recovers, so the inverters switch low, with an NMOS 2.4 times as
+wide as the PMOS. With inverters at VDD / 2 the sag pulsed SET and CLR
+together, which delayed a rising OUT. Two inverters buffer CLK inside the
+slice.
+
+A PMOS switch across DN and DP clears the pre-amplifier's history. Its gate
+EQB is the NOR of SET and CLR, so the outputs are shorted from the decision
+until the latch resets after the falling CLK edge, and the pre-amplifier
+then settles for the next input from shorted outputs. The drawn outputs
+carry about 27 fF of wiring each, and without the switch a full-scale cycle
+left up to 3.8 mV of hysteresis (design review, section 6).
 
 One ladder unit (res_high_po 1.41 µm wide, about 1 kΩ) runs from LADDER to
 REFP. A MOS capacitor of about 2 pF (nfet_01v8 with source, drain and body on
@@ -81,7 +91,7 @@ The ports are listed below in the order of the schematic's subcircuit.
      - clock, evaluate while high
    * - VBN
      - input
-     - tail bias, the gate of a mirror carrying 10 µA in two tail fingers
+     - tail bias, the gate of a mirror carrying 10 µA in four tail fingers
    * - OUT
      - output
      - high when INP − INN > REFP − REFN, held until the next decision
@@ -106,23 +116,23 @@ schematic.
      - 4
    * - Tails A and B
      - nfet_01v8
-     - 5.0 / 1.0
-     - 4 each
+     - 2.5 / 1.0
+     - 8 each
    * - Loads N and P
      - res_high_po
-     - 0.69 wide, l = 43.6
-     - 1 each
+     - 0.69 wide, l = 10.305
+     - 4 in series each
    * - Latch tail
      - nfet_01v8
      - 2.0 / 0.15
      - 2
    * - Latch input pair
      - nfet_01v8
-     - 2.0 / 0.5
-     - 2 each
+     - 1.0 / 0.5
+     - 4 each
    * - Latch cross-coupled
      - nfet_01v8, pfet_01v8
-     - 2.0 / 0.3
+     - 4.0 / 0.15
      - 1 each
    * - Latch reset
      - pfet_01v8
@@ -130,12 +140,20 @@ schematic.
      - 1 each, 4 devices
    * - Inverters
      - nfet_01v8, pfet_01v8
-     - 1.0 / 0.15, 0.42 / 0.15
+     - 3.0 / 0.15, 1.26 / 0.15
      - 1 each
    * - NOR SR latch
      - nfet_01v8, pfet_01v8
-     - 0.5 / 0.15, 2.0 / 0.15
+     - 0.75 / 0.15, 3.0 / 0.15
      - 1 each
+   * - Equalising switch
+     - pfet_01v8
+     - 1.0 / 0.15
+     - 2
+   * - NOR for EQB
+     - nfet_01v8, pfet_01v8
+     - 0.42 / 0.15
+     - 2 NMOS, 4 PMOS in two stacks
    * - Clock buffer
      - nfet_01v8, pfet_01v8
      - 1.0 / 0.15, 2.0 / 0.15
@@ -149,6 +167,12 @@ schematic.
      - 8.0 / 2.0
      - 15 each
 
+The tails, loads and latch input pair are drawn with more and shorter
+fingers than a first schematic had, with the same total width and length,
+so that they tile common-centroid. The cross-coupled pair, the inverters and
+the NOR were widened when the extracted layout showed the wiring on their
+nodes (design review, LS-1).
+
 The quad's finger width comes from the sizing package lib/mismatch
 (doc/mismatch.rst). ``tclsh tools/size_quad.tcl`` gives the narrowest finger
 of 0.48 µm length, in four fingers, whose pair has a threshold-difference
@@ -157,7 +181,105 @@ That is 8.28 µm, and ``tools/size_quad.tcl check``, run by the tests, fails
 wherever params.tcl differs from it. The quad then contributes √2 × 1.35 =
 1.91 mV of input-referred offset sigma.
 
-4 Testbench
+4 Layout
+--------
+
+The layout (cells/comparator_slice/layout.tcl) is drawn from the tiles
+library, is 131.4 µm wide and 43.9 µm high, and is mirror-symmetric about
+one vertical axis through the quad and the latch's input pair. It has two
+tiers of blocks with a channel of horizontal m2 tracks between them, and
+every terminal reaches its net's track on one m3 column (doc/tiles.rst,
+``tiles::plan_channel``). The lower tier holds the quad on the axis, the two
+loads either side of it as mirror images, the tails to the left and the two
+decoupling capacitors and the ladder unit to the right. The upper tier
+holds the latch's input pair on the axis, and outward from it the latch and
+output-latch halves, each drawn as the other's mirror image, with the clock
+buffer at the left end.
+
+The two halves' columns are placed as mirror images, and the latch's tracks
+stack as a palindrome about CLKI, so that each net of a pair (X1 and X2, QN
+and QP, SET and CLR, OUT and OUTB) has its partner's neighbours. Both columns
+of a pair reach the farther of their two tracks, and a column whose terminal
+lies lower than its partner's is drawn on to the partner's height, so the
+two halves carry the same wiring. DN and DP have tracks of their own, set
+apart from the other groups. Every supply terminal drops on a column to the
+far side of its own guard ring, and each ring reaches the channel on its near
+side.
+
+The guard rings are listed below. Each p ring is tied to VSS and each n ring,
+in its n-well, to VDD. tools/check_guard_rings passes on the slice's GDS,
+with its 116 nfet and 20 pfet fingers (dummies included) in closed rings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Ring
+     - Kind
+     - Contents
+   * - Quad
+     - p
+     - the four quad devices
+   * - Tails
+     - p
+     - the two tails, common-centroid in two rows and with dummy rows
+   * - Capacitors
+     - p
+     - the REFP and REFN capacitors
+   * - Latch core
+     - p
+     - the latch's input pair, its tail, cross-coupled NMOS and the
+       inverters' NMOS
+   * - Latch PMOS, one each side
+     - n
+     - cross-coupled PMOS, resets, inverter PMOS and the equalising switch
+   * - Output latch NMOS, one each side
+     - p
+     - NOR NMOS and the EQB NOR's NMOS
+   * - Output latch PMOS, one each side
+     - n
+     - NOR PMOS and the EQB NOR's PMOS stacks
+   * - Clock buffer
+     - p and n
+     - the two inverters' NMOS, and their PMOS
+
+The ports are labelled in the top cell as follows. REFP and REFN leave on
+the right, toward the flash's spine, and LADDER (bottom) and REFP (top) lie
+on one column at the right edge, where the ladder runs from row to row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Layer
+     - Place
+   * - VDD, VSS, CLK, OUT
+     - m2
+     - left edge, on their channel tracks
+   * - INP, INN, VBN
+     - m3
+     - bottom edge, on columns from the quad's and the tails' gates
+   * - LADDER
+     - m3
+     - bottom edge, on the column from the ladder unit's lower head
+   * - REFP
+     - m3, m2
+     - top edge on the column from the ladder unit's upper head, and right
+       edge on its channel track
+   * - REFN
+     - m2
+     - right edge, on its channel track
+
+Sign-off extracts wiring capacitance only (``parasitics = "c"`` in
+signoff/comparator_slice.toml). No wire carries more than the 40 µA of the
+two tails, so its drops are microvolts, and the loads and the ladder unit are
+devices that extract alike with or without wire resistance. The extracted
+slice carries much more wiring than the schematic assumed, most of it in the
+channel: 22 to 29 fF on each latch and output-latch node and about 39 fF on
+DN and DP, against devices of a few femtofarads.
+
+5 Testbench
 -----------
 
 The bench ``slice`` (benches/slice.sp) prints every figure of the
@@ -165,7 +287,7 @@ specification in one ngspice run. The slice sits at tap ``tap`` of a 32-unit
 ladder of res_high_po units (1.41 µm, l = 3.135 µm) between ideal sources of
 0.875 V and 1.325 V. The unit that the slice holds is cut out of the bench's
 ladder, REFP goes to tap k, REFN to tap 32 − k and LADDER to the far end of
-the slice's unit. IBIAS is an ideal 10 µA into a diode of two tail fingers.
+the slice's unit. IBIAS is an ideal 10 µA into a diode of four tail fingers.
 CLK runs at 60 MHz with 100 ps edges. The differential input is applied about
 VCM = 1.1 V and moves only at a falling CLK edge, with a 100 ps ramp. OUT
 carries 10 fF.
@@ -198,95 +320,125 @@ The run proceeds as follows.
    toggles every cycle. The ladder and bias currents come from their own
    sources and are not counted.
 
-A run takes 10.5 s on one core of this machine (ff_cold, tap 31, ``ngspice
--b run.sp`` on the sign-off run's deck with one thread, while other runs
-shared the machine). The plan's budget is 10 s. The bench runs at reltol
-1e-4 with 200 ps steps. At the default reltol the latch's regeneration from a
-few millivolts was not resolved: at ff_cold the decision time read 1.27 ns
-against 0.84 ns from a run at reltol 1e-5 with 20 ps steps, which the bench
-now matches within 2 %, and the run took 14.3 s.
+A run on the extracted slice takes 19 s on one core of this machine
+(ss_cold and ff_hot, tap 16, ``ngspice -b run.sp`` on the sign-off run's deck
+with one thread and the machine otherwise idle), against 10.5 s on the
+schematic before the layout and the plan's budget of 10 s. The bench runs at
+reltol 1e-4 with 200 ps steps. At the default reltol the latch's
+regeneration from a few millivolts was not resolved on the schematic: at
+ff_cold the decision time read 1.27 ns against 0.84 ns from a run at reltol
+1e-5 with 20 ps steps. On the extracted slice at ss_cold, tap 16, the run at
+reltol 1e-5 with 20 ps steps gave 2.432 ns against the bench's 2.425 ns, the
+same kick (1.893 mV) and power (106.2 µW), and took 70 s. Steps of 400 ps or
+1 ns changed neither the figures by more than 1 % nor the run time.
 
-5 Specification
+6 Specification
 ---------------
 
 The specification is the locked file signoff/comparator_slice.limits.toml, to
 which signoff/comparator_slice.toml adds the two gain rows of the design
 review's DR-5. Plain rows run at all seven corners at 1.62 V and at taps 1,
 16 and 31. Monte Carlo rows run 40 samples at tt, ss_cold and ff_hot at tap
-31. The figures below come from the run of ``signoff run
-signoff/comparator_slice.toml`` on this revision, which judged every row on
-the schematic because the layout is not drawn, and are the worst over all
-corners, taps and samples.
+31. The figures below are the worst over all corners, taps and samples, on
+the extracted layout, from the run of ``signoff run
+signoff/comparator_slice.toml`` on this revision. The schematic column is the
+same configuration's run before the layout was drawn, on the schematic of
+that revision (the sizes of section 3 differed then, and the equalising
+switch was not in it).
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 18 18 40
+   :widths: 22 16 16 16 30
 
    * - Row
      - Limit
-     - Worst on the schematic
-     - Where
+     - Extracted
+     - Schematic before
+     - Where, extracted
    * - offset_sigma
      - at most 4 mV
+     - 2.97 mV
      - 2.94 mV
-     - ff_hot (tt 2.48 mV, ss_cold 2.28 mV)
+     - ff_hot (tt 2.58 mV, ss_cold 2.39 mV)
    * - offset_systematic
      - within ±1 mV
+     - −0.44 mV
      - −0.29 mV
      - ss_hot, tap 1
    * - hysteresis
      - at most 1 mV
+     - 0.93 mV
      - 0.63 mV
      - ss_hot, tap 1
    * - hysteresis_mc
      - at most 1 mV
+     - 0.54 mV
      - 0.44 mV
-     - tt, tap 31
+     - ss_cold, tap 31
    * - decision_time
      - at most 3 ns
+     - 2.42 ns
      - 1.18 ns
-     - ss_cold, tap 31
+     - ss_cold, tap 16
    * - decision_time_mc
      - at most 3 ns
+     - 2.49 ns
      - 1.22 ns
      - ss_cold, tap 31
    * - kickback
      - at most 5 mV
+     - 2.64 mV
      - 4.29 mV
-     - ss_hot, tap 1
+     - ss_hot, tap 31
    * - kickback_mc
      - at most 5 mV
+     - 2.67 mV
      - 4.26 mV
      - ff_hot, tap 31
    * - power
      - at most 150 µW
+     - 111.9 µW
      - 75.8 µW
      - ff_hot, tap 16
    * - power_mc
      - at most 150 µW
+     - 114.1 µW
      - 78.2 µW
      - ff_hot, tap 31
    * - pre_gain_hot
      - at least 3
+     - 3.29
      - 3.24
-     - ff_hot, taps 1 and 31
+     - ff_hot, tap 1
    * - pre_gain_room
      - at least 4
+     - 4.28
      - 4.23
-     - fs, taps 1 and 31
+     - fs, tap 1
    * - area (stretch)
      - at most 1000 µm²
-     - not measured
+     - 5,765 µm²
      - no layout
+     - bounding box
 
-Every row is met on the schematic. The rows stay open in signoff/pending
-until they are judged on the extracted layout.
+Every binding row is met on the extracted layout, and the three planted
+faults of section 10 are caught. The area stretch row is missed (design
+review, LS-5) and stays listed in signoff/pending under brief:slice_area.
+The decision time doubled against the schematic, because the latch and
+output-latch nodes carry 22 to 29 fF of wiring, and power rose by 36 µW for
+the same reason and for the wider latch devices. The kick fell against the
+schematic because the equalising switch holds DN and DP together when the
+input moves: with the two switch devices deleted from the extracted netlist,
+the run at ss_hot, tap 31 gave a kick of 4.09 mV instead of 2.64 mV and a
+hysteresis of 7.2 mV instead of 0.68 mV (a probe made from that run's deck,
+not kept). The hysteresis is 0 at tap 16 at every corner and comes from taps 1
+and 31, where REFP and REFN are separate nodes (design review, EQ-2).
 
-6 Budgets
+7 Budgets
 ---------
 
-The plan budgets each figure below its row. The figures on the schematic
-compare with those budgets as follows.
+The plan budgets each figure below its row. The extracted figures compare
+with those budgets as follows.
 
 .. list-table::
    :header-rows: 1
@@ -294,55 +446,53 @@ compare with those budgets as follows.
 
    * - Figure
      - Budget
-     - Schematic
+     - Extracted
      - Status
    * - Offset sigma
      - 2.5 mV at tt, 2.9 mV at ff_hot
-     - 2.48 mV, 2.94 mV
-     - met at tt, just over at ff_hot
+     - 2.58 mV, 2.97 mV
+     - just over at both
    * - Power
      - 110 µW
-     - 76 µW
-     - within
+     - 112 µW
+     - just over
    * - Decision time
      - 1.2 ns at ss_cold
-     - 1.18 ns at ss_cold, 1.22 ns with mismatch
-     - within without mismatch
+     - 2.42 ns at ss_cold, 2.49 ns with mismatch
+     - missed
    * - Kickback
      - 2.5 mV
-     - 4.3 mV
-     - missed
+     - 2.64 mV
+     - just over
    * - Hysteresis
      - 0.3 mV
-     - 0.63 mV plain, 0.44 mV with mismatch
+     - 0.93 mV plain, 0.54 mV with mismatch
      - missed
 
-The kickback budget assumed the latch's charge alone. The input step, coupled
-through the quad's reference devices, now sets the kick at taps 1 and 31,
-while the latch's kick at tap 16 is 1.6 to 2.1 mV. The hysteresis at taps 1
-and 31 comes in part from the same step. A probe deck made from the sign-off
-run's deck at ss_hot, tap 1 (not kept, and run before the inverters were
-resized), with the input at the trip point just before the evaluation, found
-REFP − REFN 0.43 mV apart between the two histories and DP − DN 2.9 mV apart,
-which is 0.72 mV at the input. The rising OUT is slower than the falling one (1.18 ns against 1.06 ns
-at ss_cold, tap 31), because it passes both NOR gates of the SR latch.
+The budgets for decision time and power assumed the schematic's node
+capacitances, which the channel's wiring roughly triples (design review,
+LS-1). The hysteresis left after the equalising switch comes from taps 1
+and 31, where REFP and REFN are separate nodes and the input step at the
+falling edge disturbs them differently for the two histories.
 
 The offset sigma compares with the sizing package's prediction as follows.
-The quad gives 1.91 mV. The latch input pair, two fingers of 2.0 × 0.5 µm,
-has a pair sigma of 4.11 mV in the fitted table of lib/mismatch, or 0.96 mV
-at the input with the pre-amplifier gain of 4.28 at tt. Together they predict
-2.14 mV against the Monte Carlo's 2.48 mV at tt, 14 % lower. The prediction
-leaves out the loads and the latch's cross-coupled devices, and the
+The quad gives 1.91 mV. The latch input pair, four fingers of 1.0 × 0.5 µm
+(2 µm² a device, as the two fingers of 2.0 × 0.5 µm it replaced), has a pair
+sigma of 4.11 mV in the fitted table of lib/mismatch, or 0.96 mV at the input
+with the pre-amplifier gain of 4.28 at tt. Together they predict 2.14 mV
+against the Monte Carlo's 2.58 mV at tt. The prediction leaves out the loads,
+the latch's cross-coupled devices and the equalising switch, and the
 difference was not divided among them.
 
-7 Checks of the bench
+8 Checks of the bench
 ---------------------
 
 Each kind of figure the bench prints is compared once with a hand figure or
 a second simulation in tests/slice.test, which runs the bench on the built
 schematic and on variants of it derived inside the test, at tt and tap 16
 unless stated. The figures below come from the run of ``tclsh tests/all.tcl``
-on this revision (15 ngspice runs, 44 s on 8 cores).
+on this revision (15 ngspice runs, 78 s on 8 cores shared with a sign-off
+run).
 
 .. list-table::
    :header-rows: 1
@@ -352,33 +502,37 @@ on this revision (15 ngspice runs, 44 s on 8 cores).
      - Hand figure or second simulation
      - Result
    * - power_uw
-     - Static 2 × 20 µA × 1.62 V = 64.8 µW, and about 10.5 µW of C V² f
-       from about 67 fF switched each cycle
-     - 73.5 µW; the operating point of a second deck gives 63.1 µW static,
-       so 10.4 µW is dynamic
+     - Static 2 × 20 µA × 1.62 V = 64.8 µW, and about 12.6 µW of C V² f
+       from about 80 fF switched each cycle
+     - 76.0 µW; the operating point of a second deck gives 62.8 µW static,
+       so 13.2 µW is dynamic
    * - kick_mv
      - Charge over tap capacitance: doubling both capacitors gives
        (4.0 + 0.3) / (8.0 + 0.3) = 0.52 of the kick
-     - 1.97 mV, then 1.08 mV with the capacitors doubled, 0.545
+     - 1.89 mV, then 1.03 mV with the capacitors doubled, 0.545
    * - tdec_ns
      - Regeneration: each decade of overdrive takes τ ln 10 off while the
        latch input stays small
-     - 1.22, 0.85 and 0.59 ns at 0.1, 1 and 10 mV, so 0.37 and 0.26 ns a
-       decade (τ of 0.16 and 0.11 ns). The case allows the two decades to
-       differ by 40 % and they differ by 45 %, so it stands as a listed
-       miss.
+     - 0.742, 0.636 and 0.537 ns at 0.1, 1 and 10 mV, so 0.106 and
+       0.099 ns a decade (τ of 46 and 43 ps), within the 40 % the case
+       allows
    * - vos_mv
      - INP fingers 5 % wider trip n UT ln 1.05 = 1.77 mV low (n = 1.4), REFP
        fingers 5 % wider as far high; REFP gates moved 40 mV trip at −40 mV
-     - −1.59 mV and +1.59 mV (0.90 of the hand figure), −39.87 mV
+     - −1.64 mV and +1.64 mV (0.92 of the hand figure), −39.87 mV
    * - pre_gain
      - An ac analysis of DP − DN at the trip point with CLK low, and gm R by
-       hand (gm / Id of 27.6 V⁻¹ at n = 1.4, 10 µA, a load of 21.09 kΩ from
-       the kit's model)
-     - 4.2758 against 4.2759 from the ac analysis, and 0.73 of gm R = 5.83
+       hand (gm / Id of 27.6 V⁻¹ at n = 1.4, 10 µA, four load units of
+       21.55 kΩ in all from the kit's model)
+     - 4.3435 against 4.3435 from the ac analysis, and 0.73 of gm R = 5.95
    * - hyst_mv
      - The difference of the two printed trip points
      - equal to the printed figure in every run
+
+The extracted netlist is checked against the schematic by the comparison
+of section 6, and its wiring by the deletion probes of the design review
+(LS-1, LS-2 and section 6). Each probe deleted or averaged one group of
+capacitors in the sign-off run's extracted netlist and reran its deck.
 
 The same file checks that a bench run fails, printing no figure, when the
 decision has the wrong sense (INP and INN swapped), when the trip point lies
@@ -387,16 +541,16 @@ missing or cut short. It also checks the port order, that every device is a
 kit device with no multiplier and no ideal element, and that the quad's width
 is the one lib/mismatch gives.
 
-8 Crossings
+9 Crossings
 -----------
 
 The slice's bench was run once outside CI at the crossings of the ranges in
-the plan's section 7.5, on the schematic and without mismatch. Slow and cold
-and fast and hot at 1.62 V are the corners ss_cold and ff_hot of section 5.
-The two crossings of passives against transistors are in
+the plan's section 7.5, on the extracted layout and without mismatch. Slow
+and cold and fast and hot at 1.62 V are the corners ss_cold and ff_hot of
+section 6. The two crossings of passives against transistors are in
 signoff/crossings.toml, run with ``signoff sim signoff/crossings.toml slice
---schematic --samples 0``, and gave the figures below, worst over taps 1, 16
-and 31.
+--samples 0`` on this revision, and gave the figures below, worst over taps
+1, 16 and 31.
 
 .. list-table::
    :header-rows: 1
@@ -408,21 +562,52 @@ and 31.
      - kick_mv
      - pre_gain
    * - ss, 27 °C, resistors and capacitors low
-     - −0.02 to 0.02
-     - 0.10
-     - 3.65
-     - 3.60
+     - −0.12 to 0.12
+     - 0.39
+     - 2.26
+     - 3.66
    * - ff, 27 °C, resistors and capacitors high
-     - −0.22 to 0.22
-     - 0.49
-     - 4.18
-     - 4.87
+     - −0.39 to 0.22
+     - 0.73
+     - 2.62
+     - 4.93
 
-Decision time was at most 1.11 ns and power at most 73.7 µW at both. Every
+Decision time was at most 2.23 ns and power at most 108.2 µW at both. Every
 plain row of the specification holds at both crossings; the Monte Carlo rows
-were not run there. The gain target of 4 at
-27 °C (DR-5) is missed at ss with low passives, at 3.60, because the load is
-about 10 % below nominal there. Loads 10 % longer (l = 48 µm) raised that
-gain to 3.93 but moved the kick at ss_hot, tap 1, to 6.35 mV and the
-hysteresis there to 0.88 mV, so the change was taken back. The miss stays
-listed in signoff/pending under brief:crossings.
+were not run there. The gain target of 4 at 27 °C (DR-5) is missed at ss
+with low passives, at 3.66, because the load is about 10 % below nominal
+there. On the schematic, loads 10 % longer raised that gain to 3.93 but moved
+the kick at ss_hot, tap 1, to 6.35 mV, so that change was not made. The miss
+stays listed in signoff/pending under brief:crossings.
+
+10 Planted faults
+-----------------
+
+Three faults guard the slice in signoff/comparator_slice.toml. Each is a
+patch under tests/faults applied to a copy of the project, which is rebuilt,
+and each changes the schematic and the layout alike where it touches sizes,
+so that LVS passes and the row itself catches it. The figures come from the
+run of ``signoff run signoff/comparator_slice.toml --only faults`` on this
+revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 36 20 22
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Result
+   * - missized_preamp
+     - every quad device two fingers of 1 × 0.5 µm, drawn without the
+       common-centroid requirement, which one unit a device cannot meet
+     - offset_sigma
+     - sigma 8.36, 8.29 and 8.61 mV at tt, ss_cold and ff_hot
+   * - asymmetric_preamp
+     - the REFN device's fingers 6.21 µm wide, three quarters of the others
+     - offset_systematic
+     - 10.5 to 15.5 mV over seven corners and three taps
+   * - slice_guard_ring_removed
+     - the quad's guard ring planned for placement but not drawn
+     - the guard-ring check, ``make rings``
+     - the quad's fingers are reported outside a closed p+ ring tied to VSS

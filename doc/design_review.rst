@@ -214,9 +214,9 @@ tt, tap 31, with 1 pF on REFP alone, made from the bench and not kept). The
 slice therefore decouples REFN as well, with about 2 pF on each reference (15
 fingers of 8 × 2 µm each). With 1 pF on each the kick was 5.1 to 6.8 mV at
 taps 1 and 31 (``signoff sim signoff/comparator_slice.toml slice --schematic
---samples 0`` with those sizes). With 2 pF on each it is 4.3 mV at worst, in
-the run of ``signoff run signoff/comparator_slice.toml`` that
-doc/comparator_slice.rst section 5 names. The change was given,
+--samples 0`` with those sizes). With 2 pF on each it was 4.3 mV at worst, in
+the schematic run of ``signoff run signoff/comparator_slice.toml`` of that
+revision. The change was given,
 with the requirements and the plan alone, to a reviewer who had no part in
 it. The reviewer's figures come from a numerical model of the ladder and are
 estimates where marked. The findings are listed below.
@@ -250,7 +250,8 @@ estimates where marked. The findings are listed below.
      - None yet. A MIM capacitor is less dense than the nfet's gate, so only
        less capacitance would help.
      - The area rows, once the layout exists.
-     - Open. The stretch rows gate nothing but are to be reported unmet.
+     - Open. The drawn slice covers 5,765 µm² (LS-5), listed under
+       brief:slice_area.
    * - RC-3 The bench's REFN kick is larger than the flash's
      - In the flash a tap feeds the REFP device of one slice and the REFN
        device of the opposite slice, whose charges nearly cancel. Half of the
@@ -268,7 +269,9 @@ estimates where marked. The findings are listed below.
      - None yet. About 2.6 pF on each reference would give 3.5 mV
        (estimate) at more area.
      - The kickback rows after extraction.
-     - Open, the margin is to be confirmed on the extracted slice.
+     - Closed. The extracted slice kicks at most 2.64 mV (ss_hot, tap 31),
+       because the equalising switch of section 6 holds DN and DP together
+       while the input moves.
    * - RC-5 The input edge is not stated by the plan
      - The kick scales with the input edge once it is longer than the tail
        node's slew. The bench uses 100 ps, as for the clock. A 4 ns edge
@@ -276,7 +279,7 @@ estimates where marked. The findings are listed below.
        hysteresis (estimate).
      - Medium
      - The datasheet states the 100 ps input edge of the bench.
-     - doc/comparator_slice.rst section 4.
+     - The slice datasheet, section 5.
      - Recorded.
    * - RC-6 Reference settling
      - With 4 pF on every tap the flash thresholds settle to 0.08 LSB only
@@ -342,7 +345,175 @@ changed copies of the project in two ways and raised the two cases below.
        lone-finger-2 fail, and the Magic run stops at mos_lone.
      - Fixed.
 
-6 Open items
+6 Review of the pre-amplifier equalising switch
+-----------------------------------------------
+
+On the extracted slice, DN and DP carry about 27 fF of wiring each, beyond
+the devices. Before the switch, the hysteresis at tap 16 was 1.07 mV at tt,
+1.95 mV at ss_cold and 3.76 mV at ss_hot (``signoff sim
+signoff/comparator_slice.toml slice --samples 0`` on the extracted layout of
+that revision). Deleting the wiring capacitors of DN and DP from that
+netlist, and nothing else, brought the tt figure to 0.05 mV, so the history
+is the pre-amplifier outputs' slow recovery from the full-scale cycle.
+
+The plan's remedy is a PMOS switch across DN and DP, pulsed after the falling
+CLK edge. The slice closes the switch instead from the decision until the
+latch resets: its gate EQB is NOR(SET, CLR), so no delay chain is needed to
+make a pulse, and the pre-amplifier settles for about 8 ns from shorted
+outputs. The switch is two pfet_01v8 of 1.0 × 0.15 µm, drawn as mirror
+images, and the NOR has two series pull-up stacks, one the other's mirror.
+The change was given, with the requirements and the plan alone, to a
+reviewer who had no part in it. The reviewer ran transistor-level models of
+a resistor-loaded pre-amplifier and of a generic StrongARM latch with the
+kit's corner models, with sizes of its own, so its figures are estimates.
+Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 22 16 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - EQ-1 Input moving after the switch opens
+     - EQB rose 0.11 to 0.27 ns after the falling edge in the model, while
+       the closed switch still held 44 to 172 mV across DN and DP. With the
+       input moving exactly at the release, the model's ss_hot hysteresis
+       was 0.71 mV, and 0.87 mV with the input 1 ns late.
+     - Medium
+     - None in the slice, because the bench and the flash move the input at
+       the falling edge. The extracted slice reads 0 mV at tap 16 at every
+       corner.
+     - The hysteresis row at tap 16. A probe moved the bench's input edge
+       late at tap 16 on the extracted slice (the sign-off run's deck with
+       the edge shifted, not kept): 0.5 ns late gave at most 0.05 mV at
+       ss_hot, ss_cold and ff_hot, and 1 ns late 0.73 mV at ff_hot and
+       0.29 mV at ss_hot.
+     - Recorded. The flash must move its input within 0.5 ns of the falling
+       edge.
+   * - EQ-2 History outside DN and DP
+     - The reference decoupling (8 kΩ with 2 pF, 16 ns) held 0.82 mV at
+       the sampling edge in the model, and the switch cannot clear it.
+     - Medium
+     - None yet. The extracted slice shows hysteresis only at taps 1 and 31,
+       at most 0.93 mV at ss_hot tap 1, where REFP and REFN are separate
+       nodes, and 0 mV at tap 16. A larger decoupling capacitor or less
+       coupling from the input devices would widen the margin.
+     - The hysteresis row at taps 1 and 31.
+     - Recorded; the margin is 7 %.
+   * - EQ-3 The plan's timing instead
+     - A 0.5 ns pulse from 0.2 ns after the falling edge left 0.43 mV at
+       ss_hot in the model, and 0.90 mV with a heavier load.
+     - Low
+     - The slice keeps its timing.
+     - The hysteresis rows.
+     - Closed.
+   * - EQ-4 Metastable latch
+     - At fs, SET and CLR rose together above 1.0 V and EQB fell before the
+       latch resolved. The latch still resolved within 0.6 ns, and the input
+       window is a few hundred nanovolts.
+     - Low
+     - None needed for the rows.
+     - The decision-time rows at 1 mV overdrive.
+     - Closed.
+   * - EQ-5 Mismatched charge at release
+     - About 1.8 fC is injected, and a 10 % mismatch leaves about 12 µV at
+       the input by the sampling edge (reasoned, not simulated).
+     - Low
+     - None needed.
+     - offset_sigma over 40 samples, with the switch in the netlist.
+     - Closed.
+   * - EQ-6 Kickback, power and decision time
+     - The model's reference kick was 1.06 to 1.10 mV with and without the
+       switch, the NOR adds about 1.5 µW (reasoned), and the decision time
+       did not move at 1 mV overdrive.
+     - Low
+     - None needed.
+     - The kickback, power and decision-time rows.
+     - Closed.
+   * - EQ-7 Clock stopped
+     - With CLK held high DN and DP stay shorted until the next falling
+       edge, and with CLK held low the switch stays open.
+     - Low
+     - None needed.
+     - None.
+     - Recorded.
+
+7 Cases found while laying out the slice
+----------------------------------------
+
+Laying out the slice and simulating its extracted netlist raised the cases
+below. Figures marked as from an earlier revision come from ``signoff sim
+signoff/comparator_slice.toml slice --samples 0`` on layouts that were
+changed afterwards and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 22 16 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - LS-1 Wiring slows the latch
+     - The first extracted layout decided in 3.1 ns at tt, tap 16, against
+       0.87 ns on the schematic (earlier revision). Deleting every wiring
+       capacitor of the latch and logic nets from the extracted netlist gave
+       1.09 ns, so the 10 to 30 fF of wiring on each node, not the
+       junctions, made the difference. The schematic also has no junction
+       areas, because the kit's transistors default ad, as, pd and ps to 0
+       and cellgen writes none.
+     - High
+     - The latch's cross-coupled pair went to 4.0 / 0.15 µm, the inverters
+       to 3.0 and 1.26 µm, and the NOR to 0.75 and 3.0 µm. The decision time
+       is now at most 2.42 ns at ss_cold.
+     - decision_time and decision_time_mc.
+     - Fixed. The schematic still has no junction areas.
+   * - LS-2 Unequal wiring in the latch halves
+     - With the halves drawn as mirror images but routed freely, the
+       systematic offset was 3.5 mV at tt, tap 16 (earlier revision).
+       Averaging each latch net's wiring capacitance with its mirror net's
+       in the netlist brought it to −0.1 mV.
+     - High
+     - The channel router places the two halves' columns as mirror images,
+       stacks the latch's tracks as a palindrome about CLKI, and draws both
+       columns of a pair to the farther of their tracks. The latch tail is
+       split into two mirrored fingers, and the columns of X2, DN (at the
+       latch) and DN (at the quad) are drawn on to their partners' heights.
+     - offset_systematic at three taps and seven corners.
+     - Fixed. At most −0.44 mV.
+   * - LS-3 Wiring on DN and DP
+     - Hysteresis up to 3.76 mV at ss_hot, tap 16 (earlier revision).
+     - High
+     - The equalising switch of section 6.
+     - hysteresis and hysteresis_mc.
+     - Fixed.
+   * - LS-4 A routing variable shadowed the MOS rows'
+     - The router's channel track width was first named like the MOS rows'
+       track width in the same namespace, so every row drew 0.14 µm m2
+       tracks. Magic reported 320 via1 enclosure errors and LVS a short in
+       the tails.
+     - High
+     - The router's variables were renamed.
+     - DRC and LVS of the slice, and the DRC variants of tests/magic.test.
+     - Fixed.
+   * - LS-5 Area
+     - The slice covers 5,765 µm² against the 1,000 µm² stretch row. Every
+       terminal has a column of its own, the latch's two halves and the
+       clock buffer lie in a row of their own, and the two decoupling
+       capacitors take about 600 µm².
+     - Medium
+     - None now. A latch routed locally rather than through the channel
+       would shorten the slice by about a third.
+     - The area stretch row, printed by every sign-off run.
+     - Open.
+
+8 Open items
 ------------
 
 Every open row above also stands in signoff/pending, which CI prints.

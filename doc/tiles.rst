@@ -188,8 +188,7 @@ n-well extending 0.18 µm beyond its diffusion.
 The mirror's pattern is a list of rows, bottom row first, and each letter is
 again a unit of two fingers. Device A is the reference and B the output. The
 pattern must hold N units of B for each unit of A, its rows must be of equal
-length. Without
-a pattern, an even N gives two equal rows with A in the middle (BBABB over
+length. Without a pattern, an even N gives two equal rows with A in the middle (BBABB over
 BBABB for 1:4), and an odd N gives A at opposite ends (ABBB over BBBA for
 1:3). Every row is a MOS row as above, with the drain of A on a track above
 it, the drain of B below it, the source S through its middle and all gates on
@@ -218,6 +217,62 @@ reach over the dummies. Every tap is returned as a terminal on m1 named by
 its net. Each dummy stripe has both heads on one m1 strip along
 it and is tied to the neighbouring end tap, so it is a shorted resistor that
 LVS drops, and the segment needs no route to a ring net.
+
+``tiles::plan_flip`` mirrors a plan left to right about its own bounding box,
+terminals and gate areas included, so that the two halves of a differential
+circuit can be drawn as mirror images.
+
+``tiles::plan_channel`` routes a block of two tiers. The lower tier is moved
+so that its top lies at y = 0, the upper tier above a channel of horizontal
+m2 tracks, one net to a track. Each connection names a terminal (its net,
+tier, layer and box) and joins it to its net's track by one m3 column 0.37 µm
+wide. The column sits on the terminal, or on a stub of the terminal's own
+layer at the terminal's height where the blocks leave room, and stubs never
+pass a shape of that layer. Columns of one tier share no x where their spans
+in y come within the m3 space, except that columns of one net may coincide.
+Nets only in the lower tier get the lowest tracks and nets only in the upper
+tier the highest, so a lower and an upper column may share x unless both nets
+reach both tiers. A track is 0.14 µm wide with a pad at each via2, at a pitch
+of 0.42 µm. The options are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Option or key
+     - Effect
+   * - ``-lower``, ``-upper``
+     - The two tiers' plans, in nm.
+   * - ``-connect``
+     - One dict for each connection, with ``net``, ``tier`` (lower or
+       upper), ``layer`` (m1, m2 or m3) and ``box``, and the optional keys
+       below.
+   * - ``reach``
+     - ``channel`` (the default), ``edge`` (a lower terminal's column runs
+       down to the cell's bottom edge and takes no track), ``through`` (a
+       lower terminal's column lands on its track and runs on to the top
+       edge) or ``drop`` (the column runs away from the channel to the m1
+       box ``to``, such as a guard ring's far side).
+   * - ``pair``
+     - Two connections with one pair name are placed as mirror images about
+       ``-axis``. Both of a pair's columns reach the farther of their two
+       tracks, so they have one length.
+   * - ``extend``
+     - A height in nm the column is also drawn to, so that it matches its
+       partner's length where their terminals lie at different heights.
+   * - ``-pins``
+     - Net and edges (left, right, top, bottom). A left or right pin is a
+       label on the end of the net's track at the cell's edge, and a top or
+       bottom pin a label on the end of an ``edge`` or ``through`` column.
+   * - ``-order``
+     - Nets that get a track each, in this order from the bottom of their
+       group, before the others share tracks by left-edge packing.
+   * - ``-both_gap``
+     - Extra space in nm on each side of the group of nets that reach both
+       tiers.
+
+The result holds the shapes, the labels of the pins, ``tracks`` (net to track
+box) and ``routes`` (layer, box and net of every routing shape).
 
 3 Errors
 --------
@@ -260,6 +315,19 @@ that raise them.
    * - Unknown centroid requirement
      - pair, quad, mirror
      - ``-centroid`` is neither required nor any.
+   * - Channel request refused
+     - plan_channel
+     - A connection lacks its net, tier, layer or box, names a tier other
+       than lower or upper or a reach other than channel, edge, through or
+       drop, an upper terminal reaches an edge, a drop has no box or another
+       reach has one, a mirror pair does not hold exactly two connections or
+       has no axis, a net of ``-order`` has no track, or a pin lies on an
+       edge its net does not reach.
+   * - No free column
+     - plan_channel
+     - No x within the stubs' reach keeps a terminal's column, stub and
+       landing clear of the blocks and of the columns already placed, or an
+       m3 terminal's own x is taken.
    * - Value off the grid or not a number
      - every procedure
      - A width, length, coordinate or ring width is not a number or is not a
@@ -310,8 +378,11 @@ that raise them.
        ladder).
 
 Each error class has a case in the project's own tests, which also check the
-returned terminals and run Magic's full design rules over 28 variants of the
-primitives (tests/cases/drc_variants.tcl), each in a guard ring.
+returned terminals and run Magic's full design rules over 29 variants of the
+primitives (tests/cases/drc_variants.tcl), each in a guard ring, one of
+them a small routed channel. tests/route.test routes small tiers and checks
+that shapes of different nets keep their spacing, that pairs mirror and that
+each bad request is refused.
 
 4 Test cells
 ------------

@@ -319,11 +319,7 @@ puts "   [expr {[llength $plan] / 5}] ngspice runs on $jobs cores took $elapsed 
 # Cases that fail on this revision.  Each still runs and prints what it
 # found without failing the file, and a listed case that passes fails, so
 # that its entry goes once the cause is mended.
-set misses {
-    tdec-law {since the bench runs at reltol 1e-4 the decades from 0.1 to
-        1 mV and from 1 to 10 mV take 0.374 and 0.258 ns, a ratio of 1.45
-        against the 1.4 the case allows}
-}
+set misses {}
 
 proc expected {name} {
     if {![dict exists $::misses $name]} {return exact}
@@ -427,12 +423,12 @@ test check-garbled {a netlist cut short is refused} -body {
 
 # Static: the two tails carry 2 x 20 uA from 1.62 V, 64.8 uW.  Dynamic,
 # charged once a cycle from VDD: clock buffer nodes 17 fF, latch X nodes
-# 10 fF, the falling latch output 14 fF, the latch tail node 12 fF
-# (22 fF to 0.9 V), SET or CLR 4 fF, and OUT (10 fF load) and OUTB, each
-# rising every other cycle, 10 fF.  That is about 67 fF x 1.62^2 x 60 MHz
-# = 10.5 uW, so about 75 uW in all.  The
-# schematic has gate and overlap capacitance but no junctions (the kit's
-# ad and as default to 0).
+# 10 fF, the falling latch output 20 fF with the inverter gates, the latch
+# tail node 12 fF (22 fF to 0.9 V), SET or CLR 8 fF with both NOR gates,
+# EQB 3 fF, and OUT (10 fF load) and OUTB, each rising every other cycle,
+# 12 fF.  That is about 80 fF x 1.62^2 x 60 MHz = 12.6 uW, so about 77 uW
+# in all.  The schematic has gate and overlap capacitance but no junctions
+# (the kit's ad and as default to 0).
 test power-hand {power between the static figure and 1.3 times it} -body {
     set power [figure base power_uw]
     expr {$power > 64.8 && $power < 1.3 * 64.8}
@@ -445,9 +441,9 @@ test power-static {static power of a second simulation against 64.8 uW} -body {
     expr {abs($static / 64.8 - 1) < 0.05}
 } -result 1
 
-test power-dynamic {bench less static power against the hand 10.5 uW} -body {
+test power-dynamic {bench less static power against the hand 12.6 uW} -body {
     set dynamic [expr {[figure base power_uw] - [figure gain static_uw]}]
-    expr {$dynamic > 0.5 * 10.5 && $dynamic < 2.0 * 10.5}
+    expr {$dynamic > 0.5 * 12.6 && $dynamic < 2.0 * 12.6}
 } -result 1
 
 # ---------------------------------------------------------------- kickback
@@ -579,12 +575,13 @@ test gain-ac {pre_gain against an ac analysis} -body {
 
 # Each load carries 10 uA from each pair, and the gain is gm R with gm of
 # one quad device at 10 uA.  gm/Id is at most 1 / (n UT), 27.6 per volt
-# with n = 1.4.  The load is res_high_po at 0.69 um: a head of 345.83 Ohm
-# over (w - 0.001 + 0.1558) um and a body of 325 Ohm/sq over
-# (l + 0.247) by (w - 0.001) um, 21.09 kOhm, so the hand gain is 5.83.
+# with n = 1.4.  The load is four units of res_high_po at 0.69 um in
+# series, each a head of 345.83 Ohm over (w - 0.001 + 0.1558) um and a body
+# of 325 Ohm/sq over (l + 0.247) by (w - 0.001) um, 21.55 kOhm in all, so
+# the hand gain is 5.95.
 test gain-hand {pre_gain against gm R} -body {
     set w [expr {0.69 - 0.001}]
-    set load [expr {345.83 / ($w + 0.1558) + 325.0 * (43.6 + 0.247) / $w}]
+    set load [expr {4 * (345.83 / ($w + 0.1558) + 325.0 * (10.305 + 0.247) / $w)}]
     set hand [expr {10e-6 * $load / (1.4 * $thermal)}]
     set ratio [expr {[figure base pre_gain] / $hand}]
     expr {$ratio > 0.6 && $ratio < 1.1}

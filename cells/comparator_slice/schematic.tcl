@@ -8,31 +8,46 @@ package require cellgen
 set cell [lindex $argv 0]
 set p [cellgen::params $cell]
 
-# one group of fingers from a size entry of the parameter file
-proc fet {name size d g s b} {
+# one group of fingers from a size entry of the parameter file; an entry
+# may give one width for each of its devices, taken by index
+proc fet {name size d g s b {index 0}} {
     global p
     set z [dict get $p $size]
-    cellgen::mos $name [dict get $z device] $d $g $s $b [dict get $z w] [dict get $z l] [dict get $z fingers]
+    set w [dict get $z w]
+    if {[llength $w] > 1} {set w [lindex $w $index]}
+    cellgen::mos $name [dict get $z device] $d $g $s $b $w [dict get $z l] [dict get $z fingers]
 }
 
-proc res {name size a b} {
+# a resistor of one or more units in series, through the given inner nets
+proc res {name size a b {inner {}}} {
     global p
     set z [dict get $p $size]
-    cellgen::res $name [dict get $z device] $a $b VSS [dict get $z width] [dict get $z length]
+    set units [expr {[dict exists $z units] ? [dict get $z units] : 1}]
+    if {[llength $inner] != $units - 1} {
+        error "schematic: $name has $units units and takes [expr {$units - 1}] inner nets"
+    }
+    set nodes [concat [list $a] $inner [list $b]]
+    set lines {}
+    for {set i 0} {$i < $units} {incr i} {
+        set suffix [expr {$units > 1 ? "_[expr {$i + 1}]" : ""}]
+        lappend lines [cellgen::res $name$suffix [dict get $z device] [lindex $nodes $i] \
+            [lindex $nodes $i+1] VSS [dict get $z width] [dict get $z length]]
+    }
+    join $lines \n
 }
 
 set lines {}
 
 # pre-amplifier: pair A (INP, REFP) on SA, pair B (INN, REFN) on SB, drains
 # crossed onto the loads so that DP rises when INP - INN > REFP - REFN
-lappend lines [fet INP  quad DN INP  SA VSS]
-lappend lines [fet REFP quad DP REFP SA VSS]
-lappend lines [fet INN  quad DP INN  SB VSS]
-lappend lines [fet REFN quad DN REFN SB VSS]
+lappend lines [fet INP  quad DN INP  SA VSS 0]
+lappend lines [fet REFP quad DP REFP SA VSS 1]
+lappend lines [fet INN  quad DP INN  SB VSS 2]
+lappend lines [fet REFN quad DN REFN SB VSS 3]
 lappend lines [fet TAILA tail SA VBN VSS VSS]
 lappend lines [fet TAILB tail SB VBN VSS VSS]
-lappend lines [res LOADN load VDD DN]
-lappend lines [res LOADP load VDD DP]
+lappend lines [res LOADN load VDD DN {NL1 NL2 NL3}]
+lappend lines [res LOADP load VDD DP {PL1 PL2 PL3}]
 
 # clock buffer
 lappend lines [fet CKN1 clock_n CLKN CLK  VSS VSS]
@@ -71,6 +86,17 @@ lappend lines [fet NSN1 nor_n OUTB SET  VSS VSS]
 lappend lines [fet NSN2 nor_n OUTB OUT  VSS VSS]
 lappend lines [fet NSP1 nor_p NS1  SET  VDD VDD]
 lappend lines [fet NSP2 nor_p OUTB OUT  NS1 VDD]
+
+# The pre-amplifier outputs are shorted from the decision until the
+# latch resets, so that a full-scale cycle leaves no history on them.
+# The NOR making EQB has two pull-up stacks, one the other's mirror.
+lappend lines [fet EQ   equaliser DN EQB DP VDD]
+lappend lines [fet EQN1 eq_n EQB SET VSS VSS]
+lappend lines [fet EQN2 eq_n EQB CLR VSS VSS]
+lappend lines [fet EQP1 eq_p EQ1 SET VDD VDD]
+lappend lines [fet EQP2 eq_p EQB CLR EQ1 VDD]
+lappend lines [fet EQP3 eq_p EQ2 CLR VDD VDD]
+lappend lines [fet EQP4 eq_p EQB SET EQ2 VDD]
 
 # ladder unit, and decoupling of both reference inputs
 lappend lines [res UNIT unit LADDER REFP]

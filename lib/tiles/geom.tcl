@@ -234,3 +234,28 @@ proc tiles::options {defaults arguments proc} {
     }
     return $options
 }
+
+# a plan mirrored left to right about its own bounding box
+proc tiles::plan_flip {plan} {
+    lassign [dict get $plan bbox] x1 - x2 -
+    set flip [list apply {{sum box} {
+        lassign $box a b c d
+        list [expr {$sum - $c}] $b [expr {$sum - $a}] $d
+    }} [expr {$x1 + $x2}]]
+    dict set plan shapes [lmap s [dict get $plan shapes] {
+        list [lindex $s 0] [{*}$flip [lindex $s 1]]
+    }]
+    dict set plan labels [lmap l [dict get $plan labels] {
+        list [lindex $l 0] [lindex $l 1] [{*}$flip [lindex $l 2]]
+    }]
+    dict set plan gates [lmap g [dict get $plan gates] {
+        list [lindex $g 0] [{*}$flip [lindex $g 1]]
+    }]
+    set terms {}
+    dict for {name t} [dict get $plan terminals] {
+        dict set t box [{*}$flip [dict get $t box]]
+        dict set terms $name $t
+    }
+    dict set plan terminals $terms
+    return $plan
+}

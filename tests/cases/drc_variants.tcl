@@ -38,6 +38,42 @@ set variants {
     ring_p       none -    {tiles::guard_ring -kind p -net VSS -box {0 0 3 2}}
     ring_n_wide  none -    {tiles::guard_ring -kind n -net VDD -box {0 0 5 0.3} -width 0.5}
     stack        none -    {tiles::via_stack -from poly -to m3 -box {0 0 0.5 0.5}}
+    channel      p    0.3  {channel_example}
+}
+
+# two rows below a channel and one above, a pin each side, a drop to a
+# strap and a mirror pair about x = 0
+proc channel_example {} {
+    set lower [tiles::plan_new]
+    set upper [tiles::plan_new]
+    set connect {}
+    set a [tiles::plan_place [tiles::plan_mos -device nfet_01v8 -w 1 -l 0.15 -nets {A G S}] {-6 0}]
+    set b [tiles::plan_place [tiles::plan_flip [tiles::plan_mos -device nfet_01v8 -w 1 -l 0.15 -nets {B H S}]] \
+        [list [expr {-[lindex [dict get $a bbox] 2] / 1000.0}] 0]]
+    set strap [tiles::plan_wire -layer m1 -box {-7 -1 7 -0.71}]
+    tiles::plan_merge lower -shapes $strap
+    foreach p [list $a $b] {
+        tiles::plan_merge lower -shapes $p
+        dict for {name t} [dict get $p terminals] {
+            set c [dict create net $name tier lower layer [dict get $t layer] box [dict get $t box]]
+            if {$name eq "S"} {
+                dict set c reach drop
+                dict set c to [tiles::box_nm {-7 -1 7 -0.71}]
+            } else {
+                dict set c pair [dict get {A d G g B d H g} $name]
+            }
+            lappend connect $c
+        }
+    }
+    set c [tiles::plan_place [tiles::plan_mos -device nfet_01v8 -w 1 -l 0.15 -nets {A H VSS}] {-1 0}]
+    tiles::plan_merge upper -shapes $c
+    dict for {name t} [dict get $c terminals] {
+        lappend connect [dict create net $name tier upper layer [dict get $t layer] box [dict get $t box]]
+    }
+    tiles::plan_bbox lower
+    tiles::plan_bbox upper
+    tiles::emit [tiles::plan_channel -lower $lower -upper $upper -connect $connect -axis 0 \
+        -pins {G left H right}]
 }
 
 drc style drc(full)

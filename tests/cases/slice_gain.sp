@@ -20,8 +20,10 @@ Vrefp  refp   0 {vrefn + tap * step}
 Vrefn  refn   0 {vrefn + (32 - tap) * step}
 Vfar   ladder 0 {vrefn + (tap - 1) * step}
 Ibias  0 vbn 10u
-Xbias  vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=1.0
-Xbias2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=1.0
+Xbias1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=1.0
+Xbias2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=1.0
+Xbias3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=1.0
+Xbias4 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=1.0
 
 * ---------------------------------------------------------------- stimulus
 * one volt of differential signal, split between the inputs
@@ -29,9 +31,10 @@ Vinp   inp 0 dc {vcm + vd / 2} ac 0.5
 Vinn   inn 0 dc {vcm - vd / 2} ac 0.5 180
 Cout   out 0 10f
 
-* The SR latch would otherwise rest at its metastable point, where both
-* NOR gates conduct.
-.nodeset v(out) = 0 v(xdut.outb) = {vdd}
+* The operating point would otherwise rest at the SR latch's metastable
+* point, where both NOR gates conduct.  A source holds OUT low, as the
+* latch holds it itself once settled, so it carries no current.
+Vhold  out 0 0
 
 * ---------------------------------------------------------------- measure
 .control

@@ -1,0 +1,226 @@
+# ------------------------------------------------------------------------
+# route.test                        channel routing between two tiers
+# ------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose e
+
+lappend auto_path [file join $::testRoot lib]
+package require tiles
+
+source [file join $::testRoot tests painting.tcl]
+
+# ---------------------------------------------------------------- fixtures
+
+# two rows below the channel and their mirror images above it, each
+# terminal a connection of its own net
+proc tiers {{pairs 0}} {
+    set lower [tiles::plan_new]
+    set upper [tiles::plan_new]
+    set connect {}
+    set a [tiles::plan_place [tiles::plan_mos -device nfet_01v8 -w 1 -l 0.15 -nets {A G S}] {-6 0}]
+    set b [tiles::plan_place [tiles::plan_flip [tiles::plan_mos -device nfet_01v8 -w 1 -l 0.15 -nets {B H S}]] \
+        [list [expr {6 - [lindex [dict get $a bbox] 2] / 1000.0 - 6}] 0]]
+    foreach p [list $a $b] tag {a b} {
+        tiles::plan_merge lower -shapes $p
+        dict for {name t} [dict get $p terminals] {
+            set c [dict create net $name tier lower layer [dict get $t layer] box [dict get $t box]]
+            if {$pairs && $name ne "S"} {dict set c pair [dict get {A d G g B d H g} $name]}
+            lappend connect $c
+        }
+    }
+    set c [tiles::plan_place [tiles::plan_mos -device pfet_01v8 -w 1 -l 0.15 -nets {A H VDD}] {-1 0}]
+    tiles::plan_merge upper -shapes $c
+    dict for {name t} [dict get $c terminals] {
+        lappend connect [dict create net $name tier upper layer [dict get $t layer] box [dict get $t box]]
+    }
+    tiles::plan_bbox lower
+    tiles::plan_bbox upper
+    list $lower $upper $connect
+}
+
+# pairs of route shapes of different nets on one layer closer than the
+# layer's spacing, or overlapping
+proc clashes {plan} {
+    set space {m1 140 m2 140 m3 300}
+    set routes [dict get $plan routes]
+    set found {}
+    for {set i 0} {$i < [llength $routes]} {incr i} {
+        lassign [lindex $routes $i] la ba na
+        for {set j [expr {$i + 1}]} {$j < [llength $routes]} {incr j} {
+            lassign [lindex $routes $j] lb bb nb
+            if {$la ne $lb || $na eq $nb} continue
+            set s [dict get $space $la]
+            lassign $ba a1 a2 a3 a4
+            lassign $bb b1 b2 b3 b4
+            if {$a1 < $b3 + $s && $b1 < $a3 + $s && $a2 < $b4 + $s && $b2 < $a4 + $s} {
+                lappend found "$na/$nb on $la"
+            }
+        }
+    }
+    return $found
+}
+
+proc columns_of {plan net} {
+    lsort -integer [lmap r [dict get $plan routes] {
+        lassign $r layer box n
+        if {$layer ne "m3" || $n ne $net} continue
+        lindex $box 0
+    }]
+}
+
+# ---------------------------------------------------------------- routing
+
+test route-1 {every terminal reaches its net's track, and nets keep apart} -body {
+    lassign [tiers] lower upper connect
+    set p [tiles::plan_channel -lower $lower -upper $upper -connect $connect]
+    list [lsort [dict keys [dict get $p tracks]]] [clashes $p]
+} -result {{A B G H S VDD} {}}
+
+test route-2 {a net with terminals in both tiers has one track} -body {
+    lassign [tiers] lower upper connect
+    set p [tiles::plan_channel -lower $lower -upper $upper -connect $connect]
+    llength [columns_of $p A]
+} -result 2
+
+test route-3 {mirror pairs get mirrored columns} -body {
+    lassign [tiers 1] lower upper connect
+    set p [tiles::plan_channel -lower $lower -upper $upper -connect $connect -axis 0]
+    set a [columns_of $p A]
+    set b [columns_of $p B]
+    list [expr {[lindex $a 0] + 370 == -[lindex $b end]}] [clashes $p]
+} -result {1 {}}
+
+test route-4 {the listed order stacks the tracks} -body {
+    lassign [tiers] lower upper connect
+    set p [tiles::plan_channel -lower $lower -upper $upper -connect $connect -order {G S}]
+    expr {[lindex [dict get $p tracks G] 1] < [lindex [dict get $p tracks S] 1]}
+} -result 1
+
+test route-5 {the listed order, the other way round} -body {
+    lassign [tiers] lower upper connect
+    set p [tiles::plan_channel -lower $lower -upper $upper -connect $connect -order {S G}]
+    expr {[lindex [dict get $p tracks G] 1] < [lindex [dict get $p tracks S] 1]}
+} -result 0
+
+test route-6 {a pin on the left edge reaches the cell's left edge} -body {
+    lassign [tiers] lower upper connect
+    set p [tiles::plan_channel -lower $lower -upper $upper -connect $connect -pins {G left}]
+    expr {[lindex [dict get $p tracks G] 0] == [lindex [dict get $p bbox] 0]}
+} -result 1
+
+test route-7 {a drop lands on its box and takes no track} -body {
+    lassign [tiers] lower upper connect
+    set connect [lmap c $connect {
+        if {[dict get $c net] eq "S"} {
+            dict set c reach drop
+            dict set c to [list -8000 -2000 8000 -1710]
+        }
+        set c
+    }]
+    set p [tiles::plan_channel -lower $lower -upper $upper -connect $connect]
+    list [dict exists [dict get $p tracks] S] [clashes $p]
+} -result {0 {}}
+
+test route-8 {a column is drawn on to its extension} -body {
+    lassign [tiers] lower upper connect
+    set connect [lmap c $connect {
+        if {[dict get $c net] eq "G"} {dict set c extend -5000}
+        set c
+    }]
+    set p [tiles::plan_channel -lower $lower -upper $upper -connect $connect]
+    set lowest [tcl::mathfunc::min {*}[lmap r [dict get $p routes] {
+        lassign $r layer box net
+        if {$layer ne "m3" || $net ne "G"} continue
+        lindex $box 1
+    }]]
+    expr {$lowest < -5000}
+} -result 1
+
+# ---------------------------------------------------------------- errors
+
+test route-error-1 {a tier that is neither lower nor upper} -body {
+    lassign [tiers] lower upper connect
+    lset connect 0 [dict replace [lindex $connect 0] tier middle]
+    refusal {tiles::plan_channel -lower $lower -upper $upper -connect $connect}
+} -match glob -result {*tier 'middle' is neither lower nor upper}
+
+test route-error-2 {a connection without a box} -body {
+    lassign [tiers] lower upper connect
+    lset connect 0 [dict remove [lindex $connect 0] box]
+    refusal {tiles::plan_channel -lower $lower -upper $upper -connect $connect}
+} -match glob -result {*has no box}
+
+test route-error-3 {a mirror pair of one connection} -body {
+    lassign [tiers] lower upper connect
+    lset connect 0 [dict replace [lindex $connect 0] pair lonely]
+    refusal {tiles::plan_channel -lower $lower -upper $upper -connect $connect -axis 0}
+} -match glob -result {*mirror pair 'lonely' has 1 connections, not 2}
+
+test route-error-4 {a mirror pair without an axis} -body {
+    lassign [tiers 1] lower upper connect
+    refusal {tiles::plan_channel -lower $lower -upper $upper -connect $connect}
+} -match glob -result {*needs an axis}
+
+test route-error-5 {a drop without its box} -body {
+    lassign [tiers] lower upper connect
+    lset connect 0 [dict replace [lindex $connect 0] reach drop]
+    refusal {tiles::plan_channel -lower $lower -upper $upper -connect $connect}
+} -match glob -result {*a drop, and only a drop, takes a box*}
+
+test route-error-6 {an upper terminal cannot reach an edge} -body {
+    lassign [tiers] lower upper connect
+    lset connect end [dict replace [lindex $connect end] reach edge]
+    refusal {tiles::plan_channel -lower $lower -upper $upper -connect $connect}
+} -match glob -result {*only a lower terminal reaches an edge*}
+
+test route-error-7 {a terminal walled in by its neighbours} -body {
+    lassign [tiers] lower upper connect
+    set wall [tiles::plan_new]
+    foreach c $connect {
+        if {[dict get $c net] ne "G" || [dict get $c tier] ne "lower"} continue
+        lassign [dict get $c box] x1 y1 x2 y2
+        tiles::plan_shape wall m1 [list [expr {$x1 - 200}] $y1 [expr {$x1 - 145}] $y2]
+        tiles::plan_shape wall m1 [list [expr {$x2 + 145}] $y1 [expr {$x2 + 200}] $y2]
+    }
+    tiles::plan_merge lower -shapes $wall
+    refusal {tiles::plan_channel -lower $lower -upper $upper -connect $connect}
+} -match glob -result {*no free column for G*}
+
+test route-error-8 {a pin on an edge the net does not reach} -body {
+    lassign [tiers] lower upper connect
+    refusal {tiles::plan_channel -lower $lower -upper $upper -connect $connect -pins {G top}}
+} -match glob -result {*pin G on the top edge has no column to it}
+
+test route-error-9 {a net of -order with no track} -body {
+    lassign [tiers] lower upper connect
+    refusal {tiles::plan_channel -lower $lower -upper $upper -connect $connect -order {NONE}}
+} -match glob -result {*net NONE of -order has no track}
+
+# ---------------------------------------------------------------- free point
+
+test free-point-1 {the nearest point outside the intervals, either side} -body {
+    list [tiles::free_point 100 {{50 180}}] [tiles::free_point 140 {{50 180}}]
+} -result {50 180}
+
+test free-point-2 {a preferred point within a pitch wins} -body {
+    list [tiles::free_point 100 {} {700}] [tiles::free_point 100 {} {775}]
+} -result {700 100}
+
+test free-point-3 {no free point} -body {
+    tiles::free_point 100 {{-1e12 1e12}}
+} -result {}
+
+# ---------------------------------------------------------------- flip
+
+test flip-1 {a flipped plan keeps its box and mirrors its terminals} -body {
+    set p [tiles::plan_mos -device nfet_01v8 -w 1 -l 0.15 -nets {D G S}]
+    set f [tiles::plan_flip $p]
+    lassign [dict get $p bbox] x1 - x2 -
+    lassign [dict get $p terminals G box] g1 - g2 -
+    lassign [dict get $f terminals G box] h1 - h2 -
+    list [expr {[dict get $f bbox] eq [dict get $p bbox]}] [expr {$h1 == $x1 + $x2 - $g2 && $h2 == $x1 + $x2 - $g1}]
+} -result {1 1}
+
+cleanupTests

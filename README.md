@@ -11,17 +11,17 @@ buklatch-tiles is a Tcl library of Magic layout primitives, the package
 (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and
 sky130_fd_pr__res_high_po). A flash comparator slice and a 5-bit flash
 converter are to be built from it, followed by a residue DAC and a two-step
-converter. The library exists now. It contains `tiles::mos`,
-`tiles::pair`, `tiles::quad`, `tiles::mirror`, `tiles::ladder`,
-`tiles::guard_ring`, `tiles::via_stack`, `tiles::pin` and `tiles::wire`,
+converter. The library contains `tiles::mos`, `tiles::pair`, `tiles::quad`,
+`tiles::mirror`, `tiles::ladder`, `tiles::guard_ring`, `tiles::via_stack`,
+`tiles::pin`, `tiles::wire` and the channel router `tiles::plan_channel`,
 together with five test cells (prim_pair, prim_quad, prim_guard, prim_mirror
 and prim_ladder) that are signed off in signoff/primitives.toml with
 capacitance-imbalance, mirror-ratio and ladder-spread benches. The project's
 own guard-ring check, tools/check_guard_rings, runs on every built layout. The
-comparator slice is designed on its schematic, with its input quad sized by
-the mismatch package lib/mismatch, and meets every row of its specification
-there (signoff/comparator_slice.toml); its layout is not drawn yet. The flash
-converter is not built yet.
+comparator slice is laid out from the library, with its input quad sized by
+the mismatch package lib/mismatch, and signoff/comparator_slice.toml judges
+every row of its specification on the extracted layout, with three planted
+faults. The flash converter is not built yet.
 
 ## 1 Use
 
@@ -35,7 +35,8 @@ make test   # the project's own tests, then the same sign-off
 `make` draws every cell's layout in Magic and writes its GDS, writes its SPICE
 netlist and runs `signoff run` on every configuration. `make test` runs the
 project's own tests first. They check the primitives' errors and terminals
-in a plain tclsh, run Magic's full design rules over 25 primitive variants,
+in a plain tclsh, route small channels, run Magic's full design rules over
+29 primitive variants,
 run the benches with ngspice on netlists whose imbalance is known, compare
 the slice bench's figures with hand figures and second simulations, check
 the mismatch package against a Monte Carlo, and test the guard-ring check on
