@@ -423,7 +423,8 @@ switch was not in it).
 
 Every binding row is met on the extracted layout, and the three planted
 faults of section 10 are caught. The area stretch row is missed (design
-review, LS-5) and stays listed in signoff/pending under brief:slice_area.
+review, LS-5). A stretch row gates nothing, and signoff prints it unmet in
+every run; signoff/pending, whose rows are locked, holds no row for it.
 The decision time doubled against the schematic, because the latch and
 output-latch nodes carry 22 to 29 fF of wiring, and power rose by 36 µW for
 the same reason and for the wider latch devices. The kick fell against the

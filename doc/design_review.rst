@@ -250,8 +250,8 @@ estimates where marked. The findings are listed below.
      - None yet. A MIM capacitor is less dense than the nfet's gate, so only
        less capacitance would help.
      - The area rows, once the layout exists.
-     - Open. The drawn slice covers 5,765 µm² (LS-5), listed under
-       brief:slice_area.
+     - Open. The drawn slice covers 5,765 µm² (LS-5), printed unmet by
+       every sign-off run.
    * - RC-3 The bench's REFN kick is larger than the flash's
      - In the flash a tap feeds the REFP device of one slice and the REFN
        device of the opposite slice, whose charges nearly cancel. Half of the
@@ -510,10 +510,13 @@ changed afterwards and are not kept.
      - Medium
      - None now. A latch routed locally rather than through the channel
        would shorten the slice by about a third.
-     - The area stretch row, printed by every sign-off run.
+     - The area stretch row, printed unmet by every sign-off run.
      - Open.
 
 8 Open items
 ------------
 
-Every open row above also stands in signoff/pending, which CI prints.
+Every open row above also stands in signoff/pending, which CI prints,
+except the area rows: they are stretch rows, which signoff prints unmet in
+every run, and the locked pending list takes no row of the project's own
+for them.

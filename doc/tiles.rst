@@ -222,7 +222,8 @@ LVS drops, and the segment needs no route to a ring net.
 terminals and gate areas included, so that the two halves of a differential
 circuit can be drawn as mirror images.
 
-``tiles::plan_channel`` routes a block of two tiers. The lower tier is moved
+``tiles::plan_channel`` routes a block of two tiers, and ``tiles::channel``
+paints the result. The lower tier is moved
 so that its top lies at y = 0, the upper tier above a channel of horizontal
 m2 tracks, one net to a track. Each connection names a terminal (its net,
 tier, layer and box) and joins it to its net's track by one m3 column 0.37 µm

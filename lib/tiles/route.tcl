@@ -3,13 +3,13 @@
 # ------------------------------------------------------------------------
 
 namespace eval tiles {
-    variable column_width 370   ;# via2 stack: cut tile 280 and via2.4a
-    variable column_end   165   ;# half the via2 cut and m3.4
-    variable channel_width  140   ;# m2.1; each via sits on a pad
-    variable channel_pad    280   ;# the via2 tile across the track
-    variable channel_pitch  420   ;# two pads and m2.2
-    variable group_gap    210   ;# m3.2 between column ends of two groups
-    variable tier_gap     300
+    variable column_width  370   ;# via2 stack: cut tile 280 and via2.4a
+    variable column_end    165   ;# half the via2 cut and m3.4
+    variable channel_width 140   ;# m2.1; each via sits on a pad
+    variable channel_pad   280   ;# the via2 tile across the track
+    variable channel_pitch 420   ;# two pads and m2.2
+    variable group_gap     210   ;# m3.2 between column ends of two groups
+    variable tier_gap      300
 }
 
 # Every terminal is joined by one m3 column to a horizontal m2 track of
@@ -17,7 +17,8 @@ namespace eval tiles {
 # column sits on its terminal, or on a short stub of the terminal's own
 # layer at the terminal's height, wherever the blocks leave room.
 #
-# Columns of one tier never share x.  Nets only in the lower tier get the
+# Columns of one tier share no x where their spans in y come near, except
+# that one net's columns may coincide.  Nets only in the lower tier get the
 # lowest tracks and nets only in the upper tier the highest, so a lower and
 # an upper column may share x unless both nets reach both tiers.
 
@@ -601,4 +602,8 @@ proc tiles::free_point {x forbidden {preferred {}}} {
         if {$best eq "" || abs($c - $x) < abs($best - $x)} {set best $c}
     }
     return $best
+}
+
+proc tiles::channel {args} {
+    tiles::emit [tiles::plan_channel {*}$args]
 }
