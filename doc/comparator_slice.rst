@@ -40,9 +40,9 @@ slice.
 A PMOS switch across DN and DP clears the pre-amplifier's history. Its gate
 EQB is the NOR of SET and CLR, so the outputs are shorted from the decision
 until the latch resets after the falling CLK edge, and the pre-amplifier
-then settles for the next input from shorted outputs. The drawn outputs
-carry about 27 fF of wiring each, and without the switch a full-scale cycle
-left up to 3.8 mV of hysteresis (design review, section 6).
+then settles for the next input from shorted outputs. Before the switch
+was added the drawn outputs carried about 27 fF of wiring each, and a
+full-scale cycle left up to 3.8 mV of hysteresis (design review, section 6).
 
 One ladder unit (res_high_po 1.41 µm wide, about 1 kΩ) runs from LADDER to
 REFP. A MOS capacitor of about 2 pF (nfet_01v8 with source, drain and body on
@@ -275,9 +275,11 @@ Sign-off extracts wiring capacitance only (``parasitics = "c"`` in
 signoff/comparator_slice.toml). No wire carries more than the 40 µA of the
 two tails, so its drops are microvolts, and the loads and the ladder unit are
 devices that extract alike with or without wire resistance. The extracted
-slice carries much more wiring than the schematic assumed, most of it in the
-channel: 22 to 29 fF on each latch and output-latch node and about 39 fF on
-DN and DP, against devices of a few femtofarads.
+slice carries much more wiring than the schematic assumed: 14 fF on X1 and
+X2, 24 to 29 fF on each latch-output and output-latch node, and about 39 fF
+on DN and DP with the equalising switch, against devices of a few
+femtofarads (the capacitors of the sign-off run's extracted netlist, summed
+for each net).
 
 5 Testbench
 -----------
@@ -426,7 +428,7 @@ faults of section 10 are caught. The area stretch row is missed (design
 review, LS-5). A stretch row gates nothing, and signoff prints it unmet in
 every run; signoff/pending, whose rows are locked, holds no row for it.
 The decision time doubled against the schematic, because the latch and
-output-latch nodes carry 22 to 29 fF of wiring, and power rose by 36 µW for
+output-latch nodes carry 14 to 29 fF of wiring, and power rose by 36 µW for
 the same reason and for the wider latch devices. The kick fell against the
 schematic because the equalising switch holds DN and DP together when the
 input moves: with the two switch devices deleted from the extracted netlist,

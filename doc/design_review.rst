@@ -32,8 +32,13 @@ fix is written into the architecture section named in its row.
      - High
      - DC-sweep brackets, timed run budgets (architecture sections 6.4 and 7.4).
      - CI's printed wall time, then timed slice and flash bench runs.
-     - Open, issue "Input-pair sizing and the comparator slice on its
-       schematic" and the flash issues.
+     - Open. On the extracted slice one bench run takes 19 s on an idle
+       core against the 10 s budgeted. .ci/run on a fresh clone took
+       28 min 47 s on 8 cores and 124 CPU-minutes, about 62 minutes on
+       2 cores by estimate: the slice's rows took 531 s and its faults
+       1,059 s, because signoff runs offset_sigma and offset_systematic once
+       more on a clean copy beside each fault. The flash is not built, so
+       it cannot yet be made cheaper as the plan's section 7.4 asks.
    * - DR-2 Negative power figure
      - ngspice gives the supply a negative current, so power prints -110 µW.
      - High
@@ -517,6 +522,6 @@ changed afterwards and are not kept.
 ------------
 
 Every open row above also stands in signoff/pending, which CI prints,
-except the area rows: they are stretch rows, which signoff prints unmet in
-every run, and the locked pending list takes no row of the project's own
-for them.
+except two kinds. The area rows are stretch rows, which signoff prints unmet
+in every run, and the CI time of DR-1 is a budget of the plan rather than a
+row; the locked pending list takes no row of the project's own for either.
