@@ -322,9 +322,9 @@ The run proceeds as follows.
    toggles every cycle. The ladder and bias currents come from their own
    sources and are not counted.
 
-A run on the extracted slice takes 19 s on one core of this machine
+A run on the extracted slice takes 16 to 25 s on one core of this machine
 (ss_cold and ff_hot, tap 16, ``ngspice -b run.sp`` on the sign-off run's deck
-with one thread and the machine otherwise idle), against 10.5 s on the
+with one thread and the machine otherwise idle, five runs), against 10.5 s on the
 schematic before the layout and the plan's budget of 10 s. The bench runs at
 reltol 1e-4 with 200 ps steps. At the default reltol the latch's
 regeneration from a few millivolts was not resolved on the schematic: at
