@@ -33,14 +33,14 @@ fix is written into the architecture section named in its row.
      - DC-sweep brackets, timed run budgets (architecture sections 6.4 and 7.4).
      - CI's printed wall time, then timed slice and flash bench runs.
      - Open. On the extracted slice one bench run takes 16 to 25 s on an
-       idle core, against the 10 s budgeted. Two runs of .ci/run on fresh
-       clones of this work took 28 min 47 s (124 CPU-minutes) and 23 min
-       59 s (98 CPU-minutes) on 8 cores, that is about 49 to 62 minutes on
-       2 cores by estimate. Of that the slice's rows took 401 to 531 s and
-       its faults 923 to 1,059 s, because signoff runs offset_sigma and
-       offset_systematic once more on a clean copy beside the faults. The
-       flash is not built, so it cannot yet be made cheaper as the plan's
-       section 7.4 asks.
+       idle core, against the 10 s budgeted. Three runs of .ci/run on fresh
+       clones of this work took 24 to 32 minutes on 8 cores and 98 to 139
+       CPU-minutes, that is about 49 to 69 minutes on 2 cores by estimate,
+       over the plan's 60 minutes. Of that the slice's rows took 401 to
+       650 s and its faults 923 to 1,126 s, because signoff runs
+       offset_sigma and offset_systematic once more on a clean copy beside
+       the faults. The flash is not built, so it cannot yet be made cheaper
+       as the plan's section 7.4 asks.
    * - DR-2 Negative power figure
      - ngspice gives the supply a negative current, so power prints -110 µW.
      - High
