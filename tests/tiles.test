@@ -321,6 +321,10 @@ test centroid-13 {two grid steps off is refused, A first} -body {
     refusal {tiles::require_centroid test [gate_plan {{A {0 0 100 100}} {B {20 0 120 100}}}] AB}
 } -result {test: pattern 'AB' is not common-centroid: A off by (-0.010, 0.000) um, B off by (0.010, 0.000) um}
 
+test centroid-13b {half a grid step past the tolerance is refused} -body {
+    refusal {tiles::require_centroid test [gate_plan {{A {0 0 100 100}} {B {15 0 115 100}}}] AB}
+} -result {test: pattern 'AB' is not common-centroid: A off by (-0.007, 0.000) um, B off by (0.007, 0.000) um}
+
 test centroid-14 {only the device off the centre is named, either letter} -body {
     set one [gate_plan {{A {0 0 100 100}} {A {200 0 300 100}} {B {100 0 200 100}} {B {280 0 300 100}}}]
     set two [gate_plan {{B {0 0 100 100}} {B {200 0 300 100}} {A {100 0 200 100}} {A {280 0 300 100}}}]

@@ -235,27 +235,32 @@ proc tiles::options {defaults arguments proc} {
     return $options
 }
 
-# a plan mirrored left to right about its own bounding box
-proc tiles::plan_flip {plan} {
-    lassign [dict get $plan bbox] x1 - x2 -
-    set flip [list apply {{sum box} {
-        lassign $box a b c d
-        list [expr {$sum - $c}] $b [expr {$sum - $a}] $d
-    }} [expr {$x1 + $x2}]]
+# every box of a plan but its bounding box, passed through a command that
+# takes the box as its last argument
+proc tiles::plan_boxes {plan command} {
     dict set plan shapes [lmap s [dict get $plan shapes] {
-        list [lindex $s 0] [{*}$flip [lindex $s 1]]
+        list [lindex $s 0] [{*}$command [lindex $s 1]]
     }]
     dict set plan labels [lmap l [dict get $plan labels] {
-        list [lindex $l 0] [lindex $l 1] [{*}$flip [lindex $l 2]]
+        list [lindex $l 0] [lindex $l 1] [{*}$command [lindex $l 2]]
     }]
     dict set plan gates [lmap g [dict get $plan gates] {
-        list [lindex $g 0] [{*}$flip [lindex $g 1]]
+        list [lindex $g 0] [{*}$command [lindex $g 1]]
     }]
     set terms {}
     dict for {name t} [dict get $plan terminals] {
-        dict set t box [{*}$flip [dict get $t box]]
+        dict set t box [{*}$command [dict get $t box]]
         dict set terms $name $t
     }
     dict set plan terminals $terms
     return $plan
+}
+
+# a plan mirrored left to right about its own bounding box
+proc tiles::plan_flip {plan} {
+    lassign [dict get $plan bbox] x1 - x2 -
+    tiles::plan_boxes $plan [list apply {{sum box} {
+        lassign $box a b c d
+        list [expr {$sum - $c}] $b [expr {$sum - $a}] $d
+    }} [expr {$x1 + $x2}]]
 }

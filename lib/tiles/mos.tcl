@@ -415,21 +415,7 @@ proc tiles::plan_place {plan origin} {
     lassign [dict get $plan bbox] x1 y1
     set dx [expr {$ox - $x1}]
     set dy [expr {$oy - $y1}]
-    dict set plan shapes [lmap s [dict get $plan shapes] {
-        list [lindex $s 0] [tiles::move [lindex $s 1] $dx $dy]
-    }]
-    dict set plan labels [lmap l [dict get $plan labels] {
-        list [lindex $l 0] [lindex $l 1] [tiles::move [lindex $l 2] $dx $dy]
-    }]
-    set terms {}
-    dict for {name t} [dict get $plan terminals] {
-        dict set t box [tiles::move [dict get $t box] $dx $dy]
-        dict set terms $name $t
-    }
-    dict set plan terminals $terms
-    dict set plan gates [lmap g [dict get $plan gates] {
-        list [lindex $g 0] [tiles::move [lindex $g 1] $dx $dy]
-    }]
+    set plan [tiles::plan_boxes $plan [list apply {{dx dy box} {tiles::move $box $dx $dy}} $dx $dy]]
     dict set plan bbox [tiles::move [dict get $plan bbox] $dx $dy]
     return $plan
 }

@@ -158,14 +158,15 @@ proc tiles::plan_channel {args} {
         set s3 [tiles::rule m3_space]
         set mid [expr {$axis - $W / 2.0}]
         lappend forbidden [list [expr {$mid - ($W + $s3) / 2.0}] [expr {$mid + ($W + $s3) / 2.0}]]
+        set s [tiles::rule m2_space]
         lassign [dict get $r1 band] a1 a2
         lassign [dict get $r2 band] c1y c2y
-        if {$a1 < $c2y + 140 && $c1y < $a2 + 140} {
+        if {$a1 < $c2y + $s && $c1y < $a2 + $s} {
             lassign [dict get $c1 box] t1 - t2 -
             if {($t1 + $t2) / 2.0 < $axis} {
-                lappend forbidden [list [expr {$axis - 70 - $W}] 1e12]
+                lappend forbidden [list [expr {$axis - $s / 2 - $W}] 1e12]
             } else {
-                lappend forbidden [list -1e12 [expr {$axis + 70}]]
+                lappend forbidden [list -1e12 [expr {$axis + $s / 2}]]
             }
         }
         set x [tiles::free_point [dict get $r1 preferred] $forbidden $aligned]
