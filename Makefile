@@ -15,7 +15,7 @@ SHELL    := /bin/bash
 TIMED     = TIMEFORMAT="== $(1): %R s wall, %U s user, %S s system"; time
 
 CELLS    := prim_pair prim_quad prim_guard prim_mirror prim_ladder comparator_slice
-DRAWING  :=
+DRAWING  := flash_5bit
 CONFIGS  := signoff/primitives.toml signoff/comparator_slice.toml
 LIBTCL   := $(wildcard lib/tiles/*.tcl lib/cellgen/*.tcl)
 
@@ -35,6 +35,9 @@ build/gds/%.gds: cells/%/layout.tcl cells/%/params.tcl tools/build_layout.tcl $(
 build/spice/%.spice: cells/%/schematic.tcl cells/%/params.tcl $(LIBTCL)
 	@mkdir -p build/spice
 	$(TCLSH) cells/$*/schematic.tcl $* > $@.tmp && mv $@.tmp $@
+
+# the flash takes its slices' sizes from the slice's parameter file
+build/spice/flash_5bit.spice: cells/comparator_slice/params.tcl
 
 # prim_guard reuses the pair's scripts
 build/gds/prim_guard.gds: cells/prim_pair/layout.tcl

@@ -8,14 +8,8 @@ package require cellgen
 set cell [lindex $argv 0]
 set p [cellgen::params $cell]
 
-# one group of fingers from a size entry of the parameter file; an entry
-# may give one width for each of its devices, taken by index
 proc fet {name size d g s b {index 0}} {
-    global p
-    set z [dict get $p $size]
-    set w [dict get $z w]
-    if {[llength $w] > 1} {set w [lindex $w $index]}
-    cellgen::mos $name [dict get $z device] $d $g $s $b $w [dict get $z l] [dict get $z fingers]
+    cellgen::fet $::p $size $name $d $g $s $b $index
 }
 
 # a resistor of one or more units in series, through the given inner nets

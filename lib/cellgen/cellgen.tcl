@@ -35,6 +35,15 @@ proc cellgen::mos {name device d g s b w l fingers} {
     join $lines \n
 }
 
+# the fingers of one size entry of a parameter file; an entry may give
+# one width for each of its devices, taken by index
+proc cellgen::fet {params size name d g s b {index 0}} {
+    set entry [dict get $params $size]
+    set w [dict get $entry w]
+    if {[llength $w] > 1} {set w [lindex $w $index]}
+    cellgen::mos $name [dict get $entry device] $d $g $s $b $w [dict get $entry l] [dict get $entry fingers]
+}
+
 # one kit resistor, written as the sized subcircuit of its width with l
 # alone, which is how Magic extracts a precision resistor
 proc cellgen::res {name device a b bulk w l} {

@@ -21,7 +21,11 @@ own guard-ring check, tools/check_guard_rings, runs on every built layout. The
 comparator slice is laid out from the library, with its input quad sized by
 the mismatch package lib/mismatch, and signoff/comparator_slice.toml judges
 every row of its specification on the extracted layout, with three planted
-faults. The flash converter is not built yet.
+faults. The 5-bit flash converter exists as a schematic (cells/flash_5bit):
+31 slices on the folded 32-unit ladder, a bias diode and a clock buffer for
+each column. Its thermometer-to-binary decoder is an XSPICE model,
+models/decoder.spice, used by benches only. The flash's bench, layout and
+sign-off are not built yet.
 
 ## 1 Use
 
@@ -39,8 +43,10 @@ in a plain tclsh, route small channels, run Magic's full design rules over
 29 primitive variants,
 run the benches with ngspice on netlists whose imbalance is known, compare
 the slice bench's figures with hand figures and second simulations, check
-the mismatch package against a Monte Carlo, and test the guard-ring check on
-small layouts drawn for it, and test benches/latch_share.py. The guard-ring
+the mismatch package against a Monte Carlo, check the flash netlist's ports,
+slices, ladder order, bias and clock, drive the decoder model with the
+vectors of tests/cases, test the guard-ring check on small layouts drawn for
+it, and test benches/latch_share.py. The guard-ring
 check then runs on every built layout (`make rings`), and after the sign-off
 `make share` prints the part of the slice's offset that its latch adds
 (doc/comparator_slice.rst, section 7). CI runs `bash .ci/run`, which installs what is
@@ -86,6 +92,7 @@ The repository is laid out as follows.
 | lib/mismatch | package `mismatch`, mismatch-area sizing and the kit's A_VT table   |
 | cells/NAME   | params.tcl, schematic.tcl and layout.tcl of each cell               |
 | benches      | ngspice testbenches, characterise/ for the A_VT table, probes/      |
+| models       | XSPICE decoder of the flash                                         |
 | signoff      | configurations, locked limits copies, pending                       |
 | tools        | Magic driver, the guard-ring check, the quad sizing                 |
 | tests        | own tests (tcltest and Python), inputs in cases/, faults in faults/ |
@@ -93,4 +100,5 @@ The repository is laid out as follows.
 
 The datasheets are doc/tiles.rst (the primitive library, its errors and test
 cells), doc/mismatch.rst (the sizing package) and doc/comparator_slice.rst
-(the slice). The architecture gives the plan for the blocks that follow.
+(the slice) and doc/decoder.rst (the decoder model). The architecture gives
+the plan for the blocks that follow.
