@@ -55,7 +55,9 @@ fix is written into the architecture section named in its row.
        ended after 137 s and missized_preamp ran on one core for 557 s
        more, with the other core idle, which only cheaper runs shorten.
        Section 5.3 of the slice datasheet gives the bench's changes and
-       its run times.
+       its run times. The first timing of the flash bench's steps
+       (section 8) puts a Monte Carlo run at 31 s against 40 s and a
+       nominal run at about 437 s against 120 s on extracted slices.
    * - DR-2 Negative power figure
      - ngspice gives the supply a negative current, so power prints -110 µW.
      - High
@@ -536,7 +538,174 @@ changed afterwards and are not kept.
      - Open. The capacitors redrawn as seven fingers side by side took the
        slice to 5,166 µm² (125.8 × 41.1 µm).
 
-8 Open items
+8 Timing of the flash bench's setup
+-----------------------------------
+
+The first step of the flash bench was timed before the bench exists, on the
+flash schematic (31 schematic slices) and on the same flash netlist with the
+sign-off run's extracted slice in place of the schematic slice. Each run of
+``benches/probes/flash_timing.tcl`` (revision 4dc49c7) parses the flash
+with the decoder model and 10 fF on every T output, sweeps the differential
+input over 35 points in one-LSB steps with CLK low, and then runs one clocked
+evaluation from the reset state at +2 mV, read 0.5 ns before the falling
+CLK edge. The models are the tt deck, and for the Monte Carlo rows sample 1,
+of ``signoff sim signoff/comparator_slice.toml slice --corner tt --samples
+2``. Every run used one ngspice thread, with reltol 1e-4 as in the slice
+bench. The runs went four at a time on the 8-core machine, and repeated runs
+of one setting spread by up to ±25 %, so the table gives medians. Every run
+put each slice's crossing of DP − DN on its ideal threshold and decoded
+code 16.
+
+The table below gives the wall time of each step on one core, in seconds.
+Setup is the time to the first analysis, almost all of it subcircuit
+expansion. A Monte Carlo run is the setup and the sweep. A nominal run adds
+ten clocked evaluations, two each for T1, T31, the two transitions that
+bound the largest |DNL| and the one of largest |INL| (architecture 6.4,
+step 4). The mode none is ngspice without a compatibility mode, hsa is
+signoff's own setting, and spe is the setting of the slice configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 7 10 10 10 14 15
+
+   * - Netlist
+     - Mode
+     - Runs
+     - Setup
+     - Sweep
+     - Clocked
+     - Monte Carlo run (40 s)
+     - Nominal run (120 s)
+   * - schematic
+     - none
+     - 2
+     - 170
+     - 5.9
+     - 12.9
+     - 176
+     - 305
+   * - schematic
+     - hsa
+     - 1
+     - 10.0
+     - 12.2
+     - 29.3
+     - 22
+     - 315
+   * - schematic
+     - spe
+     - 6
+     - 9.8
+     - 11.1
+     - 26.3
+     - 21
+     - 284
+   * - schematic, sample 1
+     - spe
+     - 3
+     - 7.8
+     - 10.6
+     - 22.2
+     - 18
+     - 241
+   * - schematic
+     - spe, klu
+     - 3
+     - 7.5
+     - 5.5
+     - 14.3
+     - 13
+     - 156
+   * - extracted slices
+     - none
+     - 1
+     - 302
+     - 10.1
+     - 25.7
+     - 312
+     - 568
+   * - extracted slices
+     - hsa
+     - 1
+     - 16.8
+     - 21.0
+     - 45.6
+     - 38
+     - 494
+   * - extracted slices
+     - spe
+     - 6
+     - 13.3
+     - 17.7
+     - 40.6
+     - 31
+     - 437
+   * - extracted, sample 1
+     - spe
+     - 3
+     - 11.2
+     - 15.2
+     - 34.9
+     - 26
+     - 375
+   * - extracted slices
+     - spe, klu
+     - 3
+     - 10.8
+     - 57.9
+     - 24.0
+     - 69
+     - 309
+   * - extracted, sample 1
+     - spe, klu
+     - 3
+     - 12.8
+     - 24.2
+     - 22.9
+     - 37
+     - 266
+
+Under spe the setup stays under the 20 s of architecture 6.4, step 1, and a
+Monte Carlo run meets its 40 s budget (31 s on extracted slices, 26 s for
+sample 1). A nominal run does not meet its 120 s. On extracted slices it
+takes about 437 s, 3.6 times the budget, and even four evaluations (T1 and
+T31 alone) would take 193 s. The cause is the clocked evaluation, measured
+from the logs of the same runs as follows.
+
+- One evaluation takes about 880 Newton iterations over 230 to 250
+  timepoints, and the operating point of the reset state takes 300 to 400
+  more with dynamic gmin stepping, about 30 % of the evaluation. The flash
+  has 14,869 circuit equations on the schematic and 19,395 with extracted
+  slices, and an iteration costs about 17 ms and 25 ms under spe.
+- The timepoints are set by the clock edges and the regeneration, not by
+  the largest step. With a largest step of 1 ns in place of 100 ps, three
+  runs each gave medians of 25.9 s and 32.4 s against 26.4 s and 44.0 s,
+  within the spread, and the two logs read held 230 and 207 timepoints.
+- Under hsa and spe an iteration costs about twice what it costs with no
+  mode. The schematic's sweep took 590 iterations in every mode, with
+  DP − DN equal within 8e-11 V between none and spe, but 5.7 s against
+  12.4 s when run alone. With no mode the setup takes 154 to 302 s instead.
+- With ``.options klu`` the evaluation takes about half the time. On the
+  extracted tt netlist, though, the first sweep point failed dynamic and
+  true gmin stepping under KLU and needed source stepping (4,895 iterations
+  against 607), so the sweep took 58 s against 18 s. Sample 1 did not.
+
+At these figures the flash's seven nominal runs would take about 3,060
+CPU-s, 25.5 minutes on two cores against the 7 minutes of architecture
+7.4, and its 40 Monte Carlo runs about 1,240 CPU-s, 10.3 minutes against
+13.5. The plan's 51 minutes would be exceeded by about 15 minutes. The
+budgets stand, so the evaluation must be made cheaper in the flash bench,
+for example by one reset operating point shared by the evaluations of a
+run, KLU for the transients only, or the cause of the slower iterations
+under hsa and spe.
+
+One more finding bears on the flash bench. With the decoder's XSPICE
+elements in the circuit, the hsa sweep of the extracted slices took 607
+iterations and 21 s, the same as under spe. With the decoder replaced by
+five resistors it started every point cold and took 284.6 s, as
+architecture 6.4 describes for hsa.
+
+9 Open items
 ------------
 
 Every open row above also stands in signoff/pending, which CI prints,
