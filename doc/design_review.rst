@@ -552,9 +552,12 @@ CLK edge. The models are the tt deck, and for the Monte Carlo rows sample 1,
 of ``signoff sim signoff/comparator_slice.toml slice --corner tt --samples
 2``. Every run used one ngspice thread, with reltol 1e-4 as in the slice
 bench. The runs went four at a time on the 8-core machine, and repeated runs
-of one setting spread by up to ±25 %, so the table gives medians. Every run
-put each slice's crossing of DP − DN on its ideal threshold and decoded
-code 16.
+of one setting spread by up to ±25 %, so the table gives medians. In every
+run the three steps' wall times summed to 97.2 to 99.9 % of the CPU time
+that bash's ``time`` gave for the whole ngspice process, so each step's
+wall time is its CPU time on one core. Every run put each slice's crossing
+of DP − DN on its ideal threshold and decoded code 16. The probe's reading
+of times, crossings and codes has its own cases in tests/flash_timing.test.
 
 The table below gives the wall time of each step on one core, in seconds.
 Setup is the time to the first analysis, almost all of it subcircuit

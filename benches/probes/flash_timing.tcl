@@ -8,6 +8,111 @@
 # and the decoded code.  The model header is copied from a deck that
 # `signoff sim signoff/comparator_slice.toml slice --corner tt` leaves.
 
+namespace eval flash_timing {}
+
+# ---------------------------------------------------------------- figures
+
+# every value a pattern captures in a log, each a number
+proc flash_timing::numbers {pattern log} {
+    set values {}
+    foreach {all value} [regexp -all -inline -line $pattern $log] {
+        if {![string is double -strict $value]} {error "'$value' is not a number in '$all'"}
+        lappend values $value
+    }
+    return $values
+}
+
+# Wall time of the setup, the sweep and the clocked evaluation from the
+# three rusage reports, the first expansion time, and the CPU time that
+# bash's time word prints as user+system.
+proc flash_timing::timings {log} {
+    set elapsed [numbers {^Total elapsed time \(seconds\) = (\S+)} $log]
+    set expansion [numbers {^Subckt and Param expansion time = (\S+)} $log]
+    set cpu [regexp -all -inline -line {^([0-9.]+)\+([0-9.]+)$} $log]
+    if {[llength $elapsed] != 3} {error "[llength $elapsed] rusage reports, not 3"}
+    if {![llength $expansion]} {error "no expansion time"}
+    if {[llength $cpu] != 3} {error "no CPU time"}
+    lassign $elapsed setup sweep clocked
+    lassign $cpu - user system
+    foreach value [list $user $system] {
+        if {![string is double -strict $value]} {error "CPU time '$value' is not a number"}
+    }
+    dict create setup $setup sweep [expr {$sweep - $setup}] clocked [expr {$clocked - $sweep}] \
+        expansion [lindex $expansion 0] cpu [expr {$user + $system}]
+}
+
+# rows of the sweep's data file, the input and one column a slice
+proc flash_timing::read_sweep {path slices} {
+    if {![file readable $path]} {error "no sweep data $path"}
+    set f [open $path]
+    set text [string trim [read $f]]
+    close $f
+    set rows {}
+    foreach line [split $text \n] {
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != $slices + 1} {error "sweep row of [llength $row] values: $line"}
+        foreach value $row {
+            if {![string is double -strict $value]} {error "sweep value '$value' is not a number"}
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} {error "[llength $rows] sweep rows"}
+    return $rows
+}
+
+# Each slice's crossing of DP - DN, interpolated between the two points
+# about it, less its threshold; the worst in mV and the slices that cross
+# falling or other than once.
+proc flash_timing::crossings {rows thresholds} {
+    set faults {}
+    set worst 0
+    set k 0
+    foreach threshold $thresholds {
+        incr k
+        set found {}
+        for {set i 0} {$i < [llength $rows] - 1} {incr i} {
+            set x0 [lindex $rows $i 0]
+            set x1 [lindex $rows $i+1 0]
+            set y0 [lindex $rows $i $k]
+            set y1 [lindex $rows $i+1 $k]
+            if {($y0 > 0) != ($y1 > 0)} {
+                lappend found [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
+                if {$y1 < $y0} {lappend faults "slice $k falls through zero"}
+            }
+        }
+        if {[llength $found] != 1} {
+            lappend faults "slice $k crosses [llength $found] times"
+            continue
+        }
+        set error [expr {1000 * ([lindex $found 0] - $threshold)}]
+        if {abs($error) > abs($worst)} {set worst $error}
+    }
+    list $worst $faults
+}
+
+# the count of thermometer outputs high and the code on B4 to B0
+proc flash_timing::code {outputs values half} {
+    if {[llength $values] != [llength $outputs]} {
+        error "[llength $values] outputs read of [llength $outputs]"
+    }
+    set ones 0
+    set code 0
+    foreach node $outputs value $values {
+        if {![string is double -strict $value]} {error "output $node reads '$value'"}
+        if {[string match t* $node]} {
+            incr ones [expr {$value > $half}]
+        } else {
+            set code [expr {2 * $code + ($value > $half)}]
+        }
+    }
+    list $ones $code
+}
+
+# ---------------------------------------------------------------- run
+
+# The procedures above are sourced by the own tests, which stop here.
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} return
+
 set options [dict create \
     -slice   build/spice/comparator_slice.spice \
     -flash   build/spice/flash_5bit.spice \
@@ -161,72 +266,21 @@ foreach line [split $log \n] {
 
 # ---------------------------------------------------------------- figures
 
-proc numbers {pattern log} {
-    set found [regexp -all -inline -line $pattern $log]
-    lmap {all value} $found {set value}
-}
-
-set elapsed [numbers {^Total elapsed time \(seconds\) = (\S+)} $log]
-set cpu [numbers {^([0-9.]+\+[0-9.]+)$} $log]
-set load [numbers {^Netlist loading time = (\S+)} $log]
-set expansion [numbers {^Subckt and Param expansion time = (\S+)} $log]
-set parsing [numbers {^Netlist parsing time = (\S+)} $log]
-if {[llength $elapsed] != 3 || [llength $cpu] != 1 || [llength $expansion] < 1} {
-    puts stderr "flash_timing.tcl: the log lacks its timing lines"
-    exit 1
-}
-lassign $elapsed e_setup e_sweep e_clock
-set cpu [expr [lindex $cpu 0]]
-
-# crossings of DP - DN, each interpolated between the sweep points about it
-set f [open [file join $folder sweep.dat]]
-set rows {}
-foreach line [split [string trim [read $f]] \n] {
-    lappend rows [regexp -all -inline {\S+} $line]
-}
-close $f
-set faults {}
-set worst 0
+set figures [flash_timing::timings $log]
+set thresholds {}
 for {set k 1} {$k <= $slices} {incr k} {
-    set found {}
-    for {set i 0} {$i < [llength $rows] - 1} {incr i} {
-        set x0 [lindex $rows $i 0]
-        set x1 [lindex $rows $i+1 0]
-        set y0 [lindex $rows $i $k]
-        set y1 [lindex $rows $i+1 $k]
-        if {($y0 > 0) != ($y1 > 0)} {
-            lappend found [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
-            if {$y1 < $y0} {lappend faults "slice $k falls through zero"}
-        }
-    }
-    if {[llength $found] != 1} {
-        lappend faults "slice $k crosses [llength $found] times"
-        continue
-    }
-    set error [expr {1000 * ([lindex $found 0] - ($k - 16) * $lsb)}]
-    if {abs($error) > abs($worst)} {set worst $error}
+    lappend thresholds [expr {($k - 16) * $lsb}]
 }
+lassign [flash_timing::crossings [flash_timing::read_sweep [file join $folder sweep.dat] $slices] \
+    $thresholds] worst faults
+set values [flash_timing::numbers {\[length\(time\)-1\] = (\S+)} $log]
+regexp -line {^\.param vdd=(\S+)} [join $header \n] -> vdd
+lassign [flash_timing::code $outputs $values [expr {$vdd / 2}]] ones code
 
-# the code read 0.5 ns before the falling edge
-set values [numbers {\[length\(time\)-1\] = (\S+)} $log]
-if {[llength $values] != [llength $outputs]} {
-    puts stderr "flash_timing.tcl: [llength $values] outputs read of [llength $outputs]"
-    exit 1
-}
-set ones 0
-set code 0
-foreach node $outputs value $values {
-    if {[string match t* $node]} {
-        incr ones [expr {$value > 0.81}]
-    } else {
-        set code [expr {2 * $code + ($value > 0.81)}]
-    }
-}
-
-puts [format "mode %-8s slice %-32s load %7.2f s  expansion %7.2f s  parsing %6.2f s" \
-    $mode [file tail [dict get $options -slice]] [lindex $load 0] [lindex $expansion 0] [lindex $parsing 0]]
+puts [format "mode %-8s slice %-32s expansion %7.2f s" \
+    $mode [file tail [dict get $options -slice]] [dict get $figures expansion]]
 puts [format "  setup %7.2f s  sweep %7.2f s  clocked %7.2f s  (wall); ngspice %7.2f s of cpu" \
-    $e_setup [expr {$e_sweep - $e_setup}] [expr {$e_clock - $e_sweep}] $cpu]
+    {*}[dict values [dict filter $figures key setup sweep clocked]] [dict get $figures cpu]]
 puts [format "  crossings: worst %.3f mV from the ideal threshold; thermometer ones %d, decoded code %d" \
     $worst $ones $code]
 if {[llength $faults]} {
