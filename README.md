@@ -45,8 +45,9 @@ run the benches with ngspice on netlists whose imbalance is known, compare
 the slice bench's figures with hand figures and second simulations, check
 the mismatch package against a Monte Carlo, check the flash netlist's ports,
 slices, ladder order, bias and clock, drive the decoder model with the
-vectors of tests/cases, test the guard-ring check on small layouts drawn for
-it, and test benches/latch_share.py. The guard-ring
+vectors of tests/cases, test the flash timing probe's reading of its
+figures, test the guard-ring check on small layouts drawn for it, and test
+benches/latch_share.py. The guard-ring
 check then runs on every built layout (`make rings`), and after the sign-off
 `make share` prints the part of the slice's offset that its latch adds
 (doc/comparator_slice.rst, section 7). CI runs `bash .ci/run`, which installs what is
