@@ -544,7 +544,9 @@ changed afterwards and are not kept.
 The first step of the flash bench was timed before the bench exists, on the
 flash schematic (31 schematic slices) and on the same flash netlist with the
 sign-off run's extracted slice in place of the schematic slice. Each run of
-``benches/probes/flash_timing.tcl`` (revision 4dc49c7) parses the flash
+``benches/probes/flash_timing.tcl`` (revision 4dc49c7; the runs before it
+wrote the same deck but left the largest step of 100 ps to ngspice, which
+takes it from the print step) parses the flash
 with the decoder model and 10 fF on every T output, sweeps the differential
 input over 35 points in one-LSB steps with CLK low, and then runs one clocked
 evaluation from the reset state at +2 mV, read 0.5 ns before the falling
