@@ -120,6 +120,13 @@ In the run of tests/decoder.test on this revision, the 23 output edges of
 the codes 15, 16, 15, 0, 1, 0, 31, 30 and 31 in turn came 11.01 to 11.03 ps
 after their input.
 
+A bench that runs several transient analyses in one ngspice run must give
+``reset`` before each of them. Without it the event nodes keep their values
+from the end of one analysis into the operating point of the next, and a
+code set by dc inputs is not decoded again. The test runs-repeated decodes
+the codes 16, 1, 31 and 0 in four analyses with a reset before each. Without
+the resets the same deck decoded 16, 0, 0 and 0.
+
 5 Tests
 -------
 

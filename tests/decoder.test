@@ -409,6 +409,47 @@ test run-short {an output without a row for every vector is refused} -body {
     read_codes [file join $work vectors.txt] [expr {[llength $vectorList] + 1}]
 } -returnCodes error -result "no output for vector [llength $vectorList] in [file join $work vectors.txt]"
 
+# ---------------------------------------------------------------- repeated runs
+
+# The flash bench runs one tran an evaluation in a single ngspice run.  The
+# event nodes keep their values from the end of one analysis into the next
+# one's operating point, so a reset must come between them.  The inputs are
+# dc sources, changed with alter after each reset.
+set repeated {16 1 31 0}
+
+proc repeated_codes {} {
+    set path [file join $::work repeated.sp]
+    set out [open $path w]
+    puts $out "* decoder over repeated analyses"
+    puts $out ".param vdd = $::vdd"
+    puts $out ".include $::model"
+    puts $out "xdecoder [ports] decoder"
+    for {set k 1} {$k <= $::bits} {incr k} {puts $out "vt$k t$k 0 dc 0"}
+    puts $out ".control"
+    foreach code $::repeated {
+        for {set k 1} {$k <= $::bits} {incr k} {
+            puts $out "alter vt$k dc = [expr {$k <= $code ? $::vdd : 0}]"
+        }
+        puts $out "tran 1p 50p"
+        puts $out "print [join [lmap bit {4 3 2 1 0} {string cat v(b$bit)\[length(time)-1\]}]]"
+        puts $out "destroy all"
+        puts $out "reset"
+    }
+    puts $out ".endc"
+    puts $out ".end"
+    close $out
+    set values [regexp -all -inline -line {^v\(b\d\)\[length\(time\)-1\] = (\S+)$} [simulate $path]]
+    if {[llength $values] != 10 * [llength $::repeated]} {error "[llength $values] outputs read"}
+    set codes {}
+    set bits [lmap {all value} $values {expr {$value > $::vdd / 2}}]
+    foreach {b4 b3 b2 b1 b0} $bits {lappend codes [expr {16 * $b4 + 8 * $b3 + 4 * $b2 + 2 * $b1 + $b0}]}
+    return $codes
+}
+
+test runs-repeated {every analysis after a reset decodes its own inputs} -body {
+    repeated_codes
+} -result $repeated
+
 # ---------------------------------------------------------------- delay
 
 # Delays of the timing table in the model's comment, by model name, and
