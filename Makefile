@@ -16,7 +16,7 @@ TIMED     = TIMEFORMAT="== $(1): %R s wall, %U s user, %S s system"; time
 
 CELLS    := prim_pair prim_quad prim_guard prim_mirror prim_ladder comparator_slice
 DRAWING  := flash_5bit
-CONFIGS  := signoff/primitives.toml signoff/comparator_slice.toml
+CONFIGS  := signoff/primitives.toml signoff/comparator_slice.toml signoff/flash_5bit.toml
 LIBTCL   := $(wildcard lib/tiles/*.tcl lib/cellgen/*.tcl)
 
 GDS      := $(CELLS:%=build/gds/%.gds)
@@ -62,6 +62,7 @@ unit: build
 	@$(call TIMED,tests/all.tcl) $(TCLSH) tests/all.tcl
 	@$(call TIMED,tests/guard_rings.py) $(PYTHON) tests/guard_rings.py
 	@$(call TIMED,tests/latch_share.py) $(PYTHON) tests/latch_share.py
+	@$(call TIMED,tests/flash_linearity.py) python3 tests/flash_linearity.py
 
 test: unit rings signoff
 	$(MAKE) share
