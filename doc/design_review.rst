@@ -710,8 +710,76 @@ iterations and 21 s, the same as under spe. With the decoder replaced by
 five resistors it started every point cold and took 284.6 s, as
 architecture 6.4 describes for hsa.
 
-9 Open items
-------------
+9 The flash bench's evaluation
+------------------------------
+
+The flash bench (benches/flash.sp) makes the clocked evaluation cheaper
+than the probe of section 8 did, with four changes, and needed two more to
+read the right code. The counts below are of one evaluation at tt on the
+schematic, read from the ngspice logs, since iteration counts do not depend
+on the machine's load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Setting
+     - Operating point
+     - Transient
+     - Timepoints
+   * - probe of section 8
+     - 400
+     - 883
+     - 279
+   * - ``set xtrtol=7``
+     - 400
+     - 574
+     - 180
+   * - and ``noopiter gminsteps=0``
+     - 146
+     - 574
+     - 180
+   * - and a largest step of 1 ns
+     - 146
+     - about 590
+     - 146
+
+- The decoder's XSPICE elements made ngspice lower trtol from 7 to 1 for the
+  whole circuit (its log says so). ``set xtrtol=7`` restores the default
+  that the slice bench runs with.
+- The reset operating point failed its first 100 Newton iterations and then
+  took about 300 of dynamic gmin stepping. Source stepping alone took 146.
+  The output latches have no unique state at dc, and every solution path
+  left them balanced at 0.811 V, on the decoder's threshold of VDD / 2.
+- With every T output at 0.811 V at the operating point, the decoder's
+  bridges carried a stale state into the next analysis. A ``.ic`` now starts
+  every evaluation with every output low. A slice must then set its output
+  to read high, and a slice that never decides is caught at c k + 2 mV.
+- Even so, the second evaluation of a run read code 0 with T1 high at
+  1.62 V: the event nodes keep their values from one analysis into the
+  next. A ``reset`` before each evaluation cures it and costs 2.8 s, the
+  time of parsing the netlist again. tests/decoder.test (runs-repeated)
+  holds the case, which decoded 16, 0, 0, 0 without the resets and 16, 1,
+  31, 0 with them.
+
+The settings were checked against a second simulation with the probe's
+settings (trtol 1, gmin stepping, largest step 100 ps) at tt without
+mismatch, at c1 − 2 mV, c1 + 2 mV, −2 mV and +2 mV. Both gave the codes 0,
+1, 15 and 16, and the kicks were 1.325, 1.334, 2.064 and 2.063 mV against
+1.324, 1.332, 2.064 and 2.064 mV. A whole bench run with the probe's
+settings gave the same static crossings to every printed digit except at
+slice 16, where both lie within 1e-9 mV of zero, but picked other
+transitions from that rounding and ran ten evaluations in 298 CPU-s.
+
+Timed on one thread from the folders of the sign-off run, with the other
+beside it on the 8-core machine, the nominal run at tt took 103 s (budget
+120 s) and Monte Carlo sample 1 took 32 s (budget 40 s). Every corner ran
+eight evaluations and replaced nothing. The whole configuration, 47 runs,
+took 310 s on 8 cores with 2,194 CPU-s of user time. KLU is not used,
+because the slice's comparison of architecture 6.4, step 1, failed under it.
+
+10 Open items
+-------------
 
 Every open row above also stands in signoff/pending, which CI prints,
 except two kinds. The area rows are stretch rows, which signoff prints unmet

@@ -1,0 +1,226 @@
+..
+   ------------------------------------------------------------------------
+   flash_5bit.rst                    5-bit flash converter datasheet
+   ------------------------------------------------------------------------
+
+5-bit flash converter
+=====================
+
+1 Design
+--------
+
+The flash is the coarse converter of the two-step design. Its 31 comparator
+slices (doc/comparator_slice.rst) sit on a folded ladder of 32 res_high_po
+units from VREFN to VREFP. Slice k compares INP − INN with TAP k − TAP 32−k,
+so its threshold is (k − 16) × 28.125 mV for the reference span of 0.45 V,
+and it drives T k. Slice k holds ladder unit k for k ≤ 16 and unit k + 1 for
+k ≥ 17, and an end cell holds unit 17 between TAP16 and TAP17. The netlist
+is written by cells/flash_5bit/schematic.tcl from cells/flash_5bit/params.tcl,
+which takes the slice's sizes from the slice's own parameter file.
+
+A bias diode of four fingers of the tail device on IBIAS is the VBN of every
+slice, so each slice's two 8-finger tails carry 20 µA each from 10 µA into
+IBIAS. CLK drives two inverter buffers, one for slices 1 to 16 and one for
+slices 17 to 31. The thermometer code T1 to T31 is decoded by the XSPICE
+model of doc/decoder.rst, which is part of the testbench only. The tile is
+not laid out yet, and every figure below is of the schematic.
+
+2 Ports
+-------
+
+The ports are listed below in the order of the subcircuit ``flash_5bit``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V and ground
+   * - INP, INN
+     - input
+     - differential input about 1.1 V, full scale ±0.45 V
+   * - VREFP, VREFN
+     - input
+     - ladder ends, 1.325 V and 0.875 V
+   * - IBIAS
+     - input
+     - bias current, 10 µA into the diode
+   * - CLK
+     - input
+     - clock, 60 MHz; the slices reset while it is low and decide while it
+       is high
+   * - T1 to T31
+     - output
+     - thermometer code, T k from slice k
+
+3 Sizes
+-------
+
+The devices outside the slices are listed below. Every device is a kit
+nfet_01v8, pfet_01v8 or res_high_po, and no instance carries m.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Part
+     - Device
+     - Size
+   * - end cell, ladder unit 17
+     - res_high_po_1p41
+     - l = 3.135 µm, as a slice's unit
+   * - bias diode
+     - nfet_01v8, 4 fingers
+     - 2.5 / 1.0 µm
+   * - clock buffer, first inverter
+     - nfet_01v8 and pfet_01v8
+     - 1.0 and 2.0 / 0.15 µm
+   * - clock buffer, second inverter
+     - nfet_01v8 and pfet_01v8, 2 fingers each
+     - 2.0 and 4.0 / 0.15 µm
+
+4 Testbench
+-----------
+
+The bench benches/flash.sp feeds the flash from ideal sources: VDD,
+VREFN = 0.875 V, VREFP = 1.325 V, 10 µA into IBIAS, INP and INN about
+1.1 V, and a 60 MHz CLK with 100 ps edges. Each T output carries 10 fF and
+the decoder. One ngspice run is one corner or one Monte Carlo sample, and it
+proceeds as follows.
+
+1. With CLK low, a dc sweep of INP − INN over ±17 LSB in one-LSB steps gives
+   DP − DN of every slice. Each slice must rise through zero exactly once,
+   and its static crossing c k is interpolated between the two points about
+   the zero. A slice that crosses falling, never or more than once fails the
+   run, which then prints no figure.
+2. The runs without mismatch pick the transitions that decide the figures:
+   T1 and T31, the two about the step of largest |DNL| and the one of
+   largest |INL|, a tie going to the lower transition. Each is evaluated at
+   c k − 2 mV and c k + 2 mV. An evaluation starts from the reset operating
+   point at its input level with every T output low, clocks once, and reads
+   the decoded code 0.5 ns before the falling CLK edge. The code must be
+   k − 1 below and k above. Where an end does not confirm, the bracket moves
+   out by 4 mV at a time, never past one LSB from c k, and is bisected to
+   0.25 mV, and its middle replaces c k. A bracket that never confirms fails
+   the run.
+3. The bench writes crossings.txt, and benches/flash_linearity.py takes
+   LSB = (c31 − c1) / 30, DNL k = (c k+1 − c k) / LSB − 1 and INL k from the
+   line through c1 and c31, and prints ``dnl_max_lsb``, ``inl_max_lsb``,
+   ``dnl_pass`` and ``inl_pass``. It refuses a file that is short, out of
+   order or garbled, and one whose confirmed transitions are not the ones
+   its static crossings pick within 0.001 LSB.
+4. The runs without mismatch also print ``kick_mv``, the largest deviation
+   of any tap from its operating point over all the evaluations, with all 31
+   slices deciding at once, ``replaced``, the number of crossings that the
+   clock replaced, and ``ends_confirmed``, the number of T1 and T31 that
+   confirmed without a bisection.
+
+The evaluation runs with reltol = 1e-4, as the slice bench. Three settings
+keep its cost down, and design review section 9 gives the runs behind them.
+The operating point goes straight to source stepping (``noopiter
+gminsteps=0``), since its output latches have no unique state and gmin
+stepping took 400 iterations against 146. ``set xtrtol=7`` keeps ngspice's
+default truncation tolerance, which the decoder's XSPICE elements would
+otherwise lower to 1 for the whole circuit. The largest step is 1 ns. Each
+evaluation begins with ``reset``, because the decoder's event nodes would
+otherwise keep their state from the evaluation before.
+
+5 Specification
+---------------
+
+The flash is specified at VDD = 1.62 V and 60 MS/s over the seven corners of
+the locked limits file, with 40 Monte Carlo samples at tt. The figures below
+are from ``signoff run signoff/flash_5bit.toml`` on this revision, on the
+schematic. Every row is met there, and each stands open in signoff/pending
+until the tile is laid out and judged on its extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+   * - DNL yield
+     - ≥ 0.95
+     - 1 (40 of 40)
+     - tt, largest |DNL| 0.148 to 0.324 LSB over the samples
+   * - INL yield
+     - ≥ 0.95
+     - 1 (40 of 40)
+     - tt, largest |INL| 0.099 to 0.303 LSB over the samples
+   * - DNL without mismatch
+     - ≤ 0.5 LSB
+     - 0.000 LSB
+     - every corner
+   * - INL without mismatch
+     - ≤ 0.5 LSB
+     - 0.000 LSB
+     - every corner
+   * - kick (own row)
+     - ≤ 5 mV
+     - 2.41 mV
+     - ss_hot; 1.48 mV at ss_cold
+   * - T1 and T31 confirmed (own row)
+     - 2
+     - 2
+     - every corner
+   * - area (stretch)
+     - ≤ 40,000 µm²
+     - not measured
+     - no layout
+
+Without mismatch the schematic is symmetric and draws no current from the
+ladder at dc, so every static crossing lies on its ideal threshold within
+1e-9 mV and the nominal DNL and INL are zero. The step and crossing that the
+bench picks are then decided by rounding, and every corner confirmed its
+four transitions at ±2 mV with none replaced, so the latch's systematic
+offset at each corner is under 2 mV.
+
+The Monte Carlo figure holds the static crossings only. Over the 40 samples
+the crossings' offset from their ideal thresholds has a sigma of 2.11 mV,
+pooled over the 31 transitions (1.71 to 2.69 mV for single transitions). It
+includes the ladder's mismatch, against the slice's 1.99 mV of vos_dc_mv at
+tt on its extracted layout. The latch and the clocked history add a part
+that the flash's Monte Carlo run does not see: the slice bench gives a sigma
+of 1.47 mV for vos_mv − vos_dc_mv at tt (slice datasheet, section 7).
+
+6 Run time
+----------
+
+One run of each kind was timed on one ngspice thread on the 8-core machine,
+with the other running beside it, from the folders of the sign-off run: the
+run at tt without mismatch took 103 s (101 s of user time) against its
+budget of 120 s, and Monte Carlo sample 1 took 32 s against 40 s. The
+nominal run holds eight evaluations of about 11 s each, of which 2.8 s is
+the reset. The whole configuration took the wall time given in design review
+section 9 on 8 cores and in the 2-core CI run reported there.
+
+7 Checks of the bench
+---------------------
+
+Each kind of figure is compared once with a hand calculation or a second
+simulation.
+
+- Crossings. tests/flash_bench.test shifts slice 16's REFP gates by 5 mV.
+  The flash gives c16 = 5.018 mV, and the slice bench with the same shift
+  gives vos_dc_mv = 5.002 mV. Every other crossing stays on its threshold.
+- Confirmation. The same shifted run confirms transition 16 on the clock at
+  c16 ± 2 mV with nothing replaced.
+- DNL and INL. The same test computes LSB, DNL and INL in Tcl from a
+  committed Monte Carlo crossings file and matches the post-processing's
+  figures within 2e-6 LSB, and the shifted run gives 0.178 LSB against
+  5 / 28.125 = 0.178 by hand. tests/flash_linearity.py holds a 4-transition
+  example computed by hand and the cases just past 0.5 LSB.
+- Kick. At tt and +2 mV, TAP16 falls by 0.81 mV while DP and DN of slice 16
+  fall by about 185 mV. The gate-drain overlap of slice 16's REFP and REFN
+  devices (8 fingers of 8.28 µm at 0.26 fF/µm, 17.6 fF) moves 3.3 fC onto
+  the tap's 3.75 pF of decoupling and gates, 0.87 mV by hand.
+- Run failures. A slice whose inputs are tied together never crosses, and a
+  slice with INP and INN swapped crosses falling. Each run fails with the
+  slice named and prints no figure.

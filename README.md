@@ -24,8 +24,10 @@ every row of its specification on the extracted layout, with three planted
 faults. The 5-bit flash converter exists as a schematic (cells/flash_5bit):
 31 slices on the folded 32-unit ladder, a bias diode and a clock buffer for
 each column. Its thermometer-to-binary decoder is an XSPICE model,
-models/decoder.spice, used by benches only. The flash's bench, layout and
-sign-off are not built yet.
+models/decoder.spice, used by benches only. signoff/flash_5bit.toml judges
+the flash's linearity and kickback on its schematic with the bench
+benches/flash.sp and the post-processing benches/flash_linearity.py. The
+flash's layout is not built yet.
 
 ## 1 Use
 
@@ -46,7 +48,9 @@ the slice bench's figures with hand figures and second simulations, check
 the mismatch package against a Monte Carlo, check the flash netlist's ports,
 slices, ladder order, bias and clock, drive the decoder model with the
 vectors of tests/cases, test the flash timing probe's reading of its
-figures, test the guard-ring check on small layouts drawn for it, and test
+figures, run the flash bench on netlists with a slice that never crosses,
+one that crosses the wrong way and one whose reference is shifted by a
+known 5 mV, test benches/flash_linearity.py, test the guard-ring check on small layouts drawn for it, and test
 benches/latch_share.py. The guard-ring
 check then runs on every built layout (`make rings`), and after the sign-off
 `make share` prints the part of the slice's offset that its latch adds
@@ -62,9 +66,9 @@ its run is SIGNOFF PASS. Open items of the specification are listed in
 signoff/pending, which CI prints. The locked specification files
 signoff/*.limits.toml are copies and are never edited. signoff/crossings.toml
 holds the slice's crossing runs, which run outside CI. Both slice
-configurations add `set ngbehavior=spe` to signoff's ngspice start-up file,
-so that the bench's dc sweep starts each point from the one before
-(doc/comparator_slice.rst, section 5.2).
+configurations and the flash's add `set ngbehavior=spe` to signoff's ngspice
+start-up file, so that the bench's dc sweep starts each point from the one
+before (doc/comparator_slice.rst, section 5.2).
 
 ## 3 Tools
 
@@ -100,6 +104,7 @@ The repository is laid out as follows.
 | doc          | datasheets and the design review (reStructuredText)                 |
 
 The datasheets are doc/tiles.rst (the primitive library, its errors and test
-cells), doc/mismatch.rst (the sizing package) and doc/comparator_slice.rst
-(the slice) and doc/decoder.rst (the decoder model). The architecture gives
+cells), doc/mismatch.rst (the sizing package), doc/comparator_slice.rst
+(the slice), doc/decoder.rst (the decoder model) and doc/flash_5bit.rst
+(the flash). The architecture gives
 the plan for the blocks that follow.
