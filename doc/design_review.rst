@@ -58,6 +58,20 @@ fix is written into the architecture section named in its row.
        its run times. The first timing of the flash bench's steps
        (section 8) puts a Monte Carlo run at 31 s against 40 s and a
        nominal run at about 437 s against 120 s on extracted slices.
+       With the flash bench on the schematic (section 9), a fresh clone of
+       revision a79134f, run the same way, passed in 40 min 52 s (2,452 s)
+       with 4,094 s of user and 139 s of system time. Its phases: build
+       5 s; tests/all.tcl 279 s wall and 487 s user, of which
+       flash_bench.test took 128 s; the Python tests 15 s; primitives 8 s;
+       slice sign-off 1,034 s and 1,531 s user (rows 389 s, faults 645 s,
+       with asymmetric_preamp 147 s, missized_preamp 645 s and
+       slice_guard_ring_removed 3 s by their folders' times); flash
+       sign-off 1,111 s and 2,048 s user. The flash's 40 Monte Carlo runs
+       took 32 s on average (at most 38 s) against 40 s, and its seven
+       nominal runs 107 to 121 s against 120 s, two at 121 s. The flash
+       took 18.5 minutes against the 20.5 planned, and the whole run stays
+       inside the 51 minutes. The flash is still open here, for its
+       extracted tile.
    * - DR-2 Negative power figure
      - ngspice gives the supply a negative current, so power prints -110 µW.
      - High

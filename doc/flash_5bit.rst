@@ -193,13 +193,14 @@ of 1.47 mV for vos_mv − vos_dc_mv at tt (slice datasheet, section 7).
 6 Run time
 ----------
 
-One run of each kind was timed on one ngspice thread on the 8-core machine,
-with the other running beside it, from the folders of the sign-off run: the
-run at tt without mismatch took 103 s (101 s of user time) against its
-budget of 120 s, and Monte Carlo sample 1 took 32 s against 40 s. The
-nominal run holds eight evaluations of about 11 s each, of which 2.8 s is
-the reset. The whole configuration took the wall time given in design review
-section 9 on 8 cores and in the 2-core CI run reported there.
+Every ngspice run uses one thread. In the 2-core CI run of revision
+a79134f, with two runs at a time, the 40 Monte Carlo runs took 32 s on
+average and 38 s at most against their budget of 40 s, and the seven
+nominal runs took 107 to 121 s against 120 s. The runs at ff_cold and sf
+are 1 s over. A nominal run holds eight evaluations of 11 to 12 s each, of
+which 2.8 s is the reset, after about 20 s of setup and sweep. Alone on the
+8-core machine, the run at tt took 103 s. The whole configuration took
+1,111 s on two cores (design review, DR-1).
 
 7 Checks of the bench
 ---------------------
