@@ -117,7 +117,9 @@ proceeds as follows.
    of any tap from its operating point over all the evaluations, with all 31
    slices deciding at once, ``replaced``, the number of crossings that the
    clock replaced, and ``ends_confirmed``, the number of T1 and T31 that
-   confirmed without a bisection.
+   confirmed without a bisection. An evaluation ends at the read, so the
+   kick holds the rising CLK edge and the decisions but not the reset at
+   the falling edge, which the slice bench's kick row includes.
 
 The evaluation runs with reltol = 1e-4, as the slice bench. Three settings
 keep its cost down, and design review section 9 gives the runs behind them.
