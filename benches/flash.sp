@@ -105,7 +105,7 @@ set xtrtol=7
 * Values that outlive an analysis are kept in the const plot, as in the
 * slice bench; comparisons are written gt because > is a redirection.
 setplot const
-foreach name mismatch supply half lsb delta bound resolution tread bad count c x0 x1 y0 y1 step worst g kd ki w lo hi dlo dhi next level d code moved evaluations replaced ends kick base deviation s f
+foreach name mismatch supply half lsb delta bound resolution tread bad count c step worst g kd ki w lo hi dlo dhi next level d code moved evaluations replaced ends kick base deviation s f
   let $name = 0
 end
 let cross = vector(31) * 0
@@ -154,16 +154,13 @@ let half = supply / 2
 let bound = lsb
 let resolution = 0.25e-3
 let i = 0
-while i lt 30
+while (i lt 30) and (bad eq 0)
   if cross[i + 1] le cross[i]
+    let n = i + 1
+    echo "crossing: the crossings of slice $&n and the one above are out of order"
     let bad = 1
   end
   let i = i + 1
-end
-if bad eq 0
-  if cross[30] le cross[0]
-    let bad = 1
-  end
 end
 
 * The transitions that decide the figures: T1 and T31, the two about the
@@ -283,7 +280,7 @@ if mismatch lt 0.5
                   let next = 3
                 end
                 if dlo lt dhi
-                  let next = (moved gt 0.5) and (hi - lo gt resolution + 1e-9) ? 2 : 3
+                  let next = ((moved gt 0.5) and (hi - lo gt resolution + 1e-9)) ? 2 : 3
                 end
                 if dlo eq dhi
                   let moved = 1

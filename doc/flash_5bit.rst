@@ -211,19 +211,22 @@ Each kind of figure is compared once with a hand calculation or a second
 simulation.
 
 - Crossings. tests/flash_bench.test shifts slice 16's REFP gates by 5 mV.
-  The flash gives c16 = 5.018 mV, and the slice bench with the same shift
-  gives vos_dc_mv = 5.002 mV. Every other crossing stays on its threshold.
-- Confirmation. The same shifted run confirms transition 16 on the clock at
-  c16 ± 2 mV with nothing replaced.
-- DNL and INL. The same test computes LSB, DNL and INL in Tcl from a
+  In its run on this revision the flash gave c16 = 5.018 mV, and the slice
+  bench with the same shift gave vos_dc_mv = 5.002 mV. Every other crossing
+  stayed on its threshold.
+- Confirmation. The same shifted run confirmed transition 16 on the clock
+  at c16 ± 2 mV with nothing replaced.
+- DNL and INL. The same test recomputes LSB, DNL and INL in Tcl from a
   committed Monte Carlo crossings file and matches the post-processing's
-  figures within 2e-6 LSB, and the shifted run gives 0.178 LSB against
-  5 / 28.125 = 0.178 by hand. tests/flash_linearity.py holds a 4-transition
-  example computed by hand and the cases just past 0.5 LSB.
-- Kick. At tt and +2 mV, TAP16 falls by 0.81 mV while DP and DN of slice 16
-  fall by about 185 mV. The gate-drain overlap of slice 16's REFP and REFN
-  devices (8 fingers of 8.28 µm at 0.26 fF/µm, 17.6 fF) moves 3.3 fC onto
-  the tap's 3.75 pF of decoupling and gates, 0.87 mV by hand.
+  figures within 2e-6 LSB, and the shifted run gave 0.178 LSB against
+  5 / 28.125 = 0.178. tests/flash_linearity.py holds a 4-transition example
+  whose figures are written out in the test, and the cases just past
+  0.5 LSB.
+- Kick. In one evaluation of the bench's deck at tt and +2 mV, TAP16 fell by
+  0.81 mV while DP and DN of slice 16 fell by about 185 mV. The gate-drain
+  overlap of slice 16's REFP and REFN devices (8 fingers of 8.28 µm at
+  0.26 fF/µm of the kit's cgdo and cgdl, 17.6 fF) moving 3.3 fC onto the
+  tap's 3.75 pF of decoupling and gates gives 0.87 mV.
 - Run failures. A slice whose inputs are tied together never crosses, and a
   slice with INP and INN swapped crosses falling. Each run fails with the
   slice named and prints no figure.

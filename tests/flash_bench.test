@@ -222,7 +222,7 @@ proc post {path} {
     figures_of $output post
 }
 
-# Linearity by hand from the final column, as the Python reads it: LSB
+# Linearity recomputed from the final column, as the Python reads it: LSB
 # from the ends, DNL of each step and INL of each crossing against the
 # line through the ends, worst k the first of the largest.
 proc hand_linearity {finals} {
