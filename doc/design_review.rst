@@ -70,8 +70,17 @@ fix is written into the architecture section named in its row.
        took 32 s on average (at most 38 s) against 40 s, and its seven
        nominal runs 107 to 121 s against 120 s, two at 121 s. The flash
        took 18.5 minutes against the 20.5 planned, and the whole run stays
-       inside the 51 minutes. The flash is still open here, for its
-       extracted tile.
+       inside the 51 minutes. The same run of revision 0a0c367, whose
+       bench change only adds a message, passed in 43 min 22 s (2,602 s)
+       with 4,277 s user: tests/all.tcl 359 s (flash_bench.test 183 s),
+       slice sign-off 1,080 s (rows 409 s, faults 670 s, with
+       asymmetric_preamp 121 s, missized_preamp 671 s and
+       slice_guard_ring_removed 2 s), flash sign-off 1,134 s and 2,101 s
+       user. There the Monte Carlo runs took 34 s on average, two of them
+       over 40 s with 47 s at most, and the nominal runs 103 to 125 s, one
+       over 120 s (ff_cold). These are wall times with two runs on two
+       cores, from the run folders' times. The flash is still open here,
+       for its extracted tile and for these budgets.
    * - DR-2 Negative power figure
      - ngspice gives the supply a negative current, so power prints -110 µW.
      - High

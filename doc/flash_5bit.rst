@@ -199,7 +199,9 @@ Every ngspice run uses one thread. In the 2-core CI run of revision
 a79134f, with two runs at a time, the 40 Monte Carlo runs took 32 s on
 average and 38 s at most against their budget of 40 s, and the seven
 nominal runs took 107 to 121 s against 120 s. The runs at ff_cold and sf
-are 1 s over. A nominal run holds eight evaluations of 11 to 12 s each, of
+are 1 s over. In the same run of revision 0a0c367 the Monte Carlo runs
+took 34 s on average, two of them over 40 s with 47 s at most, and the
+nominal runs took 103 to 125 s, with ff_cold over. A nominal run holds eight evaluations of 11 to 12 s each, of
 which 2.8 s is the reset, after about 20 s of setup and sweep. Alone on the
 8-core machine, the run at tt took 103 s. The whole configuration took
 1,111 s on two cores (design review, DR-1).
