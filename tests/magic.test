@@ -25,7 +25,8 @@ foreach name {mos_odd mos_lone mos_lone_265 mos_lone_270 mos_pfet pair_min pair_
               quad_skew quad_small quad_short mirror_diode mirror_pfet mirror_odd
               mirror_user wire_m3 ladder_1 ladder_8 ladder_slice ladder_cell
               ladder_mid ladder_bare ladder_wide1 ladder_wide8 ring_p ring_n_wide
-              stack channel} {
+              stack channel route_right route_left route_order route_pair
+              route_stack route_odd route_m3 route_track} {
     test drc-$name "full DRC of $name" -body {
         if {![dict exists $counts $name]} {
             return "not reported: [string range $log end-300 end]"

@@ -10,6 +10,7 @@ lappend auto_path [file join $::testRoot lib]
 package require tiles
 
 source [file join $::testRoot tests painting.tcl]
+source [file join $::testRoot tests cases route_cases.tcl]
 
 # ---------------------------------------------------------------- fixtures
 
@@ -68,6 +69,18 @@ proc columns_of {plan net} {
         if {$layer ne "m3" || $n ne $net} continue
         lindex $box 0
     }]
+}
+
+# gap from the m3 columns of a net to a box beside them
+proc m3_gap {plan net box} {
+    lassign $box o1 - o2 -
+    set gaps {}
+    foreach r [dict get $plan routes] {
+        lassign $r layer b n
+        if {$layer ne "m3" || $n ne $net} continue
+        lappend gaps [expr {max($o1 - [lindex $b 2], [lindex $b 0] - $o2)}]
+    }
+    return $gaps
 }
 
 # ---------------------------------------------------------------- routing
@@ -138,6 +151,65 @@ test route-8 {a column is drawn on to its extension} -body {
     expr {$lowest < -5000}
 } -result 1
 
+# ---------------------------------------------------------------- neighbours
+
+foreach {name obstacle} {right {500 -800 800 0} left {-510 -800 -210 0}} {
+    test route-m3-$name "a column keeps m3 spacing from a shape on its $name" -body {
+        expr {[m3_gap [m3_neighbour $obstacle] P $obstacle] == [tiles::rule m3_space]}
+    } -result 1
+}
+
+test route-labels-1 {labels of both tiers move with their shapes} -body {
+    set lower [block {{m1 {0 -290 290 0}}} {{P m1 {0 -290 290 0}}}]
+    set upper [block {{m1 {0 1000 290 1290}}} {{Q m1 {0 1000 290 1290}}}]
+    set p [tiles::plan_channel -lower $lower -upper $upper \
+        -connect {{net P tier lower layer m1 box {0 -290 290 0}}}]
+    set up [lindex [dict get $p channel] 1]
+    expr {[lsort [dict get $p labels]] eq [list {P m1 {0 -290 290 0}} [list Q m1 [list 0 $up 290 [expr {$up + 290}]]]]}
+} -result 1
+
+# The left terminal keeps its centred column and the right one moves to
+# the m3 pitch, whatever order they are listed in.
+foreach {name order} {listed {P Q} reversed {Q P}} {
+    test route-order-$name "the left terminal is placed first, $name" -body {
+        set p [close_pair $order]
+        list [columns_of $p P] [columns_of $p Q] [clashes $p]
+    } -result [list -40 [expr {-40 + 370 + 300}] {}]
+}
+
+# A's column must stay left of the axis, beyond the m3 shape.
+test route-pair-band-1 {mirrored stubs 0.11 um apart, A's above} -body {
+    set p [crossing_pair 1]
+    list [expr {[lindex [columns_of $p A] end] + 370 <= 0}] [clashes $p]
+} -result {1 {}}
+
+test route-pair-band-2 {mirrored stubs 0.11 um apart, A's below} -body {
+    set p [crossing_pair 0]
+    list [expr {[lindex [columns_of $p A] end] + 370 <= 0}] [clashes $p]
+} -result {1 {}}
+
+# The m2 terminal's stub may not run beside the other landing's m2 pad, so
+# it takes a column of its own at the m3 pitch.
+test route-same-net-1 {a same-net column does not land by another's pad} -body {
+    columns_of [stacked_terminals] P
+} -result [list -40 [expr {-40 + 370 + 300}]]
+
+# A landing band of an odd number of grid steps still centres its vias on
+# the grid.
+test route-odd-height-1 {terminals 0.295 um (m1) and 0.325 um (m2) tall} -body {
+    set p [odd_heights]
+    list [lsort [dict keys [dict get $p tracks]]] [clashes $p]
+} -result {{P Q} {}}
+
+test route-pair-track-1 {a column drawn on to its partner's track} -body {
+    clashes [partner_track]
+} -result {}
+
+test route-pair-m3-1 {mirrored m3 terminals keep their own columns} -body {
+    set p [m3_pair 630]
+    list [columns_of $p A] [columns_of $p B]
+} -result {-1000 630}
+
 # ---------------------------------------------------------------- errors
 
 test route-error-1 {a tier that is neither lower nor upper} -body {
@@ -197,6 +269,15 @@ test route-error-9 {a net of -order with no track} -body {
     lassign [tiers] lower upper connect
     refusal {tiles::plan_channel -lower $lower -upper $upper -connect $connect -order {NONE}}
 } -match glob -result {*net NONE of -order has no track}
+
+test route-error-10 {a net named twice in -order} -body {
+    lassign [tiers] lower upper connect
+    refusal {tiles::plan_channel -lower $lower -upper $upper -connect $connect -order {G S G}}
+} -match glob -result {*net G is named twice in -order}
+
+test route-error-11 {m3 terminals of a pair that are not mirror images} -body {
+    refusal {m3_pair 2000}
+} -match glob -result {*m3 terminals of A and B are not mirror images about x = 0.000 um}
 
 # ---------------------------------------------------------------- free point
 

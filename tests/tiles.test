@@ -124,6 +124,16 @@ test error-via-3 {via stack going down} -body {
     refusal {tiles::via_stack -from m2 -to li -box {0 0 1 1}}
 } -match glob -result {*does not lie above*}
 
+# via1 needs its 0.26 um cut tile and 0.03 um of metal at each end,
+# via2 its 0.28 um tile and 0.045 um
+test error-via-4 {the size a too small via1 box needs} -body {
+    refusal {tiles::via_stack -from m1 -to m2 -box {0 0 0.315 0.315}}
+} -result {tiles::via_stack: box 0.000 0.000 0.315 0.315 is too small for via (needs 0.320 um each way)}
+
+test error-via-5 {the size a too small via2 box needs, lower cuts fitting} -body {
+    refusal {tiles::via_stack -from li -to m3 -box {0 0 0.36 0.36}}
+} -result {tiles::via_stack: box 0.000 0.000 0.360 0.360 is too small for via2 (needs 0.370 um each way)}
+
 test error-pin-1 {pin on poly} -body {
     refusal {tiles::pin -name A -layer poly -box {0 0 1 1}}
 } -match glob -result {*not 'poly'*}
@@ -230,6 +240,29 @@ test quad-drains-1 {cross-coupled drains share one track each} -body {
     set r [tiles::result [tiles::plan_quad {*}$nfet -drains {DN DP DP DN} -gates {INP REFP INN REFN}]]
     lsort [dict keys [dict get $r terminals]]
 } -result {DN DP INN INP REFN REFP SA SB}
+
+# Two drain nets on one side take two tracks, the first named nearer the
+# row, each a via1 tile wide and m2 spacing apart.
+proc drain_tracks {drains} {
+    global nfet
+    set p [tiles::plan_quad {*}$nfet -fingers 2 -pattern ABCD -drains $drains]
+    set gaps {}
+    foreach {near far} [list [lindex $drains 0] [lindex $drains 2] [lindex $drains 1] [lindex $drains 3]] {
+        lassign [dict get $p terminals $near box] - n1 - n2
+        lassign [dict get $p terminals $far box] - f1 - f2
+        set gap [expr {$f1 > $n1 ? $f1 - $n2 : $n1 - $f2}]
+        lappend gaps [expr {$n2 - $n1}] [expr {$f2 - $f1}] $gap
+    }
+    return $gaps
+}
+
+test quad-drains-3 {two drain tracks a side, DA and DB nearer} -body {
+    expr {[drain_tracks {DA DB DC DD}] eq [lrepeat 2 320 320 [tiles::rule m2_space]]}
+} -result 1
+
+test quad-drains-4 {two drain tracks a side, DC and DD nearer} -body {
+    expr {[drain_tracks {DC DD DA DB}] eq [lrepeat 2 320 320 [tiles::rule m2_space]]}
+} -result 1
 
 test quad-drains-2 {the two sources break the diffusion} -body {
     set one [tiles::plan_pair {*}$nfet -fingers 4 -pattern AABB]
@@ -376,6 +409,43 @@ test lone-finger-2 {one finger one grid step below the widening limit} -body {
 test lone-finger-3 {one finger at the widening limit} -body {
     lone_finger 0.27
 } -result {170 270 1 1}
+
+# ---------------------------------------------------------------- gate lanes
+#
+# A top gate lane runs from its pad on the left to the farther of the
+# last real gate and the last gate contact, with the li end enclosure.
+
+proc lane_end {plan} {
+    set gateTop [tcl::mathfunc::max {*}[lmap g [dict get $plan gates] {lindex $g 1 3}]]
+    set gateEnd [tcl::mathfunc::max {*}[lmap g [dict get $plan gates] {lindex $g 1 2}]]
+    set contactEnd [tcl::mathfunc::max {*}[lmap c [shapes_of $plan pc] {
+        expr {[lindex $c 3] - [lindex $c 1] == 170 ? [lindex $c 2] : [continue]}
+    }]]
+    set ends {}
+    foreach b [shapes_of $plan li] {
+        if {[lindex $b 3] - [lindex $b 1] != 170 || [lindex $b 1] < $gateTop} continue
+        lappend ends [expr {[lindex $b 2] - max($gateEnd, $contactEnd)}]
+    }
+    list [expr {$contactEnd > $gateEnd ? "contact" : "gate"}] [lsort -unique $ends]
+}
+
+proc top_row {count} {
+    set fingers [lrepeat $count [dict create w 1000 dummy 0 gate G side top device A]]
+    set sd [lrange [lrepeat $count S D] 0 $count]
+    tiles::plan_row nfet_01v8 150 $fingers $sd {D top} {S}
+}
+
+test lane-end-1 {a pair's top lanes end past the last gate} -body {
+    lane_end [tiles::plan_pair -device nfet_01v8 -w 1 -l 0.15]
+} -result {gate 80}
+
+test lane-end-2 {a strap of two fingers: past the last gate} -body {
+    lane_end [top_row 2]
+} -result {gate 80}
+
+test lane-end-3 {a lone finger's widened strap: past its contact} -body {
+    lane_end [top_row 1]
+} -result {contact 80}
 
 # ---------------------------------------------------------------- mirror
 

@@ -55,23 +55,39 @@ proc tiles::check_mos {device w l proc} {
 # their outer source/drain region.
 
 proc tiles::plan_row {device lnm fingers sd drains sources} {
-    variable sd_width
-    variable lane_height
-    variable lane_pitch
-    variable pad_size
-    variable dummy_pad
-    variable via_tile
-    variable via_end
-    variable track_width
-    variable track_space
-    set half [expr {$via_tile / 2}]
     set d [tiles::device $device]
-    set diff [dict get $d diff]
-    set cont [dict get $d contact]
     set plan [tiles::plan_new]
-    set nf [llength $fingers]
 
-    # x positions of source/drain regions and gates
+    lassign [tiles::row_regions $lnm $fingers $sd] regions gates
+    lassign [tiles::row_fingers plan $fingers $gates] ys ytop ybot
+    set strips [tiles::row_diffusion plan $d $fingers $regions $ys]
+    lassign [tiles::row_lanes $fingers $ytop $ybot] lanes laneY laneReach
+    lassign [tiles::row_dummies plan $fingers $gates $strips $lanes $laneReach $ytop $ybot] \
+        dummyPad padReach
+    set contactX [tiles::row_straps plan $fingers $gates $ys $laneY]
+
+    # row ends, beyond which the gate pads lie
+    set xr [lindex [dict get [lindex $strips end] box] 2]
+    set xl [lindex [dict get [lindex $strips 0] box] 0]
+    tiles::row_gate_pads plan $fingers $gates $lanes $laneY $contactX $xl $xr
+
+    set trackY [tiles::row_tracks $drains $sources $laneReach $dummyPad $padReach $ytop $ybot]
+    tiles::row_track_shapes plan $strips $trackY $drains $sources $xl $xr
+
+    # n-well over p-channel rows
+    if {[dict get $d well] ne ""} {
+        set db [list [dict get [lindex $regions 0] x1] $ybot [dict get [lindex $regions end] x2] $ytop]
+        tiles::plan_shape plan nwell [tiles::grow $db [tiles::rule nwell_pdiff]]
+    }
+
+    tiles::plan_bbox plan
+    return $plan
+}
+
+# x positions of source/drain regions and gates
+proc tiles::row_regions {lnm fingers sd} {
+    variable sd_width
+    set nf [llength $fingers]
     set x 0
     set regions {}
     set gates {}
@@ -94,8 +110,15 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         incr x $sd_width
     }
     set regions [lmap r $regions {dict set r x2 [expr {[dict get $r x1] + $sd_width}]}]
+    list $regions $gates
+}
 
-    # vertical extent of each finger's diffusion, centred on y = 0
+# Each finger's diffusion in y, centred on y = 0, and the gate areas of
+# the devices of a matched array.  Returns the extents and the row's top
+# and bottom.
+proc tiles::row_fingers {planVar fingers gates} {
+    upvar 1 $planVar plan
+    set nf [llength $fingers]
     set ys {}
     foreach f $fingers {
         set w [dict get $f w]
@@ -104,7 +127,7 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
     }
     set ytop [tcl::mathfunc::max {*}[lmap y $ys {lindex $y 1}]]
 
-    # gate areas of the devices of a matched array
+    # gate areas
     for {set i 0} {$i < $nf} {incr i} {
         set f [lindex $fingers $i]
         if {[dict get $f dummy] || ![dict exists $f device]} continue
@@ -113,8 +136,19 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         dict lappend plan gates [list [dict get $f device] [list $g1 $y1 $g2 $y2]]
     }
     set ybot [tcl::mathfunc::min {*}[lmap y $ys {lindex $y 0}]]
+    list $ys $ytop $ybot
+}
 
-    # diffusion, one box a finger from its left region to its right one
+# Diffusion, one box a finger from its left region to its right one, and
+# contacts, li and m1 on each region.  Returns the m1 strips.
+proc tiles::row_diffusion {planVar d fingers regions ys} {
+    upvar 1 $planVar plan
+    variable via_tile
+    set half [expr {$via_tile / 2}]
+    set diff [dict get $d diff]
+    set cont [dict get $d contact]
+    set nf [llength $fingers]
+
     foreach r $regions {
         if {[dict get $r right] >= 0} {dict set from [dict get $r right] [dict get $r x1]}
         if {[dict get $r left] >= 0} {dict set to [dict get $r left] [dict get $r x2]}
@@ -124,7 +158,7 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         tiles::plan_shape plan $diff [list [dict get $from $i] $y1 [dict get $to $i] $y2]
     }
 
-    # contacts, li and m1 on each region
+    # contacts, li and m1
     set strips {}
     foreach r $regions {
         set lo -1e9
@@ -147,8 +181,16 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
                     [expr {$xc + $half}] [expr {[lindex $c 3] + [tiles::rule m1_mcon_end]}]]
         lappend strips [dict create net [dict get $r net] box $m xc $xc contact $c]
     }
+    return $strips
+}
 
-    # gate lanes on each side, one a gate net
+# Gate lanes on each side, one a gate net.  Returns the lanes' nets by
+# side, each lane's edges in y, and each side's reach out from the
+# diffusion, pads included.
+proc tiles::row_lanes {fingers ytop ybot} {
+    variable lane_height
+    variable lane_pitch
+    variable pad_size
     set lanes {top {} bottom {}}
     foreach f $fingers {
         if {[dict get $f dummy]} continue
@@ -175,15 +217,25 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         }
     }
 
-    # end of the lanes on each side, pads included
+    # end of the lanes on each side
     foreach side {top bottom} {
         set n [llength [dict get $lanes $side]]
         set growth [expr {($pad_size - $lane_height) / 2}]
         set reach [expr {$base + ($n > 0 ? ($n - 1) * $lane_pitch + $lane_height + $growth : -[tiles::rule poly_licon_end])}]
         dict set laneReach $side $reach
     }
+    list $lanes $laneY $laneReach
+}
 
-    # poly: fingers reach their lane strap, dummies their pad, others end caps
+# The dummies' poly to their pads.  Left dummies are tied below the row
+# and right dummies above it, each on li to its outer region, where no
+# gate lane runs.  Returns the pad of each end and each side's reach.
+proc tiles::row_dummies {planVar fingers gates strips lanes laneReach ytop ybot} {
+    upvar 1 $planVar plan
+    variable dummy_pad
+    variable pad_size
+    variable lane_height
+    set nf [llength $fingers]
     set leftDummies {}
     set rightDummies {}
     set seenReal 0
@@ -196,8 +248,6 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         }
     }
 
-    # Left dummies are tied below the row and right dummies above it, each
-    # on li to its outer region, where no gate lane runs.
     set dummyPad {}
     set padReach {}
     foreach {end group} [list left $leftDummies right $rightDummies] {
@@ -243,8 +293,14 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
             tiles::plan_shape plan li [list $c1 $p2 $p3 $p4]
         }
     }
+    list $dummyPad $padReach
+}
 
-    # straps: consecutive real fingers with one gate net share one strap
+# Gate straps, consecutive real fingers with one gate net sharing one, and
+# the fingers' poly to them.  Returns the edges in x of every contact.
+proc tiles::row_straps {planVar fingers gates ys laneY} {
+    upvar 1 $planVar plan
+    set nf [llength $fingers]
     set groups {}
     set cur {}
     for {set i 0} {$i < $nf} {incr i} {
@@ -289,12 +345,16 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
             }
         }
     }
+    return $contactX
+}
 
-    # Top lanes run from pads at the left end to the last real finger,
-    # bottom lanes from the first real finger to pads at the right end, so
-    # that no lane crosses a dummy; the nearest lane gets the nearest pad.
-    set xr [lindex [dict get [lindex $strips end] box] 2]
-    set xl [lindex [dict get [lindex $strips 0] box] 0]
+# Top lanes run from pads at the left end to the last real finger, bottom
+# lanes from the first real finger to pads at the right end, so that no
+# lane crosses a dummy; the nearest lane gets the nearest pad.
+proc tiles::row_gate_pads {planVar fingers gates lanes laneY contactX xl xr} {
+    upvar 1 $planVar plan
+    variable pad_size
+    set nf [llength $fingers]
     set real {}
     for {set i 0} {$i < $nf} {incr i} {
         if {![dict get [lindex $fingers $i] dummy]} {lappend real $i}
@@ -323,8 +383,15 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
             incr k
         }
     }
+}
 
-    # source tracks through the middle of the row
+# Source tracks run through the middle of the row, drain tracks beyond
+# the lanes and the dummy pads, equally far out on both sides.  Returns
+# each net's track edges in y.
+proc tiles::row_tracks {drains sources laneReach dummyPad padReach ytop ybot} {
+    variable dummy_pad
+    variable track_width
+    variable track_space
     set ns [llength $sources]
     set span [expr {$ns * $track_width + ($ns - 1) * $track_space}]
     set ty [expr {-[tiles::snap_down [expr {$span / 2.0}]]}]
@@ -334,8 +401,7 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         incr ty [expr {$track_width + $track_space}]
     }
 
-    # drain tracks beyond the lanes and the dummy pads, equally far out on
-    # both sides
+    # drain tracks
     set reach [tcl::mathfunc::max {*}[dict values $laneReach]]
     if {[dict size $dummyPad]} {
         set reach [tcl::mathfunc::max [expr {$reach + [tiles::rule li_space] + $dummy_pad}] {*}[dict values $padReach]]
@@ -355,6 +421,15 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
             incr k
         }
     }
+    return $trackY
+}
+
+# the strips on to their tracks, one via each, and the m2 tracks
+proc tiles::row_track_shapes {planVar strips trackY drains sources xl xr} {
+    upvar 1 $planVar plan
+    variable via_tile
+    variable via_end
+    set half [expr {$via_tile / 2}]
 
     # drain tracks all span the drain strips, source tracks the row
     set dx1 [tcl::mathfunc::min {*}[lmap s $strips {
@@ -367,7 +442,6 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
     set ty1 [tcl::mathfunc::min {*}[lmap t [dict values $trackY] {lindex $t 0}]]
     set ty2 [tcl::mathfunc::max {*}[lmap t [dict values $trackY] {lindex $t 1}]]
 
-    # strips reach their track, one via each
     foreach s $strips {
         set net [dict get $s net]
         if {![dict exists $trackY $net]} {
@@ -397,15 +471,6 @@ proc tiles::plan_row {device lnm fingers sd drains sources} {
         tiles::plan_shape plan m2 $box
         tiles::plan_terminal plan $net $net m2 $box
     }
-
-    # n-well over p-channel rows
-    if {[dict get $d well] ne ""} {
-        set db [list [dict get [lindex $regions 0] x1] $ybot [dict get [lindex $regions end] x2] $ytop]
-        tiles::plan_shape plan nwell [tiles::grow $db [tiles::rule nwell_pdiff]]
-    }
-
-    tiles::plan_bbox plan
-    return $plan
 }
 
 # place a plan with its bounding box's lower-left corner at the origin

@@ -5,6 +5,7 @@
 # run from the project root under Magic; prints one line a variant
 lappend auto_path [file join [pwd] lib]
 package require tiles
+source [file join [pwd] tests cases route_cases.tcl]
 
 # ring kind around the variant (none for the rings themselves), its
 # margin, script.  The ladders' rings sit at the poly.9 resistor space, the
@@ -39,6 +40,14 @@ set variants {
     ring_n_wide  none -    {tiles::guard_ring -kind n -net VDD -box {0 0 5 0.3} -width 0.5}
     stack        none -    {tiles::via_stack -from poly -to m3 -box {0 0 0.5 0.5}}
     channel      p    0.3  {channel_example}
+    route_right  none -    {tiles::emit [m3_neighbour {500 -800 800 0}]}
+    route_left   none -    {tiles::emit [m3_neighbour {-510 -800 -210 0}]}
+    route_order  none -    {tiles::emit [close_pair {P Q}]}
+    route_pair   none -    {tiles::emit [crossing_pair 1]}
+    route_stack  none -    {tiles::emit [stacked_terminals]}
+    route_odd    none -    {tiles::emit [odd_heights]}
+    route_m3     none -    {tiles::emit [m3_pair 630]}
+    route_track  none -    {tiles::emit [partner_track]}
 }
 
 # two rows below a channel and one above, a pin each side, a drop to a
