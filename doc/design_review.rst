@@ -801,7 +801,168 @@ eight evaluations and replaced nothing. The whole configuration, 47 runs,
 took 310 s on 8 cores with 2,194 CPU-s of user time. KLU is not used,
 because the slice's comparison of architecture 6.4, step 1, failed under it.
 
-10 Open items
+10 Cases from two mutant draws of the library
+---------------------------------------------
+
+Two random draws of twelve one-token changes of lib/tiles (seeds 6113 and
+8831) left eight changes that the build, the own tests, the guard-ring
+check, the primitives' sign-off and the slice's DRC and LVS all passed. Each
+now has a case that passes on the product and fails with the change. The
+channels of the route cases are built in tests/cases/route_cases.tcl, and
+five of them are also drawn under Magic's full rules in tests/magic.test.
+None of the cases found a fault in the product. Each change, applied to a
+copy of 78e8bcf, fails ``make unit``, and the tests it fails are the ones
+the table names (3 to 4 minutes a copy on the 8-core machine, one copy at a
+time). ``make test`` runs ``make unit`` first and stops on its failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 34 8 22 16
+
+   * - Change
+     - Failing case
+     - Severity
+     - Covered by
+     - Status
+   * - m3 shape's forbidden interval, ``$o1 - $s3 - $W`` to
+       ``$o1 + $s3 - $W``
+     - A column lands 0.17 µm from an m3 shape on its right, against the
+       0.3 µm of met3.2.
+     - Medium
+     - route-m3-right and route-m3-left, DRC variants route_right and
+       route_left. The change fails route-m3-right, and route_right shows
+       met3.2.
+     - Covered.
+   * - Labels of a tier moved with ``[lindex $l 3]``
+     - Routing a tier that holds a label stops with an error, because the
+       label's box is empty.
+     - Low
+     - route-labels-1, which also checks where both tiers' labels land.
+     - Covered.
+   * - Single terminals sorted by the x of one box against the y of the
+       other
+     - Of two terminals 0.5 µm apart, the right one is placed first. Its
+       column stays centred and the left one's moves 0.17 µm off its
+       terminal. The layout is legal.
+     - Low
+     - route-order-listed and route-order-reversed, which list the two
+       terminals in both orders. The change fails route-order-listed and
+       route-same-net-1.
+     - Covered.
+   * - Gate contact's right end widened by twice poly_licon
+     - Every top gate lane runs 0.1 µm past the last gate or contact. The
+       layout is legal.
+     - Low
+     - lane-end-1 to lane-end-3, with the lane ending past the last gate
+       (a pair, a strap of two fingers) and past the contact (a lone
+       finger's widened strap).
+     - Covered.
+   * - Size in the "too small" message of tiles::via_stack computed with
+       ``-``
+     - The message asks for 0.200 µm for via1 and 0.190 µm for via2,
+       against 0.320 and 0.370 µm.
+     - Low
+     - error-via-4 and error-via-5, which match the whole message.
+     - Covered.
+   * - Mirrored stub bands tested with ``$a1 < $c2y - $s``
+     - A pair whose first terminal lands 0.11 µm above its partner puts its
+       column across the axis, and the two m1 stubs cross.
+     - High
+     - route-pair-band-1 and route-pair-band-2 (the first terminal above
+       and below), DRC variant route_pair. The change fails
+       route-pair-band-1, and route_pair shows met1.2.
+     - Covered.
+   * - m2 landing recorded by tiles::column_commit as ``$x - $W``
+     - A second column of one net lines up on the first, and its m2 stub
+       runs 0.11 µm below the first landing's m2 pad.
+     - Medium
+     - route-same-net-1, DRC variant route_stack. The change fails
+       route-same-net-1, and route_stack shows met2.2.
+     - Covered.
+   * - k-th drain track offset by ``$k * ($track_width - $track_space)``
+     - The second drain track on a side overlaps the first by 0.14 µm, a
+       short between two drain nets.
+     - High
+     - quad-drains-3 and quad-drains-4, a quad with two drain nets on each
+       side, named in both orders.
+     - Covered.
+
+The recorded m2 landing of the seventh row matters only for a column of
+the same net. A column of another net in the same tier is already kept a
+column pitch away wherever their spans in y come within m3 spacing, and
+landings farther apart than that are more than m2 spacing apart.
+
+tiles::plan_channel and tiles::plan_row were split into procedures of at
+most 65 lines each, and tiles::column_room into three, because the flash
+tile will be routed with the same router. tools/plan_checksum.tcl hashes
+every plan that the six cells and the 37 DRC variants paint, and a list of
+further plans of the own tests. Run with the library of 4d57fb7 and with
+the library after the split and the mends below, every hash agreed, the
+slice's included (71f9ab4edc839cd637b3d1f740e9add671ab90ed). The two
+exceptions are new variants that hold faults of 4d57fb7 (below). route_odd
+stops there with an off-grid error, and route_track draws a short there.
+The hash of the 72 other items is 9303b13270d5a8064695074e4c7b2bbb03e763b8
+in both runs.
+
+Reading the router during the split raised the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 22 16 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - Landing centre off the grid
+     - An m1 terminal 0.295 to 0.365 µm tall, or an m2 terminal 0.325 to
+       0.365 µm tall, gives a landing band of an odd number of grid steps.
+       Its centre fell between grid points, and the router stopped with
+       "internal off-grid via shape".
+     - Medium
+     - The landing's centre is snapped down to the grid.
+     - route-odd-height-1 and DRC variant route_odd.
+     - Fixed.
+   * - m3 terminals of a mirror pair left unconnected
+     - A pair's column was placed by the free-point search even where a
+       member's terminal was on m3, which draws no stub. With A at x = −1.0
+       to −0.63 µm and B at 2.0 to 2.37 µm about x = 0, B's column landed at
+       0.63 µm, clear of B's terminal, and nothing was reported.
+     - High
+     - An m3 member fixes the pair's x. Two m3 members that are not mirror
+       images are refused.
+     - route-pair-m3-1, route-error-11 and DRC variant route_m3.
+     - Fixed.
+   * - A net named twice in ``-order``
+     - It took an extra, empty track.
+     - Low
+     - The request is refused.
+     - route-error-10.
+     - Fixed.
+   * - Band test of a pair across tiers
+     - The stub band test compares the two landings' heights without
+       asking whether both lie in one tier, where each height is measured
+       from its own tier's edge. It can only forbid more than needed.
+     - Low
+     - None. No cell routes a pair across tiers.
+     - No case.
+     - Recorded.
+   * - A pair's column drawn on to its partner's track
+     - tiles::columns_clash let a column of another tier share x with a
+       column whose own net reaches one tier only. A pair's column is drawn
+       on to its partner's track, though, which may be a track of the nets
+       on both tiers. With A (lower tier only) paired with B (both tiers)
+       and C's upper terminal above A's, C's column came down on A's, an m3
+       short between A and C.
+     - High
+     - A pair's column counts as reaching both tiers' tracks when its own
+       net or its partner's does.
+     - route-pair-track-1 and DRC variant route_track.
+     - Fixed.
+
+11 Open items
 -------------
 
 Every open row above also stands in signoff/pending, which CI prints,

@@ -379,11 +379,22 @@ that raise them.
        ladder).
 
 Each error class has a case in the project's own tests, which also check the
-returned terminals and run Magic's full design rules over 29 variants of the
-primitives (tests/cases/drc_variants.tcl), each in a guard ring, one of
-them a small routed channel. tests/route.test routes small tiers and checks
+returned terminals and run Magic's full design rules over 37 variants of the
+primitives and small channels (tests/cases/drc_variants.tcl). Every device
+variant sits in a guard ring. tests/route.test routes small tiers and checks
 that shapes of different nets keep their spacing, that pairs mirror and that
-each bad request is refused.
+each bad request is refused. The channels of tests/cases/route_cases.tcl
+each hold one router rule at its limit: a column with an m3 shape on either
+side, two terminals competing for one column, mirrored stubs 0.11 µm apart
+in height, a second landing of one net 0.11 µm below the first, terminals
+of an odd number of grid steps in height, a mirror pair of m3 terminals,
+and a pair's column drawn on to its partner's track. Magic checks eight of
+them.
+
+tools/plan_checksum.tcl, run under Magic from the project root, prints a
+hash of every plan that the cells, the DRC variants and a list of the own
+tests' plans paint. A change of the library that must not move a shape
+leaves every hash as it was.
 
 4 Test cells
 ------------

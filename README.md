@@ -42,8 +42,7 @@ make test   # the project's own tests, then the same sign-off
 netlist and runs `signoff run` on every configuration. `make test` runs the
 project's own tests first. They check the primitives' errors and terminals
 in a plain tclsh, route small channels, run Magic's full design rules over
-29 primitive variants,
-run the benches with ngspice on netlists whose imbalance is known, compare
+37 variants of the primitives and small channels, run the benches with ngspice on netlists whose imbalance is known, compare
 the slice bench's figures with hand figures and second simulations, check
 the mismatch package against a Monte Carlo, check the flash netlist's ports,
 slices, ladder order, bias and clock, drive the decoder model with the
@@ -99,7 +98,7 @@ The repository is laid out as follows.
 | benches      | ngspice testbenches, characterise/ for the A_VT table, probes/      |
 | models       | XSPICE decoder of the flash                                         |
 | signoff      | configurations, locked limits copies, pending                       |
-| tools        | Magic driver, the guard-ring check, the quad sizing                 |
+| tools        | Magic driver, the guard-ring check, the quad sizing, plan hashes    |
 | tests        | own tests (tcltest and Python), inputs in cases/, faults in faults/ |
 | doc          | datasheets and the design review (reStructuredText)                 |
 
