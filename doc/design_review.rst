@@ -78,8 +78,17 @@ fix is written into the architecture section named in its row.
        slice_guard_ring_removed 2 s), flash sign-off 1,134 s and 2,101 s
        user. There the Monte Carlo runs took 34 s on average, two of them
        over 40 s with 47 s at most, and the nominal runs 103 to 125 s, one
-       over 120 s (ff_cold). These are wall times with two runs on two
-       cores, from the run folders' times. The flash is still open here,
+       over 120 s (ff_cold). The same run of revision c61bdd8, which
+       changes only the layout library, its tests and documents, passed in
+       42 min 22 s (2,542 s) with 4,276 s user: tests/all.tcl 291 s
+       (flash_bench.test 129 s), slice sign-off 1,030 s (rows 403 s, faults
+       627 s, with asymmetric_preamp 135 s, missized_preamp 627 s and
+       slice_guard_ring_removed 2 s), flash sign-off 1,191 s and 2,222 s
+       user. Its Monte Carlo runs took 35 s on average, three of them over
+       40 s with 42 s at most, and its nominal runs 113 to 139 s, four over
+       120 s (ss_cold 139 s, ff_cold 131 s, ff_hot 128 s, tt 122 s). These
+       are wall times with two runs on two cores, from the run folders'
+       times. The flash is still open here,
        for its extracted tile and for these budgets.
    * - DR-2 Negative power figure
      - ngspice gives the supply a negative current, so power prints -110 µW.
