@@ -942,7 +942,9 @@ Reading the router during the split raised the cases below.
      - High
      - An m3 member fixes the pair's x. Two m3 members that are not mirror
        images are refused.
-     - route-pair-m3-1, route-error-11 and DRC variant route_m3.
+     - route-pair-m3-1 and route-pair-m3-2 (an m3 shape 0.3 µm from a
+       terminal), route-error-11, route-error-12 (the shape 0.2 µm away) and
+       DRC variant route_m3.
      - Fixed.
    * - A net named twice in ``-order``
      - It took an extra, empty track.

@@ -394,7 +394,8 @@ them.
 tools/plan_checksum.tcl, run under Magic from the project root, prints a
 hash of every plan that the cells, the DRC variants and a list of the own
 tests' plans paint. A change of the library that must not move a shape
-leaves every hash as it was.
+leaves every hash as it was. An item that fails is hashed with its message
+and named at the end, and the run then exits with status 1.
 
 4 Test cells
 ------------

@@ -210,6 +210,11 @@ test route-pair-m3-1 {mirrored m3 terminals keep their own columns} -body {
     list [columns_of $p A] [columns_of $p B]
 } -result {-1000 630}
 
+test route-pair-m3-2 {mirrored m3 terminals with an m3 shape 0.3 um from one} -body {
+    set p [m3_pair 630 {{m3 {-1600 -800 -1300 0}}}]
+    list [columns_of $p A] [columns_of $p B]
+} -result {-1000 630}
+
 # ---------------------------------------------------------------- errors
 
 test route-error-1 {a tier that is neither lower nor upper} -body {
@@ -278,6 +283,10 @@ test route-error-10 {a net named twice in -order} -body {
 test route-error-11 {m3 terminals of a pair that are not mirror images} -body {
     refusal {m3_pair 2000}
 } -match glob -result {*m3 terminals of A and B are not mirror images about x = 0.000 um}
+
+test route-error-12 {mirrored m3 terminals with an m3 shape 0.2 um from one} -body {
+    refusal {m3_pair 630 {{m3 {-1500 -800 -1200 0}}}}
+} -match glob -result {*no mirrored columns for A and B at*}
 
 # ---------------------------------------------------------------- free point
 

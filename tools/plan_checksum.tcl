@@ -25,6 +25,7 @@ proc commands {file} {
         if {![regexp {^\s*(#|$)} $command]} {lappend commands $command}
         set command ""
     }
+    if {[string trim $command] ne ""} {error "$file ends inside a command"}
     return $commands
 }
 
@@ -54,15 +55,20 @@ proc record {command op} {
 }
 trace add execution tiles::emit enter record
 
-# An item is drawn in a cell of its own.  A refusal is recorded by its
-# message, so that checks keep their order too.
+# An item is drawn in a cell of its own.  An item that fails is hashed
+# with its message, so that two runs can still be compared, but it is
+# named in the report and the run exits with status 1.
 set items {}
+set failed {}
 set count 0
 proc item {name script} {
     set ::drawn {}
     load check[incr ::count] -silent
     drc off
-    if {[catch {uplevel #0 $script} message]} {lappend ::drawn "error $message"}
+    if {[catch {uplevel #0 $script} message]} {
+        lappend ::drawn "error $message"
+        lappend ::failed "$name: $message"
+    }
     lappend ::items $name [sha1 [join $::drawn \n]]
 }
 
@@ -129,4 +135,6 @@ foreach {name script} $plans {
 
 foreach {name hash} $items {puts "$name $hash"}
 puts "total [sha1 [join $items \n]]"
+foreach line $failed {puts "failed $line"}
+if {[llength $failed]} {exit 1}
 quit -noprompt

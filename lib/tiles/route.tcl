@@ -32,19 +32,13 @@ proc tiles::plan_channel {args} {
     set order [tiles::channel_order $o $connections $proc]
     set columns [tiles::channel_columns $order $tiers $group [dict get $o -axis] $proc]
 
-    # each column's mirror partner's net
-    set partner {}
-    foreach col $columns {
-        if {[dict exists $col pair]} {dict lappend partner [dict get $col pair] [dict get $col net]}
-    }
-
     lassign [tiles::channel_spans $o $tiers $columns $proc] left right spans
     lassign [tiles::channel_tracks $o $group $spans $proc] trackOf base channel
     set upperDy [expr {$channel}]
 
     set plan [tiles::channel_plan $tiers $upperDy]
     set trackY [tiles::track_shapes plan $trackOf $base $spans]
-    set edgeColumns [tiles::channel_shapes plan $columns $tiers $trackY $partner $upperDy]
+    set edgeColumns [tiles::channel_shapes plan $columns $tiers $trackY $upperDy]
     tiles::channel_pins plan [dict get $o -pins] $left $right $trackY $edgeColumns $proc
 
     tiles::plan_bbox plan
@@ -629,7 +623,7 @@ proc tiles::track_shapes {planVar trackOf base spans} {
 }
 
 # the m3 columns; returns net -> {edge box} for each column to a cell edge
-proc tiles::channel_shapes {planVar columns tiers trackY partner upperDy} {
+proc tiles::channel_shapes {planVar columns tiers trackY upperDy} {
     upvar 1 $planVar plan
     variable column_width
     set W $column_width
@@ -644,7 +638,7 @@ proc tiles::channel_shapes {planVar columns tiers trackY partner upperDy} {
         set x [dict get $col x]
         set x2 [expr {$x + $W}]
         set dy [expr {[dict get $col tier] eq "upper" ? $upperDy : 0}]
-        set ys [tiles::column_shapes plan $col $dy $trackY $partner]
+        set ys [tiles::column_shapes plan $col $dy $trackY]
         switch [dict get $col reach] {
             edge    {lappend ys $bottom}
             through {lappend ys $top}
@@ -662,7 +656,7 @@ proc tiles::channel_shapes {planVar columns tiers trackY partner upperDy} {
 
 # One column's landing, and its m2 pad and via on the track or a drop's
 # box.  Returns the heights its m3 must span.
-proc tiles::column_shapes {planVar col dy trackY partner} {
+proc tiles::column_shapes {planVar col dy trackY} {
     upvar 1 $planVar plan
     variable column_width
     variable column_end
@@ -712,13 +706,10 @@ proc tiles::column_shapes {planVar col dy trackY partner} {
 
         # A pair's columns both reach the farther of their two tracks,
         # so that they have one length and cross mirrored tracks.
-        if {[dict exists $col pair]} {
-            foreach other [dict get $partner [dict get $col pair]] {
-                if {![dict exists $trackY $other]} continue
-                lassign [dict get $trackY $other] o1 o2
-                set oc [expr {($o1 + $o2) / 2}]
-                lappend ys [expr {$oc - $column_end}] [expr {$oc + $column_end}]
-            }
+        if {[dict exists $col partner] && [dict exists $trackY [dict get $col partner]]} {
+            lassign [dict get $trackY [dict get $col partner]] o1 o2
+            set oc [expr {($o1 + $o2) / 2}]
+            lappend ys [expr {$oc - $column_end}] [expr {$oc + $column_end}]
         }
         tiles::plan_shape plan m2 [list $x [expr {$tc - $channel_pad / 2}] $x2 [expr {$tc + $channel_pad / 2}]]
         tiles::plan_shape plan via2 [list [expr {$xc - 140}] [expr {$tc - 140}] [expr {$xc + 140}] [expr {$tc + 140}]]

@@ -66,11 +66,12 @@ proc odd_heights {} {
         {net Q tier lower layer m2 box {1000 -325 1300 0}}}
 }
 
-# a mirror pair of m3 terminals about x = 0, B's left edge at x
-proc m3_pair {x} {
+# a mirror pair of m3 terminals about x = 0, B's left edge at x, beside
+# other shapes
+proc m3_pair {x {others {}}} {
     set a {-1000 -800 -630 0}
     set b [list $x -800 [expr {$x + 370}] 0]
-    set lower [block [list [list m3 $a] [list m3 $b]]]
+    set lower [block [concat [list [list m3 $a] [list m3 $b]] $others]]
     tiles::plan_channel -lower $lower -upper [far_block] -axis 0 -connect [list \
         [dict create net A tier lower layer m3 box $a pair p] \
         [dict create net B tier lower layer m3 box $b pair p]]
