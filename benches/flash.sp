@@ -108,6 +108,9 @@ setplot const
 foreach name mismatch supply half lsb delta bound resolution tread bad count c step worst g kd ki w lo hi dlo dhi next level d code moved evaluations replaced ends kick base deviation s f
   let $name = 0
 end
+foreach name sweep out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 out16 out17 out18 out19 out20 out21 out22 out23 out24 out25 out26 out27 out28 out29 out30 out31
+  let $name = 0
+end
 let cross = vector(31) * 0
 let final = vector(31) * 0
 let want  = vector(31) * 0
@@ -121,20 +124,55 @@ let const.supply = v(vdd)[0]
 let const.lsb = v(mark_lsb)[0]
 let const.delta = v(mark_delta)[0]
 let const.tread = v(mark_tread)[0]
-let x = v(vin)
+let const.sweep = v(vin)
 
-* ngspice reads $k.dp as a variable named k.dp, so the suffixes are
-* variables of their own
-set dp = .dp
-set dn = .dn
+* Each slice's output is named in full, as sign-off renames the inner
+* nets of an extracted tile only where a probe is written out.  The
+* outputs are copied to the small const plot and the sweep's plot is
+* dropped before the crossings are searched, because every vector that
+* a control line names is looked up in the current plot, which holds
+* every node of the tile.
+let const.out1 = v(xflash.x1.dp) - v(xflash.x1.dn)
+let const.out2 = v(xflash.x2.dp) - v(xflash.x2.dn)
+let const.out3 = v(xflash.x3.dp) - v(xflash.x3.dn)
+let const.out4 = v(xflash.x4.dp) - v(xflash.x4.dn)
+let const.out5 = v(xflash.x5.dp) - v(xflash.x5.dn)
+let const.out6 = v(xflash.x6.dp) - v(xflash.x6.dn)
+let const.out7 = v(xflash.x7.dp) - v(xflash.x7.dn)
+let const.out8 = v(xflash.x8.dp) - v(xflash.x8.dn)
+let const.out9 = v(xflash.x9.dp) - v(xflash.x9.dn)
+let const.out10 = v(xflash.x10.dp) - v(xflash.x10.dn)
+let const.out11 = v(xflash.x11.dp) - v(xflash.x11.dn)
+let const.out12 = v(xflash.x12.dp) - v(xflash.x12.dn)
+let const.out13 = v(xflash.x13.dp) - v(xflash.x13.dn)
+let const.out14 = v(xflash.x14.dp) - v(xflash.x14.dn)
+let const.out15 = v(xflash.x15.dp) - v(xflash.x15.dn)
+let const.out16 = v(xflash.x16.dp) - v(xflash.x16.dn)
+let const.out17 = v(xflash.x17.dp) - v(xflash.x17.dn)
+let const.out18 = v(xflash.x18.dp) - v(xflash.x18.dn)
+let const.out19 = v(xflash.x19.dp) - v(xflash.x19.dn)
+let const.out20 = v(xflash.x20.dp) - v(xflash.x20.dn)
+let const.out21 = v(xflash.x21.dp) - v(xflash.x21.dn)
+let const.out22 = v(xflash.x22.dp) - v(xflash.x22.dn)
+let const.out23 = v(xflash.x23.dp) - v(xflash.x23.dn)
+let const.out24 = v(xflash.x24.dp) - v(xflash.x24.dn)
+let const.out25 = v(xflash.x25.dp) - v(xflash.x25.dn)
+let const.out26 = v(xflash.x26.dp) - v(xflash.x26.dn)
+let const.out27 = v(xflash.x27.dp) - v(xflash.x27.dn)
+let const.out28 = v(xflash.x28.dp) - v(xflash.x28.dn)
+let const.out29 = v(xflash.x29.dp) - v(xflash.x29.dn)
+let const.out30 = v(xflash.x30.dp) - v(xflash.x30.dn)
+let const.out31 = v(xflash.x31.dp) - v(xflash.x31.dn)
+destroy all
+setplot const
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let y = v(xflash.x$k$dp) - v(xflash.x$k$dn)
+  let y = out$k
   let const.count = 0
   let i = 0
   while i lt length(y) - 1
     if (y[i] gt 0) ne (y[i + 1] gt 0)
       let const.count = const.count + 1
-      let const.cross[$k - 1] = x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i])
+      let const.cross[$k - 1] = sweep[i] - y[i] * (sweep[i + 1] - sweep[i]) / (y[i + 1] - y[i])
       if y[i + 1] lt y[i]
         echo "crossing: DP - DN of slice $k falls through zero"
         let const.bad = 1
@@ -148,8 +186,6 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
     let const.bad = 1
   end
 end
-destroy all
-setplot const
 let half = supply / 2
 let bound = lsb
 let resolution = 0.25e-3

@@ -973,7 +973,81 @@ Reading the router during the split raised the cases below.
      - route-pair-track-1 and DRC variant route_track.
      - Fixed.
 
-11 Open items
+11 Cases found while laying out the flash tile
+----------------------------------------------
+
+Laying out the flash tile and running its bench on the extracted netlist
+raised the cases below. The times are of single runs on the 8-core machine
+with nothing else running, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 22 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Probes built from variables
+     - The bench read each slice's output as ``v(xflash.x$k$dp)``. Sign-off
+       renames the inner nets of an extracted tile (``x1/dp`` becomes
+       ``x1_dp``) only where a probe is written out, so every run on the
+       extracted tile found no vector ``xflash.x1.dp`` and no crossing.
+     - High
+     - The 31 outputs are written out in full, ``v(xflash.x1.dp)`` to
+       ``v(xflash.x31.dp)``.
+     - The flash sign-off on the extracted tile, where every run prints
+       its figures, and tests/flash_bench.test on the schematic.
+   * - Eight flash runs at once
+     - One run of the extracted tile peaks at 2.98 GB (``/usr/bin/time
+       -v`` on the tt run). Eight runs at once on the 8-core machine, from
+       ``signoff sim`` at its default of one run a core, left 0.7 GB of
+       its 23.5 GB available, and the sim was stopped.
+     - High
+     - The Makefile gives the flash's sign-off ``-j`` of (memory − 2 GB)
+       / 3.3 GB, at most the core count: 6 on this machine and 2 on a
+       2-core one. Seven runs at once left 2.6 GB available.
+     - The CI runs on 8 and 2 cores (DR-1).
+   * - Crossing search in the sweep's plot
+     - A Monte Carlo run of the extracted tile took 85 s, 43 s of it in the
+       control loop that searches the 31 crossings. Every vector that a
+       control line names is looked up in the current plot, and the
+       sweep's plot holds every node of the tile.
+     - Medium
+     - The outputs and the sweep are copied to the const plot, and the
+       sweep's plot is dropped before the search. Sample 1 then took 35 s
+       with the same crossings.txt, and the tt run took 212 s with the
+       same crossings.txt, evaluations and kick (1.73501 mV).
+     - The flash sign-off and tests/flash_bench.test.
+   * - Floating fill in the extracted netlist
+     - The fill adds about 700,000 floating shapes, each a net that could
+       carry capacitors and no device.
+     - None
+     - Magic's extraction leaves floating nets out. With fill the extracted
+       tile has 7,690 capacitors (17.39 pF in all) against 7,763 (18.40 pF)
+       without, and no node that only capacitors touch.
+     - The extracted netlists of the tile with and without fill, compared
+       once.
+   * - Guard-ring fault failing for another reason
+     - Flattening slice 5 into the tile brought its labels with it, and
+       the check reported every device of the tile in a ring tied to
+       ``VSS,X5/VSS``.
+     - Medium
+     - The patch erases the flattened labels. The check then fails for
+       the 16 quad fingers of slice 5 alone, in an open p+ ring.
+     - The fault flash_guard_ring_removed.
+   * - Nominal runs over their budget
+     - On the extracted tile a nominal run holds eight evaluations of
+       14.5 to 18.7 s of transient and 4 s of reset each, after 30 s of
+       setup, sweep and search: 212 s alone against 120 s. On the
+       schematic an evaluation took 11 to 12 s.
+     - Medium
+     - Open. The extracted tile has 4,098 device instances, dummies
+       included, against 3,024 in the schematic, and 7,690 capacitors.
+     - The flash's CI issue that follows.
+
+12 Open items
 -------------
 
 Every open row above also stands in signoff/pending, which CI prints,

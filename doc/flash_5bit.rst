@@ -23,7 +23,8 @@ slice, so each slice's two 8-finger tails carry 20 µA each from 10 µA into
 IBIAS. CLK drives two inverter buffers, one for slices 1 to 16 and one for
 slices 17 to 31. The thermometer code T1 to T31 is decoded by the XSPICE
 model of doc/decoder.rst, which is part of the testbench only. The tile is
-not laid out yet, and every figure below is of the schematic.
+laid out from the slice's own layout (section 4), and every figure of
+section 6 is of its extracted netlist.
 
 2 Ports
 -------
@@ -83,7 +84,96 @@ nfet_01v8, pfet_01v8 or res_high_po, and no instance carries m.
      - nfet_01v8 and pfet_01v8, 2 fingers each
      - 2.0 and 4.0 / 0.15 µm
 
-4 Testbench
+4 Layout
+--------
+
+The tile (cells/flash_5bit/layout.tcl) is drawn from the same params.tcl as
+the schematic. It places the slice's layout (doc/comparator_slice.rst,
+section 4) 31 times and draws everything else from the tiles library. It is
+287.8 µm wide and 709.8 µm high, 204,309 µm² by sign-off's measure of its
+bounding box, five times the 40,000 µm² stretch row. Figure 1 shows it
+without its fill.
+
+.. figure:: flash_5bit.png
+   :width: 240px
+
+   Figure 1. The flash tile, drawn by ``tools/picture`` with the kit's layer
+   colours and the fill hidden. VREFN, VREFP and the inputs enter at the
+   bottom, and T1 to T31 leave at the top.
+
+Sixteen rows at a pitch of 42.98 µm hold the slices in two columns on
+either side of a spine 4 µm wide. Row r holds slice r on the left and slice
+32 − r on the right, mirrored, so that both slices face the spine with
+their REFP and REFN pins. Row 16 holds slice 16 on the left and the end
+cell on the right. The rows are 2.1 µm apart, and the gap carries the
+jogs of the ladder and of the inputs.
+
+Each slice holds its ladder unit at its spine side. A slice's REFP at its
+top edge meets the LADDER pin of the slice above on an m3 jog in the gap,
+so the left column carries the ladder from VREFN at the bottom edge up to
+tap 16, and the right column from VREFP up to tap 17. The end cell holds
+unit 17 between tap 17, at the top of slice 17, and tap 16, with a dummy
+stripe on each side.
+
+In row r the spine joins the left slice's REFP, which is tap r, to the
+right slice's REFN on m2 through one via column. The left slice's REFN, tap
+32 − r, climbs to m4 across that column and comes down onto the right
+slice's REFP. Each spine net is labelled TAP k on m3, as in the schematic.
+In row 16 the spine joins slice 16's REFP and REFN to the upper end of
+unit 17.
+
+Over each column INP and INN run up on m4 between three VSS shields 1.42 µm
+wide, with VBN beside them. Each slice's INP, INN and VBN pins drop onto
+these lines in the gap below the slice. Beside the outer edge of each
+column run, on m3, the column's buffered clock, VSS and VDD, each 1.6 µm
+wide, and the column's thermometer outputs, each straight up to the top
+edge. The supplies form a grid: each row has one VSS and one VDD strap on
+m5, 2 µm wide, across the whole tile, joined to the m3 trunks on both sides,
+and the VSS straps also tie the m4 shields.
+
+Below row 1 lie m2 lines across the tile, the input pair between three VSS
+lines as up the columns, then IBIAS (the slices' VBN), CLK and VDD. Under
+them sit the bias diode, in a p ring of its own, and the two clock
+buffers, each with its NMOS in a p ring and its PMOS in an n ring. Each
+buffer drives its column's clock trunk.
+
+The ports are labelled in the top cell as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 64
+
+   * - Port
+     - Layer
+     - Place
+   * - VDD, VSS
+     - m3
+     - bottom edge, on the left column's supply trunks
+   * - VREFN, VREFP
+     - m3
+     - bottom edge, under slice 1's and slice 31's LADDER pins
+   * - INP, INN, CLK, IBIAS
+     - m3
+     - bottom edge, on columns from their lines
+   * - T1 to T31
+     - m3
+     - top edge, T1 to T16 on the left and T17 to T31 on the right
+
+The tile is finished with fill. The layout script writes a flattened copy
+of the tile in the kit's own fill style of Magic (``wafflefill``), reads
+the fill back as the cell ``flash_5bit_fill`` and places it over the tile.
+Magic's extraction leaves out the floating fill, so the extracted netlist
+holds only the wiring's capacitance. The density rules of the kit's deck
+bound each metal from above over the whole tile, and the tile's
+densities with fill are 0.35 (li), 0.45 (m1), 0.42 (m2), 0.39 (m3), 0.49 (m4)
+and 0.34 (m5), against 0.6 (0.76 for m5).
+
+Every transistor lies in a guard ring: the slices' own rings, the bias
+diode's p ring and the clock buffers' p and n rings.
+tools/check_guard_rings passes on the tile's GDS with 2,996 nfet and 634
+pfet fingers, dummies included.
+
+5 Testbench
 -----------
 
 The bench benches/flash.sp feeds the flash from ideal sources: VDD,
@@ -131,7 +221,15 @@ otherwise lower to 1 for the whole circuit. The largest step is 1 ns. Each
 evaluation begins with ``reset``, because the decoder's event nodes would
 otherwise keep their state from the evaluation before.
 
-5 Specification
+The bench names each slice's DP and DN in full, as in
+``v(xflash.x1.dp)``, since sign-off renames the inner nets of the extracted
+tile (``x1_dp``) only where a probe is written out. The 31 outputs are
+copied to ngspice's const plot, and the sweep's plot is dropped before the
+crossings are searched. Every vector that a control line names is looked
+up in the current plot, and the sweep's plot holds every node of the
+extracted tile (design review, section 11).
+
+6 Specification
 ---------------
 
 The flash is specified at VDD = 1.62 V and 60 MS/s over the seven corners of
@@ -192,7 +290,7 @@ tt on its extracted layout. The latch and the clocked history add a part
 that the flash's Monte Carlo run does not see: the slice bench gives a sigma
 of 1.47 mV for vos_mv − vos_dc_mv at tt (slice datasheet, section 7).
 
-6 Run time
+7 Run time
 ----------
 
 Every ngspice run uses one thread. In the 2-core CI run of revision
@@ -206,7 +304,7 @@ which 2.8 s is the reset, after about 20 s of setup and sweep. Alone on the
 8-core machine, the run at tt took 103 s. The whole configuration took
 1,111 s on two cores (design review, DR-1).
 
-7 Checks of the bench
+8 Checks of the bench
 ---------------------
 
 Each kind of figure is compared once with a hand calculation or a second

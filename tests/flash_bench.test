@@ -244,14 +244,14 @@ proc hand_linearity {finals} {
 
 # ---------------------------------------------------------------- run all
 
-# the clocked flash run first, since it takes about 2 minutes
+# the clocked flash run first, since it takes about 2 minutes; the
+# flash's netlist holds the slice's subcircuit
 set decoder [file join $root models decoder.spice]
-set slice   [built comparator_slice]
 set plan [list \
-    known_shift benches/flash.sp [list $flash_shifted $slice $decoder] \
+    known_shift benches/flash.sp [list $flash_shifted $decoder] \
     slice_shift benches/slice.sp [list $slice_shifted] \
-    never       benches/flash.sp [list $flash_never $slice $decoder] \
-    wrong_sense benches/flash.sp [list $flash_wrong $slice $decoder]]
+    never       benches/flash.sp [list $flash_never $decoder] \
+    wrong_sense benches/flash.sp [list $flash_wrong $decoder]]
 set start [clock milliseconds]
 prefetch $plan
 puts "   [expr {[llength $plan] / 3}] ngspice runs on $jobs cores took\

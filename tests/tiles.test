@@ -134,6 +134,28 @@ test error-via-5 {the size a too small via2 box needs, lower cuts fitting} -body
     refusal {tiles::via_stack -from li -to m3 -box {0 0 0.36 0.36}}
 } -result {tiles::via_stack: box 0.000 0.000 0.360 0.360 is too small for via2 (needs 0.370 um each way)}
 
+# via3 needs its 0.32 um tile and 0.03 um of m3 at each end; via4 its
+# 1.18 um tile and 0.12 um of m5 all round
+test error-via-6 {the size a too small via3 box needs} -body {
+    refusal {tiles::via_stack -from m3 -to m4 -box {0 0 0.375 0.375}}
+} -result {tiles::via_stack: box 0.000 0.000 0.375 0.375 is too small for via3 (needs 0.380 um each way)}
+
+test error-via-7 {via3 box just large enough} -body {
+    draws {tiles::via_stack -from m3 -to m4 -box {0 0 0.38 0.38}}
+} -result 3
+
+test error-via-8 {the size a too small via4 box needs, lower cuts fitting} -body {
+    refusal {tiles::via_stack -from m2 -to m5 -box {0 0 1.415 1.415}}
+} -result {tiles::via_stack: box 0.000 0.000 1.415 1.415 is too small for via4 (needs 1.420 um each way)}
+
+test error-via-9 {a via4 box just large enough, with the cuts below it} -body {
+    draws {tiles::via_stack -from m2 -to m5 -box {0 0 1.42 1.42}}
+} -result 7
+
+test error-via-10 {a stack above m5} -body {
+    refusal {tiles::via_stack -from m4 -to m6 -box {0 0 2 2}}
+} -match glob -result {*layers must be among poly, li, m1, m2, m3, m4, m5*}
+
 test error-pin-1 {pin on poly} -body {
     refusal {tiles::pin -name A -layer poly -box {0 0 1 1}}
 } -match glob -result {*not 'poly'*}
@@ -526,6 +548,18 @@ test mirror-terminals-3 {every terminal box is painted on its layer} -body {
 
 test error-wire-1 {wire narrower than its layer allows} -body {
     refusal {tiles::wire -layer m3 -box {0 0 0.295 2}}
+} -match glob -result {*narrower than 0.300 um*}
+
+test error-wire-3 {m5 wire one grid step narrower than met5.1} -body {
+    refusal {tiles::wire -layer m5 -box {0 0 1.595 4}}
+} -match glob -result {*narrower than 1.600 um*}
+
+test error-wire-4 {m5 wire just wide enough} -body {
+    draws {tiles::wire -layer m5 -box {0 0 1.6 4}}
+} -result 1
+
+test error-wire-5 {m4 wire one grid step narrower than met4.1} -body {
+    refusal {tiles::wire -layer m4 -box {0 0 4 0.295}}
 } -match glob -result {*narrower than 0.300 um*}
 
 test error-wire-2 {wire on poly} -body {

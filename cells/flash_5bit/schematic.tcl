@@ -62,3 +62,7 @@ for {set k 1} {$k <= $slices} {incr k} {
 }
 
 puts [cellgen::subckt $cell [dict get $p ports] [join $lines \n]]
+
+# the slice's own subcircuit, so that the netlist is whole
+puts ""
+puts [exec [info nameofexecutable] [file join [cellgen::root] cells $slice schematic.tcl] $slice]

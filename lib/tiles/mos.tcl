@@ -4,8 +4,8 @@
 
 namespace eval tiles {
     # painting order, so that no later paint covers a contact
-    variable order {nwell ndiff pdiff psd nsd poly xhrpoly li m1 m2 m3
-                    ndc pdc psc nsc pc xpc mcon via via2}
+    variable order {nwell ndiff pdiff psd nsd poly xhrpoly li m1 m2 m3 m4 m5
+                    ndc pdc psc nsc pc xpc mcon via via2 via3 via4}
 
     # fixed dimensions of the row, in nm
     variable sd_width    290   ;# contact 170 with 60 to the gate each side

@@ -50,6 +50,13 @@ namespace eval tiles {
         m3_width          300   m3.1
         m3_space          300   m3.2
         m3_via2            65   m3.4
+        via3_size         200   via3.1
+        m3_via3            60   via3.4
+        m4_width          300   m4.1
+        m4_space          300   m4.2
+        via4_size         800   via4.1
+        m5_width         1600   m5.1
+        m5_space         1600   m5.2
         nwell_width       840   nwell.1
         res_head         2160   licon.1c+li.5
         res_cut_inset      80   li.5

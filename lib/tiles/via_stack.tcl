@@ -5,15 +5,19 @@
 namespace eval tiles {
     # Lower layer, upper layer, Magic cut type, inset of the cut in the
     # box, and the smallest cut tile.  The insets are the end enclosures
-    # licon.8a, m1.5, via.5a less via.4a and via2.4a less via2.4, because
-    # Magic's via tiles already hold the all-round enclosure.
+    # licon.8a, m1.5, via.5a less via.4a, via2.4a less via2.4 and via3.5
+    # less via3.4, because Magic's via tiles already hold the all-round
+    # enclosure; via4's is met5.3 less via4.4, on every side.
     variable steps {
-        poly li  pc   80 170
-        li   m1  mcon 60 170
-        m1   m2  via  30 260
-        m2   m3  via2 45 280
+        poly li  pc    80  170
+        li   m1  mcon  60  170
+        m1   m2  via   30  260
+        m2   m3  via2  45  280
+        m3   m4  via3  30  320
+        m4   m5  via4 120 1180
     }
-    variable metals {poly li m1 m2 m3}
+    variable metals {poly li m1 m2 m3 m4 m5}
+    variable wires {li m1 m2 m3 m4 m5}
 }
 
 proc tiles::plan_via_stack {args} {
@@ -70,9 +74,10 @@ proc tiles::via_stack {args} {
 proc tiles::plan_pin {args} {
     set o [tiles::options {-name -required- -layer -required- -box -required-} \
         $args tiles::pin]
+    variable wires
     set layer [dict get $o -layer]
-    if {$layer ni {li m1 m2 m3}} {
-        error "tiles::pin: a pin goes on li, m1, m2 or m3, not '$layer'"
+    if {$layer ni $wires} {
+        error "tiles::pin: a pin goes on [join [lrange $wires 0 end-1] {, }] or [lindex $wires end], not '$layer'"
     }
     set name [dict get $o -name]
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
@@ -95,13 +100,14 @@ proc tiles::pin {args} {
 
 proc tiles::plan_wire {args} {
     set o [tiles::options {-layer -required- -box -required- -net ""} $args tiles::wire]
+    variable wires
     set layer [dict get $o -layer]
-    if {$layer ni {li m1 m2 m3}} {
-        error "tiles::wire: a wire runs on li, m1, m2 or m3, not '$layer'"
+    if {$layer ni $wires} {
+        error "tiles::wire: a wire runs on [join [lrange $wires 0 end-1] {, }] or [lindex $wires end], not '$layer'"
     }
     set b [tiles::box_nm [dict get $o -box] "wire box"]
     set width [expr {min([lindex $b 2] - [lindex $b 0], [lindex $b 3] - [lindex $b 1])}]
-    set least [tiles::rule [dict get {li li_width m1 m1_width m2 m2_width m3 m3_width} $layer]]
+    set least [tiles::rule ${layer}_width]
     if {$width < $least} {
         error "tiles::wire: $layer wire [tiles::box_um $b] is narrower than [tiles::um $least] um"
     }

@@ -21,13 +21,13 @@ own guard-ring check, tools/check_guard_rings, runs on every built layout. The
 comparator slice is laid out from the library, with its input quad sized by
 the mismatch package lib/mismatch, and signoff/comparator_slice.toml judges
 every row of its specification on the extracted layout, with three planted
-faults. The 5-bit flash converter exists as a schematic (cells/flash_5bit):
-31 slices on the folded 32-unit ladder, a bias diode and a clock buffer for
-each column. Its thermometer-to-binary decoder is an XSPICE model,
-models/decoder.spice, used by benches only. signoff/flash_5bit.toml judges
-the flash's linearity and kickback on its schematic with the bench
-benches/flash.sp and the post-processing benches/flash_linearity.py. The
-flash's layout is not built yet.
+faults. The 5-bit flash converter (cells/flash_5bit) is 31 slices on the
+folded 32-unit ladder, a bias diode and a clock buffer for each column, laid
+out as one tile with fill from the slice's layout and the library. Its
+thermometer-to-binary decoder is an XSPICE model, models/decoder.spice, used
+by benches only. signoff/flash_5bit.toml judges the flash's linearity and
+kickback on the extracted tile with the bench benches/flash.sp and the
+post-processing benches/flash_linearity.py, with one planted fault.
 
 ## 1 Use
 
@@ -51,7 +51,8 @@ figures, run the flash bench on netlists with a slice that never crosses,
 one that crosses the wrong way and one whose reference is shifted by a
 known 5 mV, test benches/flash_linearity.py, test the guard-ring check on small layouts drawn for it, and test
 benches/latch_share.py. The guard-ring
-check then runs on every built layout (`make rings`), and after the sign-off
+check then runs on every built layout (`make rings`), the flash tile
+included, and after the sign-off
 `make share` prints the part of the slice's offset that its latch adds
 (doc/comparator_slice.rst, section 7). CI runs `bash .ci/run`, which installs what is
 missing, prints signoff/pending and calls `make test`. Build output goes to
@@ -67,7 +68,9 @@ signoff/*.limits.toml are copies and are never edited. signoff/crossings.toml
 holds the slice's crossing runs, which run outside CI. Both slice
 configurations and the flash's add `set ngbehavior=spe` to signoff's ngspice
 start-up file, so that the bench's dc sweep starts each point from the one
-before (doc/comparator_slice.rst, section 5.2).
+before (doc/comparator_slice.rst, section 5.2). A run of the extracted flash
+holds about 3 GB, so `make` gives the flash's sign-off no more cores (`-j`, 3.3 GB each)
+than leave 2 GB of the machine's memory free.
 
 ## 3 Tools
 
@@ -82,6 +85,10 @@ The flow uses the tools below.
 | tclsh 8.6   | `tclsh` on PATH, with tcltest                        | schematic generators and the own tests          |
 | sky130A kit | $PDK_ROOT, set by the machine                        | models, magicrc, DRC and LVS setup              |
 | signoff     | `signoff` on PATH                                    | sign-off of every configuration                 |
+
+`$PYTHON_EXE tools/picture GDS PNG [WIDTH]`, with the KLayout module, draws a
+built layout with the kit's layer colours; doc/flash_5bit.png is its view of
+the flash tile.
 
 The magicrc lies at $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc.
 
@@ -98,7 +105,7 @@ The repository is laid out as follows.
 | benches      | ngspice testbenches, characterise/ for the A_VT table, probes/      |
 | models       | XSPICE decoder of the flash                                         |
 | signoff      | configurations, locked limits copies, pending                       |
-| tools        | Magic driver, the guard-ring check, the quad sizing, plan hashes    |
+| tools        | Magic driver, the guard-ring check, the quad sizing, plan hashes, layout pictures |
 | tests        | own tests (tcltest and Python), inputs in cases/, faults in faults/ |
 | doc          | datasheets and the design review (reStructuredText)                 |
 
