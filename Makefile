@@ -20,8 +20,9 @@ LIBTCL   := $(wildcard lib/tiles/*.tcl lib/cellgen/*.tcl)
 
 # One run of the extracted flash peaks at about 3.0 GB, so the flash's
 # configuration starts no more runs at once, at 3.3 GB each, than leave
-# 2 GB of the machine's memory free.
-CORES      := $(shell nproc)
+# 2 GB of the machine's memory free.  nproc would count OMP_NUM_THREADS,
+# which CI sets to 1, instead of the cores it may run on.
+CORES      := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 MEMORY_MB  := $(shell awk '/^MemTotal/ {print int($$2 / 1024)}' /proc/meminfo)
 FLASH_JOBS := $(shell j=$$(( ($(MEMORY_MB) - 2048) / 3300 )); echo $$(( j < $(CORES) ? (j < 1 ? 1 : j) : $(CORES) )))
 

@@ -134,8 +134,11 @@ fix is written into the architecture section named in its row.
      - LADDER is tap k − 1 for k ≤ 16 and tap k + 1 above, and a spine cell
        crosses REFP and REFN (architecture sections 5.2 and 6.1).
      - A tap-map test of the flash tile generator, and LVS of flash_5bit.
-     - Open. The ladder segment (tiles::ladder, prim_ladder) is built and
-       signed off, but the flash tile generator is not built.
+     - Fixed in the flash tile (cells/flash_5bit/layout.tcl). LVS of
+       flash_5bit matches the extracted tile to the schematic, 3,024
+       devices and 39 ports, and tests/flash.test checks the schematic's
+       tap map and ladder order. No test reads the tap map off the layout
+       itself.
    * - DR-7 Invented A_β
      - The kit's size multipliers (about 1.29 and 1.14) fit as a spurious A_β
        near 5 %·µm, so W × L can grow by 10 to 30 %.

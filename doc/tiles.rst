@@ -122,15 +122,15 @@ value pair, and an option shown without a default is required.
        contacts, li and m1 along each side. Kind p is a p+ tap ring, kind n
        an n+ tap ring with n-well over it and the box it encloses.
    * - ``tiles::via_stack``
-     - ``-from``, ``-to`` (poly, li, m1, m2 or m3, with ``-to`` above
-       ``-from``), ``-box``, ``-net`` (empty)
+     - ``-from``, ``-to`` (poly, li, m1, m2, m3, m4 or m5, with ``-to``
+       above ``-from``), ``-box``, ``-net`` (empty)
      - Every layer from ``-from`` to ``-to`` over the box, with one cut of
        each step inset in the box.
    * - ``tiles::pin``
-     - ``-name``, ``-layer`` (li, m1, m2 or m3), ``-box``
+     - ``-name``, ``-layer`` (li, m1, m2, m3, m4 or m5), ``-box``
      - The box on the layer, labelled with the name and made a port.
    * - ``tiles::wire``
-     - ``-layer`` (li, m1, m2 or m3), ``-box``, ``-net`` (empty)
+     - ``-layer`` (li, m1, m2, m3, m4 or m5), ``-box``, ``-net`` (empty)
      - The box on the layer, at least the layer's minimum width.
 
 ``-origin`` places the lower-left corner of a row's bounding box. The ring
@@ -357,11 +357,12 @@ that raise them.
      - via_stack
      - The box less the inset of a cut is smaller than that cut in either
        direction. The stack needs at least 0.33 µm for pc, 0.29 µm for mcon,
-       0.32 µm for via and 0.37 µm for via2. Layers outside poly to m3, or a
-       ``-to`` that does not lie above ``-from``, are also refused.
+       0.32 µm for via, 0.37 µm for via2, 0.38 µm for via3 and 1.42 µm for
+       via4. Layers outside poly to m5, or a ``-to`` that does not lie above
+       ``-from``, are also refused.
    * - Pin or wire on a wrong layer
      - pin, wire
-     - The layer is not li, m1, m2 or m3. A pin name not made of letters,
+     - The layer is not li, m1, m2, m3, m4 or m5. A pin name not made of letters,
        digits and underscores, and a wire narrower than the layer's minimum
        width, are also refused.
    * - Bad options
