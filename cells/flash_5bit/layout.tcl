@@ -30,7 +30,7 @@ set centre [expr {$mirror / 2}]
 set pitch  [expr {$sy2 - $sy1 + 2100}]
 
 # a slice pin's box, from the slice's own labels
-proc pin_of {name layer {edge ""}} {
+proc pin_of {name layer} {
     foreach l [dict get $::slice_plan labels] {
         lassign $l text lay box
         if {$text ne $name || $lay ne $layer} continue
@@ -82,7 +82,7 @@ proc draw_plan {p} {
     return $p
 }
 
-# the slice in row r of the current side, and its number
+# the number of the slice in row r of the current side
 proc slice_at {r} {
     expr {$::side eq "L" ? $r : $::slices + 1 - $r}
 }
@@ -127,10 +127,9 @@ set clock_trunk [list [expr {$edge - 1000}] 0 [expr {$edge - 600}] 0]
 set vss_trunk   [list [expr {$edge - 3000}] 0 [expr {$edge - 1400}] 0]
 set vdd_trunk   [list [expr {$edge - 5000}] 0 [expr {$edge - 3400}] 0]
 proc output_track {r} {
-    set x2 [expr {[lindex $::vdd_trunk 0] - 400 - (16 - $r) * 700}]
+    set x2 [expr {[lindex $::vdd_trunk 0] - 400 - ($::rows - $r) * 700}]
     list [expr {$x2 - 400}] 0 $x2 0
 }
-set outer [expr {[lindex [output_track 1] 0] - 600}]
 
 set bottom -44000
 set top    [expr {[row_y $rows] + $sy2 + 1000}]
@@ -178,7 +177,7 @@ foreach side {L R} {
 
     # input pair and shields, each row's pins jogged onto the trunks in
     # the gap below it
-    foreach r [lmap i [lrange {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 0 $n-1] {set i}] {
+    for {set r 1} {$r <= $n} {incr r} {
         set y [row_y $r]
         lassign $inp x1 y1 x2 -
         draw_wire m3 [list $x1 [expr {$y + $sy1 - 1520}] $x2 [expr {$y + $y1}]]
@@ -220,7 +219,7 @@ foreach side {L R} {
     }
 
     # the clock, supplies and outputs beside the column
-    foreach r [lmap i [lrange {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 0 $n-1] {set i}] {
+    for {set r 1} {$r <= $n} {incr r} {
         set y [row_y $r]
         foreach {name trunk} [list CLK $clock_trunk VSS $vss_trunk VDD $vdd_trunk OUT [output_track $r]] {
             lassign [pin_of $name m2] - y1 x2 y2
