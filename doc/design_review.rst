@@ -88,8 +88,24 @@ fix is written into the architecture section named in its row.
        40 s with 42 s at most, and its nominal runs 113 to 139 s, four over
        120 s (ss_cold 139 s, ff_cold 131 s, ff_hot 128 s, tt 122 s). These
        are wall times with two runs on two cores, from the run folders'
-       times. The flash is still open here,
-       for its extracted tile and for these budgets.
+       times. With the extracted flash tile, a fresh clone of revision
+       da15e3b run the same way passed in 53 min 0 s (3,180 s) with
+       5,318 s user and 190 s system, against the 51 minutes of
+       architecture 7.4 and inside the 60 of the brief. Its phases: build
+       40 s, of which the tile's Magic build 34 s; tests/all.tcl 312 s
+       wall and 486 s user; the Python tests 15 s; the guard-ring check on
+       every layout 4 s; primitives 15 s; slice sign-off 1,068 s and
+       1,626 s user, with the faults asymmetric_preamp 153 s,
+       missized_preamp 668 s and slice_guard_ring_removed 43 s by their
+       folders' times (each fault's copy now builds the flash tile too);
+       flash sign-off 1,725 s and 3,133 s user, of which DRC 125 s, LVS
+       67 s and extraction 65 s side by side, the 47 runs 1,668 s and the
+       fault flash_guard_ring_removed 55 s. The Monte Carlo runs took
+       40.8 s on average, 23 of them over 40 s with 55.9 s at most, and the
+       nominal runs 186 to 240 s against 120 s. The largest ngspice run
+       peaks at 2.98 GB, and the machine held 7.0 GB in use at most over the
+       flash phase. The flash stays open for these budgets; their measured
+       cause is in section 11.
    * - DR-2 Negative power figure
      - ngspice gives the supply a negative current, so power prints -110 µW.
      - High
@@ -1010,7 +1026,9 @@ with nothing else running, unless a row says otherwise.
      - High
      - The Makefile gives the flash's sign-off ``-j`` of (memory − 2 GB)
        / 3.3 GB, at most the core count: 6 on this machine and 2 on a
-       2-core one. Seven runs at once left 2.6 GB available.
+       2-core one. Seven runs at once left 2.6 GB available. In the 8-core
+       CI run of revision 005d3af, six at a time, 18.7 GB was in use at
+       most and 5.4 GB available.
      - The CI runs on 8 and 2 cores (DR-1).
    * - Crossing search in the sweep's plot
      - A Monte Carlo run of the extracted tile took 85 s, 43 s of it in the

@@ -89,7 +89,9 @@ nfet_01v8, pfet_01v8 or res_high_po, and no instance carries m.
 
 The tile (cells/flash_5bit/layout.tcl) is drawn from the same params.tcl as
 the schematic. It places the slice's layout (doc/comparator_slice.rst,
-section 4) 31 times and draws everything else from the tiles library. It is
+section 4) 31 times as a subcell and draws everything else in the top cell
+from the tiles library: the spine, the end cell with ladder unit 17, the
+supply grid and the bias and clock cells at the bottom. It is
 287.8 µm wide and 709.8 µm high, 204,309 µm² by sign-off's measure of its
 bounding box, five times the 40,000 µm² stretch row. Figure 1 shows it
 without its fill.
@@ -234,9 +236,12 @@ extracted tile (design review, section 11).
 
 The flash is specified at VDD = 1.62 V and 60 MS/s over the seven corners of
 the locked limits file, with 40 Monte Carlo samples at tt. The figures below
-are from ``signoff run signoff/flash_5bit.toml`` on this revision, on the
-schematic. Every row is met there, and each stands open in signoff/pending
-until the tile is laid out and judged on its extracted netlist.
+are from the sign-off run of ``make test`` in a fresh clone of revision
+da15e3b, held to two cores, on the extracted tile with wiring capacitance
+(``parasitics = "c"``). The 8-core run of revision 005d3af, whose layout
+and bench are the same, gave the same figures. Every row is met, and the
+run ends SIGNOFF PASS. The kit's DRC deck with its density rules, Magic's full rules
+and netgen's LVS (3,024 devices and 39 ports) are clean.
 
 .. list-table::
    :header-rows: 1
@@ -249,11 +254,11 @@ until the tile is laid out and judged on its extracted netlist.
    * - DNL yield
      - ≥ 0.95
      - 1 (40 of 40)
-     - tt, largest |DNL| 0.148 to 0.324 LSB over the samples
+     - tt, largest |DNL| 0.158 to 0.329 LSB over the samples
    * - INL yield
      - ≥ 0.95
      - 1 (40 of 40)
-     - tt, largest |INL| 0.099 to 0.303 LSB over the samples
+     - tt, largest |INL| 0.124 to 0.341 LSB over the samples
    * - DNL without mismatch
      - ≤ 0.5 LSB
      - 0.000 LSB
@@ -264,55 +269,102 @@ until the tile is laid out and judged on its extracted netlist.
      - every corner
    * - kick (own row)
      - ≤ 5 mV
-     - 2.41 mV
-     - ss_hot; 1.48 mV at ss_cold
+     - 2.35 mV
+     - ss_hot; 1.46 mV at ss_cold
    * - T1 and T31 confirmed (own row)
      - 2
      - 2
      - every corner
    * - area (stretch)
      - ≤ 40,000 µm²
-     - not measured
-     - no layout
+     - 204,309 µm²
+     - bounding box of the tile, missed
 
-Without mismatch the schematic is symmetric and draws no current from the
-ladder at dc, so every static crossing lies on its ideal threshold within
-1e-9 mV and the nominal DNL and INL are zero. The step and crossing that the
-bench picks are then decided by rounding, and every corner confirmed its
-four transitions at ±2 mV with none replaced, so the latch's systematic
-offset at each corner is under 2 mV.
+The static crossings come from a dc sweep, which the wiring capacitance
+does not change, and the tile has the schematic's connectivity. Without
+mismatch every static crossing therefore lies on its ideal threshold as on
+the schematic, and the nominal DNL and INL are zero. The step and crossing
+that the bench picks are decided by rounding, and every corner confirmed
+its four transitions at ±2 mV with none replaced, so the latch's systematic
+offset at each corner is under 2 mV on the extracted tile as well. The
+kick is 1.46 to 2.35 mV over the corners, against 1.48 to 2.41 mV on the
+schematic.
 
-The Monte Carlo figure holds the static crossings only. Over the 40 samples
-the crossings' offset from their ideal thresholds has a sigma of 2.11 mV,
-pooled over the 31 transitions (1.71 to 2.69 mV for single transitions). It
-includes the ladder's mismatch, against the slice's 1.99 mV of vos_dc_mv at
-tt on its extracted layout. The latch and the clocked history add a part
-that the flash's Monte Carlo run does not see: the slice bench gives a sigma
-of 1.47 mV for vos_mv − vos_dc_mv at tt (slice datasheet, section 7).
+The Monte Carlo figure holds the static crossings only. The extracted
+netlist lists its devices in another order than the schematic, so its
+samples are other draws. Over the 40 samples the crossings' offset from
+their ideal thresholds has a sigma of 2.11 mV, pooled over the 31
+transitions (1.54 to 2.58 mV for single transitions). It includes the
+ladder's mismatch, against the slice's 1.99 mV of vos_dc_mv at tt on its
+extracted layout. The latch and the clocked history add a part that the
+flash's Monte Carlo run does not see: the slice bench gives a sigma of
+1.47 mV for vos_mv − vos_dc_mv at tt (slice datasheet, section 7).
 
 7 Run time
 ----------
 
-Every ngspice run uses one thread. In the 2-core CI run of revision
-a79134f, with two runs at a time, the 40 Monte Carlo runs took 32 s on
-average and 38 s at most against their budget of 40 s, and the seven
-nominal runs took 107 to 121 s against 120 s. The runs at ff_cold and sf
-are 1 s over. In the same run of revision 0a0c367 the Monte Carlo runs
-took 34 s on average, two of them over 40 s with 47 s at most, and the
-nominal runs took 103 to 125 s, with ff_cold over. A nominal run holds eight evaluations of 11 to 12 s each, of
-which 2.8 s is the reset, after about 20 s of setup and sweep. Alone on the
-8-core machine, the run at tt took 103 s. The whole configuration took
-1,111 s on two cores (design review, DR-1).
+Every ngspice run uses one thread. One run alone on the 8-core machine
+took 35 s for Monte Carlo sample 1, against its budget of 40 s, and 212 s
+for the nominal run at tt, against 120 s. A nominal run holds eight
+evaluations of 14.5 to 18.7 s of transient and 4 s of reset each, after
+30 s of setup, sweep and search, where an evaluation of the schematic took
+11 to 12 s. One run peaks at 2.98 GB, so ``make`` starts no more flash runs
+at once than leave 2 GB of the machine's memory free, six on the 8-core
+machine of 23.5 GB.
+
+The times of the flash in the two CI runs of section 6 are listed below.
+The build is the tile's Magic run with its fill, on one thread. DRC, LVS
+and the extraction run side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Step
+     - 2 cores (da15e3b)
+     - 8 cores (005d3af)
+   * - Magic build of the tile
+     - 34 s
+     - 35 s
+   * - DRC with density, Magic's full rules
+     - 125 s
+     - 109 s
+   * - LVS
+     - 67 s
+     - 66 s
+   * - extraction
+     - 65 s
+     - 66 s
+   * - Monte Carlo runs, mean (range)
+     - 40.8 s (31.0 to 55.9 s), 2 at a time
+     - 41.5 s (36.5 to 52.9 s), 6 at a time
+   * - nominal runs
+     - 186 to 240 s
+     - 182 to 230 s
+   * - rows, all 47 runs
+     - 1,668 s
+     - 720 s
+   * - fault flash_guard_ring_removed
+     - 55 s
+     - 46 s
+   * - whole configuration
+     - 1,725 s, 3,133 CPU-s
+     - 768 s, 3,162 CPU-s
+
+Both budgets are missed on the extracted tile: 23 of the 40 Monte Carlo
+runs took over 40 s on two cores, and every nominal run took over 120 s.
+The measured cause is the transient of the eight evaluations (design
+review, section 11).
 
 8 Checks of the bench
 ---------------------
 
 Each kind of figure is compared once with a hand calculation or a second
-simulation.
+simulation. These checks run on the schematic.
 
 - Crossings. tests/flash_bench.test shifts slice 16's REFP gates by 5 mV.
-  In its run on this revision the flash gave c16 = 5.018 mV, and the slice
-  bench with the same shift gave vos_dc_mv = 5.002 mV. Every other crossing
+  In its run in the CI of revision 005d3af the flash gave c16 = 5.018 mV,
+  and the slice bench with the same shift gave vos_dc_mv = 5.002 mV. Every other crossing
   stayed on its threshold.
 - Confirmation. The same shifted run confirmed transition 16 on the clock
   at c16 ± 2 mV with nothing replaced.
