@@ -286,7 +286,6 @@ for {set r 1} {$r <= $rows} {incr r} {
     draw_stack m2 m3 $column
     name_net TAP$r m3 $column
     if {$r < $rows} {
-        set k [expr {$slices + 1 - $r}]
         draw_wire m2 [list [lindex $xa 0] $na $far $nb]
         draw_wire m2 [list $sx2 $na [lindex $xb 1] $nb]
         set foot [list [lindex $xb 0] [lindex $low 0] [lindex $xb 1] [lindex $low 1]]
@@ -294,7 +293,7 @@ for {set r 1} {$r <= $rows} {incr r} {
         draw_stack m2 m3 $foot
         draw_wire m3 [list [lindex $xb 0] [lindex $low 0] [lindex $xb 1] [lindex $high 1]]
         draw_stack m3 m4 $head
-        name_net TAP[expr {32 - $r}] m3 $foot
+        name_net TAP[expr {$slices + 1 - $r}] m3 $foot
         draw_wire m4 [list [lindex $xb 0] [lindex $high 0] [lindex $xc 1] [lindex $high 1]]
         draw_stack m2 m4 [list [lindex $xc 0] [lindex $high 0] [lindex $xc 1] [lindex $high 1]]
         draw_wire m3 [list [lindex $xc 0] [lindex $high 0] [lindex $xc 1] [expr {[lindex $high 1] + 300}]]
@@ -310,18 +309,18 @@ for {set r 1} {$r <= $rows} {incr r} {
 # its lower end meets slice 17's REFP, its upper end tap 16 at the spine.
 set unit [dict get [cellgen::params $slice_name] unit]
 set y [row_y $rows]
-set mid [expr {$slices / 2 + 1}]
+set mid [expr {($slices + 1) / 2}]
 lassign [mirrored_box $refp_top] c1 - c2 c4
 set ox [expr {$c1 - 1000}]
 set end [tiles::plan_ladder -width [dict get $unit width] -length [dict get $unit length] \
-    -units 1 -nets [list TAP$mid TAP[expr {$mid - 1}]] \
+    -units 1 -nets [list TAP[expr {$mid + 1}] TAP$mid] \
     -origin [list [tiles::um $ox] [tiles::um [expr {$y - 18000}]]]]
 draw_plan $end
-lassign [dict get $end terminals TAP$mid box] - e1 - e2
+lassign [dict get $end terminals TAP[expr {$mid + 1}] box] - e1 - e2
 set cut [list [expr {$c1 - 15}] [expr {($e1 + $e2) / 2 - 300}] [expr {$c2 + 15}] [expr {($e1 + $e2) / 2 + 300}]]
 draw_stack m1 m3 $cut
 draw_wire m3 [list $c1 [expr {$y - $pitch + $c4}] $c2 [lindex $cut 3]]
-lassign [dict get $end terminals TAP[expr {$mid - 1}] box] t1 t2 t3 t4
+lassign [dict get $end terminals TAP$mid box] t1 t2 t3 t4
 set cut [list [expr {$t3 - 800}] [expr {($t2 + $t4) / 2 - 300}] [expr {$t3 - 400}] [expr {($t2 + $t4) / 2 + 300}]]
 draw_stack m1 m3 $cut
 set na [expr {$y + $n1}]
