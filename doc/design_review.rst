@@ -1048,8 +1048,9 @@ with nothing else running, unless a row says otherwise.
      - Magic's extraction leaves floating nets out. With fill the extracted
        tile has 7,690 capacitors (17.39 pF in all) against 7,763 (18.40 pF)
        without, and no node that only capacitors touch.
-     - The extracted netlists of the tile with and without fill, compared
-       once.
+     - One comparison, on the 8-core machine, of the netlist that
+       ``signoff extract`` wrote for the filled tile with the one of the
+       first ``signoff sim`` run on the tile without fill.
    * - Guard-ring fault failing for another reason
      - Flattening slice 5 into the tile brought its labels with it, and
        the check reported every device of the tile in a ring tied to

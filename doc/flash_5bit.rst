@@ -166,14 +166,15 @@ of the tile in the kit's own fill style of Magic (``wafflefill``), reads
 the fill back as the cell ``flash_5bit_fill`` and places it over the tile.
 Magic's extraction leaves out the floating fill, so the extracted netlist
 holds only the wiring's capacitance. The density rules of the kit's deck
-bound each metal from above over the whole tile, and the tile's
-densities with fill are 0.35 (li), 0.45 (m1), 0.42 (m2), 0.39 (m3), 0.49 (m4)
-and 0.34 (m5), against 0.6 (0.76 for m5).
+bound each metal from above over the whole tile. In the density log of
+the sign-off run of section 6 the tile's densities with fill are 0.35 (li),
+0.45 (m1), 0.42 (m2), 0.39 (m3), 0.49 (m4) and 0.34 (m5), against 0.6
+(0.76 for m5).
 
 Every transistor lies in a guard ring: the slices' own rings, the bias
 diode's p ring and the clock buffers' p and n rings.
-tools/check_guard_rings passes on the tile's GDS with 2,996 nfet and 634
-pfet fingers, dummies included.
+In the CI runs of section 6, tools/check_guard_rings passes on the tile's
+GDS with 2,996 nfet and 634 pfet fingers, dummies included.
 
 5 Testbench
 -----------

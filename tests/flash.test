@@ -368,4 +368,28 @@ test check-garbled {a netlist cut short is refused} -body {
     set message
 } -match glob -result {subcircuit flash_5bit has no .ends in *}
 
+# ---------------------------------------------------------------- bias diode
+
+lappend auto_path [file join $root lib]
+package require cellgen
+set tail8 {tail {device nfet_01v8 w 2.5 l 1.0 fingers 8}}
+
+test bias-half {half of an 8-finger tail is 4 fingers of its size} -body {
+    cellgen::bias_diode {bias_ratio 0.5} $tail8
+} -result {device nfet_01v8 w 2.5 l 1.0 fingers 4}
+
+test bias-fraction {a ratio that leaves part of a finger is refused} -body {
+    catch {cellgen::bias_diode {bias_ratio 0.3} $tail8} message
+    set message
+} -result {cellgen: bias_ratio gives 2.4 fingers of the tail}
+
+test bias-least {one finger is drawn, none is refused} -body {
+    list [dict get [cellgen::bias_diode {bias_ratio 0.125} $tail8] fingers] \
+        [catch {cellgen::bias_diode {bias_ratio 0.0} $tail8}]
+} -result {1 1}
+
+test bias-missing {a missing ratio is refused} -body {
+    catch {cellgen::bias_diode {} $tail8}
+} -result 1
+
 cleanupTests

@@ -331,8 +331,7 @@ draw_wire m2 [list [lindex $xa 0] $na [lindex $cut 2] $nb]
 
 # ---------------------------------------------------------------- bottom
 
-# A kit transistor row of a size entry, placed with its lower left
-# corner at x, y and mirrored on the right side.
+# a kit transistor row of a size entry, its lower left corner at x, y
 proc device {entry nets x y} {
     set p [tiles::plan_mos -device [dict get $entry device] -w [dict get $entry w] \
         -l [dict get $entry l] -fingers [dict get $entry fingers] -nets $nets \
@@ -427,9 +426,7 @@ foreach side {L R} {
 
 # bias diode from the tails' own finger, in its ring
 set side L
-set tail [dict get $slice_sizes tail]
-dict set tail fingers [expr {int([dict get $tail fingers] * [dict get $params bias_ratio])}]
-set diode [device $tail {IBIAS BIASG VSS} 41000 $base]
+set diode [device [cellgen::bias_diode $params $slice_sizes] {IBIAS BIASG VSS} 41000 $base]
 set dr [ring_of p VSS [list $diode] S3]
 draw_plan $diode
 drop [pad_source $diode] $dr

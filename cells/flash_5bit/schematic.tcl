@@ -34,13 +34,7 @@ proc column {k} {
 set lines {}
 
 # bias diode, sized from one tail
-set tail [dict get $s tail]
-set fingers [expr {[dict get $tail fingers] * [dict get $p bias_ratio]}]
-if {$fingers != int($fingers) || $fingers < 1} {
-    error "schematic: bias_ratio gives $fingers fingers of the tail"
-}
-dict set tail fingers [expr {int($fingers)}]
-lappend lines [cellgen::fet [dict create bias $tail] bias BIAS IBIAS IBIAS VSS VSS]
+lappend lines [cellgen::fet [dict create bias [cellgen::bias_diode $p $s]] bias BIAS IBIAS IBIAS VSS VSS]
 
 # clock buffer of each column
 foreach side {L R} {

@@ -51,6 +51,18 @@ proc cellgen::res {name device a b bulk w l} {
         $name $a $b $bulk $device [string map {. p} [format %.2f $w]] $l
 }
 
+# the flash's bias diode: the slice's tail entry with bias_ratio of its
+# fingers, which must come to a whole number of at least one
+proc cellgen::bias_diode {flash slice} {
+    set tail [dict get $slice tail]
+    set fingers [expr {[dict get $tail fingers] * [dict get $flash bias_ratio]}]
+    if {$fingers != int($fingers) || $fingers < 1} {
+        error "cellgen: bias_ratio gives $fingers fingers of the tail"
+    }
+    dict set tail fingers [expr {int($fingers)}]
+    return $tail
+}
+
 proc cellgen::subckt {cell ports body} {
     set out {}
     lappend out "* $cell, written by cells/$cell/schematic.tcl from its params.tcl"
