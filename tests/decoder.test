@@ -152,18 +152,26 @@ proc ports {} {
 }
 
 # One PWL source a T input, holding each vector for a period from time
-# index * period.  Only a change of a bit adds points.
-proc stimulus {out vectors} {
+# index * period.  Only a change of level adds points.  An input named in
+# levels takes its list of volts, one a vector, in place of its bits.
+proc stimulus {out vectors {levels {}}} {
     for {set k 1} {$k <= $::bits} {incr k} {
-        set level [string index [lindex $vectors 0 1] $k-1]
-        set points [list "0 [expr {$level ? {{vdd}} : 0}]"]
+        if {[dict exists $levels $k]} {
+            set volts [dict get $levels $k]
+            if {[llength $volts] != [llength $vectors]} {error "T$k has [llength $volts] levels"}
+        } else {
+            set volts [lmap item $vectors {
+                expr {[string index [lindex $item 1] $k-1] ? "{vdd}" : 0}
+            }]
+        }
+        set level [lindex $volts 0]
+        set points [list "0 $level"]
         set index 0
-        foreach item $vectors {
-            set next [string index [lindex $item 1] $k-1]
-            if {$next != $level} {
+        foreach next $volts {
+            if {$next ne $level} {
                 set start [expr {$index * $::period}]
-                lappend points "${start}p [expr {$level ? {{vdd}} : 0}]"
-                lappend points "[expr {$start + $::edge}]p [expr {$next ? {{vdd}} : 0}]"
+                lappend points "${start}p $level"
+                lappend points "[expr {$start + $::edge}]p $next"
                 set level $next
             }
             incr index
@@ -176,14 +184,14 @@ proc stimulus {out vectors} {
     }
 }
 
-proc deck {name vectors control} {
+proc deck {name vectors control {levels {}}} {
     set path [file join $::work $name.sp]
     set out [open $path w]
     puts $out "* decoder on $name"
     puts $out ".param vdd = $::vdd"
     puts $out ".include $::model"
     puts $out "xdecoder [ports] decoder"
-    stimulus $out $vectors
+    stimulus $out $vectors $levels
     puts $out ".control"
     foreach line [split [string trim $control] \n] {puts $out [string trim $line]}
     puts $out ".endc"
@@ -243,7 +251,7 @@ proc read_codes {path count} {
     return $codes
 }
 
-proc run_vectors {name vectors} {
+proc run_vectors {name vectors {levels {}}} {
     set output [file join $::work $name.txt]
     file delete $output
     set stop [expr {[llength $vectors] * $::period}]
@@ -252,7 +260,7 @@ proc run_vectors {name vectors} {
         tran [expr {$::period / 10.0}]p ${stop}p
         linearize v(b4) v(b3) v(b2) v(b1) v(b0)
         wrdata $output v(b4) v(b3) v(b2) v(b1) v(b0)
-    "]
+    " $levels]
     simulate $path
     read_codes $output [llength $vectors]
 }
@@ -449,6 +457,40 @@ proc repeated_codes {} {
 test runs-repeated {every analysis after a reset decodes its own inputs} -body {
     repeated_codes
 } -result $repeated
+
+# ---------------------------------------------------------------- threshold
+
+# Every vector above drives a T input rail to rail, so nothing there
+# places the bridge's threshold.  Here T1 to T15 are high and T16 alone
+# sets code 15 or 16, which changes every output bit.  T16 goes to 20 mV
+# below and 20 mV above VDD / 2, coming from below and from above, and
+# must read low below and high above whatever its level was before.  A
+# threshold elsewhere, or a band that holds the last state, reads one of
+# these wrong or leaves an output between the rails.
+set margin 0.020
+set steps16 {
+    0 15  low 15  high 16  top 16  high 16  low 15  0 15  high 16  top 16  low 15
+}
+
+proc threshold_codes {} {
+    set volts [dict create 0 0 top "{vdd}" \
+        low [format %.4f [expr {$::vdd / 2 - $::margin}]] \
+        high [format %.4f [expr {$::vdd / 2 + $::margin}]]]
+    set levels [lmap {name code} $::steps16 {dict get $volts $name}]
+    set vectors [lmap {name code} $::steps16 {list clean [thermometer 15]}]
+    run_vectors threshold $vectors [dict create 16 $levels]
+}
+
+test threshold-near {T16 at 20 mV either side of VDD / 2, from either side} -body {
+    threshold_codes
+} -result [lmap {name code} $steps16 {set code}]
+
+test threshold-levels {a level list of the wrong length is refused} -body {
+    set out [open [file join $work levels.sp] w]
+    stimulus $out {{clean 0000000000000000000000000000000}} {16 {0 0}}
+} -cleanup {
+    close $out
+} -returnCodes error -result {T16 has 2 levels}
 
 # ---------------------------------------------------------------- delay
 
