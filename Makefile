@@ -15,7 +15,6 @@ SHELL    := /bin/bash
 TIMED     = TIMEFORMAT="== $(1): %R s wall, %U s user, %S s system"; time
 
 CELLS    := prim_pair prim_quad prim_guard prim_mirror prim_ladder comparator_slice flash_5bit
-CONFIGS  := signoff/primitives.toml signoff/comparator_slice.toml signoff/flash_5bit.toml
 LIBTCL   := $(wildcard lib/tiles/*.tcl lib/cellgen/*.tcl)
 
 # One run of the extracted flash peaks at about 3.0 GB, so the flash's
@@ -24,12 +23,33 @@ LIBTCL   := $(wildcard lib/tiles/*.tcl lib/cellgen/*.tcl)
 # which CI sets to 1, instead of the cores it may run on.
 CORES      := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 MEMORY_MB  := $(shell awk '/^MemTotal/ {print int($$2 / 1024)}' /proc/meminfo)
-FLASH_JOBS := $(shell j=$$(( ($(MEMORY_MB) - 2048) / 3300 )); echo $$(( j < $(CORES) ? (j < 1 ? 1 : j) : $(CORES) )))
+MEMORY_JOBS := $(shell j=$$(( ($(MEMORY_MB) - 2048) / 3300 )); echo $$(( j < 1 ? 1 : j )))
+min         = $(shell echo $$(( $(1) < $(2) ? $(1) : $(2) )))
+
+# From four cores the primitives and the slice take two cores and the
+# flash's configuration the rest, side by side.  The slice runs its faults
+# one at a time, so more cores would idle there.  On two cores the flash at
+# -j 1 would take longer than both in turn, so they run in turn.
+ifeq ($(shell test $(CORES) -ge 4 && echo yes),yes)
+SIDE_BY_SIDE := yes
+SLICE_JOBS   := 2
+FLASH_JOBS   := $(call min,$(MEMORY_JOBS),$(shell echo $$(( $(CORES) - 2 ))))
+else
+SIDE_BY_SIDE := no
+SLICE_JOBS   := $(CORES)
+FLASH_JOBS   := $(call min,$(MEMORY_JOBS),$(CORES))
+endif
+
+# The own tests run beside the slice's configuration, never beside the
+# flash's, whose runs hold the memory.  On two cores they run at the
+# lowest priority, so they take the core that the slice's faults leave idle.
+TEST_JOBS := $(if $(filter yes,$(SIDE_BY_SIDE)),$(shell echo $$(( $(CORES) - $(SLICE_JOBS) ))),$(CORES))
+TEST_NICE := $(if $(filter yes,$(SIDE_BY_SIDE)),,nice -n 19)
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 SPICE    := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all build signoff test unit rings share clean
+.PHONY: all build signoff signoff-small signoff-flash test unit rings share bench-faults clean
 
 all: build signoff
 
@@ -53,11 +73,25 @@ build/spice/prim_guard.spice: cells/prim_pair/schematic.tcl
 
 # every configuration; the verdict of each is its last line
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	    jobs=""; case $$config in *flash_5bit*) jobs="-j $(FLASH_JOBS)";; esac; \
-	    echo "== signoff run $$jobs $$config"; \
-	    $(call TIMED,signoff run $$config) signoff run $$jobs $$config || status=1; \
+	@status=0; mkdir -p build/lanes; \
+	if [ $(SIDE_BY_SIDE) = yes ]; then \
+	    $(MAKE) --no-print-directory signoff-small > build/lanes/small.log 2>&1 & small=$$!; \
+	    $(MAKE) --no-print-directory signoff-flash || status=1; \
+	    wait $$small || status=1; cat build/lanes/small.log; \
+	else \
+	    $(MAKE) --no-print-directory signoff-small || status=1; \
+	    $(MAKE) --no-print-directory signoff-flash || status=1; \
+	fi; exit $$status
+
+signoff-small: build
+	@status=0; for config in signoff/primitives.toml signoff/comparator_slice.toml; do \
+	    echo "== signoff run -j $(SLICE_JOBS) $$config"; \
+	    $(call TIMED,signoff run $$config) signoff run -j $(SLICE_JOBS) $$config || status=1; \
 	done; exit $$status
+
+signoff-flash: build
+	@echo "== signoff run -j $(FLASH_JOBS) signoff/flash_5bit.toml"; \
+	$(call TIMED,signoff run signoff/flash_5bit.toml) signoff run -j $(FLASH_JOBS) signoff/flash_5bit.toml
 
 # the own guard-ring check on every built layout
 rings: $(GDS)
@@ -73,8 +107,30 @@ unit: build
 	@$(call TIMED,tests/latch_share.py) $(PYTHON) tests/latch_share.py
 	@$(call TIMED,tests/flash_linearity.py) python3 tests/flash_linearity.py
 
-test: unit rings signoff
+# the own tests beside the small configurations, then the flash's
+test: build
+	@status=0; mkdir -p build/lanes; \
+	$(MAKE) --no-print-directory signoff-small > build/lanes/small.log 2>&1 & small=$$!; \
+	TEST_JOBS=$(TEST_JOBS) $(TEST_NICE) $(MAKE) --no-print-directory unit rings > build/lanes/unit.log 2>&1 || status=1; \
+	[ $(SIDE_BY_SIDE) = yes ] || { wait $$small || status=1; small=; }; \
+	$(MAKE) --no-print-directory signoff-flash || status=1; \
+	[ -z "$$small" ] || wait $$small || status=1; \
+	cat build/lanes/unit.log build/lanes/small.log; exit $$status
 	$(MAKE) share
+
+# The flash bench's cases on copies of the tree, each with one path of
+# the bench broken by a patch in tests/bench_faults; the case its patch
+# names must fail there.  Not part of the test target, at about 8
+# CPU-minutes a copy.
+bench-faults: build
+	@for patch in tests/bench_faults/*.patch; do \
+	    copy=build/bench_faults/$$(basename $$patch .patch); \
+	    rm -rf $$copy; mkdir -p $$copy/build; \
+	    git ls-files -z | xargs -0 cp --parents -t $$copy; cp -r build/spice $$copy/build; \
+	    echo "== $$patch: $$(sed -n '/must fail/p' $$patch)"; \
+	    (cd $$copy && patch -s -p1 < $(CURDIR)/$$patch) || exit 1; \
+	    (cd $$copy && $(TCLSH) tests/all.tcl tests/flash_bench.test | grep -E 'FAILED|passed|error'); \
+	done
 
 clean:
 	rm -rf build

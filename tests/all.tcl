@@ -8,12 +8,30 @@ set here [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
 
-foreach file [lsort [glob -directory $here *.test]] {
+# Runs at once in the benches' tests; TEST_JOBS leaves cores to a
+# configuration that runs beside.
+set jobs [exec nproc --all]
+if {[info exists env(TEST_JOBS)]} {
+    set jobs $env(TEST_JOBS)
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        puts "TEST_JOBS must be a whole number of runs, not '$jobs'"
+        exit 1
+    }
+}
+
+# every test file, or those named
+set files [lsort [glob -directory $here *.test]]
+if {$argc} {
+    set files [lmap name $argv {file normalize $name}]
+}
+
+foreach file $files {
     puts "== [file tail $file]"
     set start [clock milliseconds]
     set child [interp create]
     $child eval [list set argv {}]
     $child eval [list set ::testRoot [file dirname $here]]
+    $child eval [list set ::testJobs $jobs]
     $child eval {
         package require tcltest
         proc ::tcltest::cleanupTestsHook {} {set ::counts [array get ::tcltest::numTests]}

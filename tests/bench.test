@@ -15,7 +15,7 @@ file mkdir $work
 # directory, not from OMP_NUM_THREADS, so every run starts in work.
 # nproc alone would follow OMP_NUM_THREADS.
 set ::env(OMP_NUM_THREADS) 1
-set jobs [exec nproc --all]
+set jobs [expr {[info exists ::testJobs] ? $::testJobs : [exec nproc --all]}]
 set f [open [file join $work .spiceinit] w]
 puts $f "set num_threads=1"
 close $f

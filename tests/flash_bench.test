@@ -14,7 +14,7 @@ file mkdir $work
 # The sign-off's .spiceinit, on one thread.  Each run gets a folder of its
 # own with a copy, since the bench writes crossings.txt where it runs.
 set ::env(OMP_NUM_THREADS) 1
-set jobs [exec nproc --all]
+set jobs [expr {[info exists ::testJobs] ? $::testJobs : [exec nproc --all]}]
 set f [open [file join $work .spiceinit] w]
 puts $f [join {
     "set num_threads=1"
@@ -69,33 +69,72 @@ proc flash_edited {name edits {added {}}} {
     variant flash_5bit_$name [concat $lines $added]
 }
 
-# the slice with its REFP gates volts above the REFP port, under a name
-proc refp_shifted {volts name} {
+# The slice under another name, with the gates of some of its devices
+# moved off a port.  moves holds a device prefix, the port on its gates
+# and the net they go to; sources are added before .ends.
+proc moved_slice {name moves {sources {}}} {
     set lines {}
-    set gates 0
+    set gates [dict create]
+    foreach {prefix port net} $moves {dict set gates $prefix 0}
     foreach line [lines_of [built comparator_slice]] {
         set words [split $line]
-        if {[regexp {^XREFP_\d+$} [lindex $words 0]]} {
-            if {[lindex $words 2] ne "REFP"} {error "[lindex $words 0] has gate [lindex $words 2]"}
-            lset words 2 REFP_SHIFTED
-            set line [join $words]
-            incr gates
+        foreach {prefix port net} $moves {
+            if {[regexp "^${prefix}_\\d+\$" [lindex $words 0]]} {
+                if {[lindex $words 2] ne $port} {error "[lindex $words 0] has gate [lindex $words 2]"}
+                lset words 2 $net
+                set line [join $words]
+                dict incr gates $prefix
+            }
         }
         regsub {^(\.subckt|\.ends) comparator_slice\y} $line "\\1 $name" line
-        if {[string match .ends* $line]} {lappend lines "VSHIFT REFP_SHIFTED REFP dc $volts"}
+        if {[string match .ends* $line]} {lappend lines {*}$sources}
         lappend lines $line
     }
-    if {!$gates} {error "no REFP gates in comparator_slice"}
+    dict for {prefix count} $gates {
+        if {!$count} {error "no $prefix devices in comparator_slice"}
+    }
     return $lines
 }
 
-set slice_shifted [variant comparator_slice_refp [refp_shifted [expr {$shift / 1000}] comparator_slice]]
+# The REFP gates volts above the REFP port move the pre-amplifier's
+# balance, so the static crossing moves with them.
+proc refp_shifted {name volts} {
+    moved_slice $name {XREFP REFP REFP_SHIFTED} [list "VSHIFT REFP_SHIFTED REFP dc $volts"]
+}
+
+set slice_shifted [variant comparator_slice_refp [refp_shifted comparator_slice [expr {$shift / 1000}]]]
 
 # Slice 16 holds ladder unit 16 between its REFP and LADDER ports, so a
 # source on its REFP port would sit in the ladder and move every tap.  X16
 # takes a copy of the slice with the source on its REFP gates instead.
 set flash_shifted [flash_edited refp {X16 { comparator_slice$} { comparator_slice_refp}} \
-    [refp_shifted [expr {$shift / 1000}] comparator_slice_refp]]
+    [refp_shifted comparator_slice_refp [expr {$shift / 1000}]]]
+
+# The same slice 16 with the gates of its latch's DP input pair late volts
+# below DP as well: a latch-side offset, which moves the clocked decision
+# and leaves DP - DN as it is.  The latch then needs DP above DN, so the
+# clocked level lies late over the pre-amplifier's gain above the static
+# crossing (3.7 mV on the slice bench), and the bench must move the
+# bracket out and bisect it.
+set late -0.016
+proc late_slice {name} {
+    moved_slice $name {XREFP REFP REFP_SHIFTED XLINP DP DP_LATE} [list \
+        "VSHIFT REFP_SHIFTED REFP dc [expr {$::shift / 1000}]" \
+        "VLATE DP_LATE DP dc $::late"]
+}
+set slice_late [variant comparator_slice_late [late_slice comparator_slice]]
+set flash_late [flash_edited late {X16 { comparator_slice$} { comparator_slice_late}} \
+    [late_slice comparator_slice_late]]
+
+# A latch with the gates of one input pair on VSS decides the same way at
+# every input: low with its DP pair off, high with its DN pair off.  Slice
+# 1 deciding low keeps code 0 up to one LSB above c1.  Slices 20 and 21
+# deciding high put a second edge, at 21, into every code below it.
+set flash_low [flash_edited low {X1 { comparator_slice$} { comparator_slice_low}} \
+    [moved_slice comparator_slice_low {XLINP DP VSS}]]
+set flash_high [flash_edited high \
+    {X20 { comparator_slice$} { comparator_slice_high} X21 { comparator_slice$} { comparator_slice_high}} \
+    [moved_slice comparator_slice_high {XLINN DN VSS}]]
 
 set flash_never [flash_edited never {X5 {^(X5 VDD VSS) INP INN } {\1 INN INN }}]
 set flash_wrong [flash_edited wrong {X5 {^(X5 VDD VSS) INP INN } {\1 INN INP }}]
@@ -244,11 +283,15 @@ proc hand_linearity {finals} {
 
 # ---------------------------------------------------------------- run all
 
-# the clocked flash run first, since it takes about 2 minutes; the
-# flash's netlist holds the slice's subcircuit
+# the clocked flash runs first, longest first, since they take 1 to 3
+# minutes; the flash's netlist holds the slice's subcircuit
 set decoder [file join $root models decoder.spice]
 set plan [list \
+    late        benches/flash.sp [list $flash_late $decoder] \
     known_shift benches/flash.sp [list $flash_shifted $decoder] \
+    low         benches/flash.sp [list $flash_low $decoder] \
+    high        benches/flash.sp [list $flash_high $decoder] \
+    slice_late  benches/slice.sp [list $slice_late] \
     slice_shift benches/slice.sp [list $slice_shifted] \
     never       benches/flash.sp [list $flash_never $decoder] \
     wrong_sense benches/flash.sp [list $flash_wrong $decoder]]
@@ -324,6 +367,49 @@ test shift-slice {c16 against the slice bench's crossing} -body {
     set alone [dict get [figures slice_shift slice] vos_dc_mv]
     list [expr {abs($flash - $alone) <= 0.15}] [expr {$flash > 0}] [expr {$alone > 0}]
 } -result {1 1 1}
+
+# ---------------------------------------------------------------- confirmation
+
+# Slice 16's latch needs DP 16 mV above DN, so its clocked level sits above
+# the static crossing by that over the pre-amplifier's gain.  Neither end
+# of the first bracket gives code 16, the bracket moves up once, to c16 +
+# 6 mV, and is bisected four times to 0.25 mV: seven evaluations for
+# transition 16 and two for each other flagged one, 13 in all.  Its
+# middle stands within 0.125 mV of the flash's clocked level, and the
+# slice bench on the same slice puts that level 0.1 mV from the flash's
+# on the schematic, so the two agree within 0.25 mV.
+test confirm-bisected {a latch-side offset on slice 16 is bracketed and bisected} -body {
+    set f [figures late flash]
+    lassign [crossings_of [file join [folder late] crossings.txt]] mismatch rows
+    set moved {}
+    foreach row $rows {
+        lassign $row k static final
+        if {$final != $static} {lappend moved $k}
+    }
+    lassign [lindex $rows 15] k static final
+    set alone [figures slice_late slice]
+    list [dict get $f evaluations] [dict get $f replaced] [dict get $f ends_confirmed] $moved \
+        [expr {$final - $static > 2.0}] \
+        [expr {abs($final - [dict get $alone vos_mv]) <= 0.25}]
+} -result {13 1 2 16 1 1}
+
+# Slice 1 decides low at every input, so code 1 never comes, and the
+# bracket moves up 2 mV at a time to one LSB above c1.  The run must stop
+# there, name the transition and write no figures.
+test confirm-never {a transition that never confirms within one LSB stops the bench} -body {
+    list [llength [figure_lines low]] \
+        [regexp -line {^transition 1: code 1 - 1 up to one LSB above the static crossing$} [log_of low]] \
+        [file exists [file join [folder low] crossings.txt]]
+} -result {0 1 0}
+
+# Slices 20 and 21 decide high at every input, so the decoder reads code
+# 21 at c1 - 2 mV, neither 0 nor 1.  The first evaluation must stop the
+# run.
+test confirm-neither {a decoded code neither k - 1 nor k stops the bench} -body {
+    list [llength [figure_lines high]] \
+        [regexp -line {^transition 1 at \S+ V: code 21, neither 1 nor the one below$} [log_of high]] \
+        [file exists [file join [folder high] crossings.txt]]
+} -result {0 1 0}
 
 # ---------------------------------------------------------------- linearity
 

@@ -16,7 +16,7 @@ file mkdir $work
 # ngspice reads the .spiceinit of its working directory, so every run
 # starts in work on one thread.  nproc alone would follow OMP_NUM_THREADS.
 set ::env(OMP_NUM_THREADS) 1
-set jobs [exec nproc --all]
+set jobs [expr {[info exists ::testJobs] ? $::testJobs : [exec nproc --all]}]
 set f [open [file join $work .spiceinit] w]
 puts $f "set num_threads=1"
 close $f
