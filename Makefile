@@ -127,7 +127,7 @@ bench-faults: build
 	    copy=build/bench_faults/$$(basename $$patch .patch); \
 	    rm -rf $$copy; mkdir -p $$copy/build; \
 	    git ls-files -z | xargs -0 cp --parents -t $$copy; cp -r build/spice $$copy/build; \
-	    echo "== $$patch: $$(sed -n '/must fail/p' $$patch)"; \
+	    echo "== $$patch: $$(grep -o '[a-z]*-[a-z]* must fail' $$patch)"; \
 	    (cd $$copy && patch -s -p1 < $(CURDIR)/$$patch) || exit 1; \
 	    (cd $$copy && $(TCLSH) tests/all.tcl tests/flash_bench.test | grep -E 'FAILED|passed|error'); \
 	done

@@ -184,6 +184,16 @@ that decoder.test prints when tests/all.tcl runs it on this revision.
      - 1
      - every input high
 
+Every vector above drives each input rail to rail, so none of them places
+the bridges' input threshold. The test threshold-near holds T1 to T15 high
+and steps T16 between 0, VDD / 2 − 20 mV, VDD / 2 + 20 mV and VDD, so that
+each level near the threshold is reached once from below and once from
+above. The level 20 mV below must read code 15 and the level 20 mV above
+code 16, which differ in every output bit. On copies of the model with
+``in_low = {vdd / 3}``, with both thresholds at VDD / 3, or with
+``in_high = {2 * vdd / 3}``, threshold-near fails and the other 28 tests
+pass.
+
 The test also checks that the timing comment of the model agrees with its
 models and that a change of T reaches B after the stated total. Its reader,
 its expectations and its handling of a failed ngspice run are tested on

@@ -1069,7 +1069,108 @@ with nothing else running, unless a row says otherwise.
        included, against 3,024 in the schematic, and 7,690 capacitors.
      - The flash's CI issue that follows.
 
-12 Open items
+12 Cases from the flash's CI time and the bench's paths
+-------------------------------------------------------
+
+The flash's CI issue raised the cases below. The flash bench's cases run
+on the schematic in tests/flash_bench.test, and each of them was also run
+on a copy of the tree whose bench has that path broken by a patch in
+tests/bench_faults (``make bench-faults`` on the 8-core machine, with two
+runs at a time).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 22 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Decoder threshold unplaced
+     - A random draw of 16 one-token changes of models/decoder.spice (seed
+       5153) left ``in_low = {vdd / 3}`` in place of ``{vdd / 2}``
+       passing every decoder test, because every vector drives T rail to
+       rail.
+     - Medium
+     - The test threshold-near steps T16 to 20 mV below and above VDD / 2,
+       each from below and from above, with T1 to T15 high.
+     - tests/decoder.test. On copies of the model with ``in_low = {vdd /
+       3}``, with both thresholds at VDD / 3 and with ``in_high = {2 * vdd
+       / 3}``, threshold-near fails and the other 28 tests pass.
+   * - Bisection never taken
+     - Every transition so far confirmed at c ± 2 mV, so no run has moved
+       a bracket and bisected it.
+     - Medium
+     - confirm-bisected gates slice 16's latch DP pair 16 mV below DP and
+       its REFP gates 5 mV above its tap. The run took 13 evaluations and
+       replaced c16 alone, from 5.018 to 8.643 mV, and the slice bench on
+       the same slice gave vos_mv = 8.727 mV.
+     - tests/flash_bench.test. With the bisection removed
+       (no_bisection.patch) the run stops at the moved bracket's middle
+       after 9 evaluations, and the case fails.
+   * - One LSB reached without a decision
+     - No run has reached one LSB above c without code k.
+     - Medium
+     - confirm-never gates slice 1's latch DP pair on VSS. A first version
+       that looked for the message alone still passed with the run's
+       ``let bad = 1`` removed (never_passes.patch), because transition 2
+       then stopped the run on a code that was neither 1 nor 2. The case
+       now requires that message and no other.
+     - tests/flash_bench.test and never_passes.patch.
+   * - Code neither k − 1 nor k
+     - No run has decoded a code outside k − 1 and k.
+     - Medium
+     - confirm-neither gates the latch DN pairs of slices 20 and 21 on VSS,
+       so the decoder reads code 21 at c1 − 2 mV.
+     - tests/flash_bench.test. With the check disabled
+       (neither_passes.patch) the run stops one LSB above c1 instead, and
+       the case fails.
+   * - Wrong sense on the clock
+     - No run has read code k below c and k − 1 above it.
+     - Medium
+     - confirm-sense swaps the gates of slice 1's latch input pairs.
+     - tests/flash_bench.test and sense_passes.patch.
+   * - One LSB below without a decision
+     - The path that moves a bracket down to one LSB below c has no case.
+       A slice deciding high at every input would have to be the top one,
+       and its bracket would end on c30, where T30's own decision sets the
+       code.
+     - Low
+     - Open.
+     - None.
+   * - Own tests beside the flash's runs
+     - The own tests start one run a core (``nproc --all``), a flash run on
+       the schematic at about 2.3 GB. Beside the flash's sign-off at six
+       runs of 3.0 GB on the 8-core machine they would need about 36 GB.
+     - High
+     - The own tests never run beside the flash's configuration, and the
+       Makefile gives them TEST_JOBS, the cores that the configuration
+       beside them leaves.
+     - The CI runs on 8 and 2 cores (DR-1).
+   * - Sweep's first points on the extracted tile
+     - In a Monte Carlo run of the extracted tile the 35-point sweep takes
+       about 1,150 iterations, 1,000 of them at its first three points,
+       since points 2 and 3 fail from the point before and fall back to
+       source stepping from zero. A sweep of three points took 986
+       iterations on sample 1 and 600 at tt, with three source steppings,
+       and 188 with one on the schematic. Steps of 1 µV, no decoder, every
+       T tied to VSS through 1 Ω, no capacitors, no dummies, no junction
+       areas, and reltol, pivrel, gmin, abstol or vntol changed each left
+       the three source steppings. With the schematic's drain and source
+       order on the 1,152 extracted transistors that Magic writes the other
+       way round, the sweep at tt took 185 iterations and one source
+       stepping, and with one group of them changed alone it still took
+       three.
+     - Medium
+     - None. Sign-off extracts the netlist itself, so the bench cannot
+       choose the order. The three points cost about 20 s of a Monte Carlo
+       run's 31 s.
+     - One series of single runs of 3-point sweeps on the 8-core machine,
+       on decks of ``signoff sim --corner tt --samples 2`` of revision
+       ead578b.
+
+13 Open items
 -------------
 
 Every open row above also stands in signoff/pending, which CI prints,

@@ -383,3 +383,34 @@ simulation. These checks run on the schematic.
 - Run failures. A slice whose inputs are tied together never crosses, and a
   slice with INP and INN swapped crosses falling. Each run fails with the
   slice named and prints no figure.
+
+The clocked search has four paths that no sign-off run has taken, since
+every transition so far confirmed at c ± 2 mV. tests/flash_bench.test
+forces each on the schematic with an edited copy of one or two slices,
+and each case fails on a copy of the bench with that path broken by a
+patch in tests/bench_faults (``make bench-faults``). The cases are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Test
+     - Edited slices
+     - Bench must
+   * - confirm-bisected
+     - slice 16 with its REFP gates 5 mV above its tap and its latch's DP
+       pair gated 16 mV below DP
+     - move the bracket up once and bisect it, 13 evaluations, c16 replaced
+       within 0.25 mV of the slice bench's clocked offset on the same slice
+   * - confirm-never
+     - slice 1 with its latch's DP pair gated on VSS
+     - stop at one LSB above c1, naming transition 1, with no figure
+   * - confirm-neither
+     - slices 20 and 21 with their latch's DN pair gated on VSS
+     - stop at the first evaluation on code 21, with no figure
+   * - confirm-sense
+     - slice 1 with its latch's input pairs' gates swapped
+     - stop at the second evaluation on the wrong sense, with no figure
+
+The path that moves a bracket down to one LSB below c has no case yet.

@@ -136,6 +136,11 @@ set flash_high [flash_edited high \
     {X20 { comparator_slice$} { comparator_slice_high} X21 { comparator_slice$} { comparator_slice_high}} \
     [moved_slice comparator_slice_high {XLINN DN VSS}]]
 
+# Slice 1's latch with its input pairs' gates swapped decides high below
+# c1 and low above it, the wrong sense on the clock alone.
+set flash_sense [flash_edited sense {X1 { comparator_slice$} { comparator_slice_sense}} \
+    [moved_slice comparator_slice_sense {XLINP DP DN XLINN DN DP}]]
+
 set flash_never [flash_edited never {X5 {^(X5 VDD VSS) INP INN } {\1 INN INN }}]
 set flash_wrong [flash_edited wrong {X5 {^(X5 VDD VSS) INP INN } {\1 INN INP }}]
 
@@ -228,6 +233,11 @@ proc figure_lines {key} {
     regexp -all -inline -line {^\w+ = \S+$} [log_of $key]
 }
 
+# every line of the bench's own checks
+proc messages {key} {
+    regexp -all -inline -line {^(?:transition|crossing)\M.*$} [log_of $key]
+}
+
 # slices named by the bench's crossing check
 proc named {key} {
     lmap {all k} [regexp -all -inline -line {^crossing: DP - DN of slice (\d+) } [log_of $key]] {set k}
@@ -291,6 +301,7 @@ set plan [list \
     known_shift benches/flash.sp [list $flash_shifted $decoder] \
     low         benches/flash.sp [list $flash_low $decoder] \
     high        benches/flash.sp [list $flash_high $decoder] \
+    sense       benches/flash.sp [list $flash_sense $decoder] \
     slice_late  benches/slice.sp [list $slice_late] \
     slice_shift benches/slice.sp [list $slice_shifted] \
     never       benches/flash.sp [list $flash_never $decoder] \
@@ -395,21 +406,28 @@ test confirm-bisected {a latch-side offset on slice 16 is bracketed and bisected
 
 # Slice 1 decides low at every input, so code 1 never comes, and the
 # bracket moves up 2 mV at a time to one LSB above c1.  The run must stop
-# there, name the transition and write no figures.
+# there, with that transition's message alone and no figures.
 test confirm-never {a transition that never confirms within one LSB stops the bench} -body {
-    list [llength [figure_lines low]] \
-        [regexp -line {^transition 1: code 1 - 1 up to one LSB above the static crossing$} [log_of low]] \
+    list [llength [figure_lines low]] [messages low] \
         [file exists [file join [folder low] crossings.txt]]
-} -result {0 1 0}
+} -result {0 {{transition 1: code 1 - 1 up to one LSB above the static crossing}} 0}
 
 # Slices 20 and 21 decide high at every input, so the decoder reads code
 # 21 at c1 - 2 mV, neither 0 nor 1.  The first evaluation must stop the
 # run.
 test confirm-neither {a decoded code neither k - 1 nor k stops the bench} -body {
-    list [llength [figure_lines high]] \
-        [regexp -line {^transition 1 at \S+ V: code 21, neither 1 nor the one below$} [log_of high]] \
+    set found [messages high]
+    list [llength [figure_lines high]] [llength $found] \
+        [regexp {^transition 1 at \S+ V: code 21, neither 1 nor the one below$} [lindex $found 0]] \
         [file exists [file join [folder high] crossings.txt]]
-} -result {0 1 0}
+} -result {0 1 1 0}
+
+# Slice 1 inverted on the clock gives code 1 at c1 - 2 mV and code 0 at
+# c1 + 2 mV.  The second evaluation must stop the run.
+test confirm-sense {a clocked decision of the wrong sense stops the bench} -body {
+    list [llength [figure_lines sense]] [messages sense] \
+        [file exists [file join [folder sense] crossings.txt]]
+} -result {0 {{transition 1: the decision has the wrong sense}} 0}
 
 # ---------------------------------------------------------------- linearity
 

@@ -40,7 +40,8 @@ make test   # the project's own tests, then the same sign-off
 
 `make` draws every cell's layout in Magic and writes its GDS, writes its SPICE
 netlist and runs `signoff run` on every configuration. `make test` runs the
-project's own tests first. They check the primitives' errors and terminals
+project's own tests beside the sign-off of the primitives and the slice,
+and the flash's sign-off after them. They check the primitives' errors and terminals
 in a plain tclsh, route small channels, run Magic's full design rules over
 37 variants of the primitives and small channels, run the benches with ngspice on netlists whose imbalance is known, compare
 the slice bench's figures with hand figures and second simulations, check
@@ -48,14 +49,16 @@ the mismatch package against a Monte Carlo, check the flash netlist's ports,
 slices, ladder order, bias and clock, drive the decoder model with the
 vectors of tests/cases, test the flash timing probe's reading of its
 figures, run the flash bench on netlists with a slice that never crosses,
-one that crosses the wrong way and one whose reference is shifted by a
-known 5 mV, test benches/flash_linearity.py, test the guard-ring check on small layouts drawn for it, and test
+one that crosses the wrong way, one whose reference is shifted by a
+known 5 mV and four that force each path of the clocked confirmation, test benches/flash_linearity.py, test the guard-ring check on small layouts drawn for it, and test
 benches/latch_share.py. The guard-ring
 check then runs on every built layout (`make rings`), the flash tile
 included, and after the sign-off
 `make share` prints the part of the slice's offset that its latch adds
 (doc/comparator_slice.rst, section 7). CI runs `bash .ci/run`, which installs what is
-missing, prints signoff/pending and calls `make test`. Build output goes to
+missing, prints signoff/pending and calls `make test`. `make bench-faults`,
+outside CI, runs the flash bench's tests on copies of the tree whose bench
+has one path broken by a patch in tests/bench_faults. Build output goes to
 build/ and is not committed.
 
 ## 2 Sign-off
@@ -70,7 +73,15 @@ configurations and the flash's add `set ngbehavior=spe` to signoff's ngspice
 start-up file, so that the bench's dc sweep starts each point from the one
 before (doc/comparator_slice.rst, section 5.2). A run of the extracted flash
 holds about 3 GB, so `make` gives the flash's sign-off no more cores (`-j`, 3.3 GB each)
-than leave 2 GB of the machine's memory free.
+than leave 2 GB of the machine's memory free. The `-j` of each configuration
+follows the core count, as the table below gives it. From four cores the
+primitives and the slice run on two cores beside the flash, and on fewer
+they run in turn.
+
+| Cores | primitives, slice | flash                        | own tests, beside the slice |
+|-------|-------------------|------------------------------|-----------------------------|
+| 2     | `-j 2`            | `-j 2`, after the slice      | 2 runs at once, `nice -n 19` |
+| 8     | `-j 2`            | `-j 6`, beside the slice     | 6 runs at once, before the flash |
 
 ## 3 Tools
 
@@ -106,7 +117,7 @@ The repository is laid out as follows.
 | models       | XSPICE decoder of the flash                                         |
 | signoff      | configurations, locked limits copies, pending                       |
 | tools        | Magic driver, the guard-ring check, the quad sizing, plan hashes, layout pictures |
-| tests        | own tests (tcltest and Python), inputs in cases/, faults in faults/ |
+| tests        | own tests (tcltest and Python), inputs in cases/, faults in faults/ and bench_faults/ |
 | doc          | datasheets and the design review (reStructuredText)                 |
 
 The datasheets are doc/tiles.rst (the primitive library, its errors and test
