@@ -106,6 +106,73 @@ fix is written into the architecture section named in its row.
        peaks at 2.98 GB, and the machine held 7.0 GB in use at most over the
        flash phase. The flash stays open for these budgets; their measured
        cause is in section 11.
+
+       For the flash's CI issue the own tests run beside the slice's
+       sign-off, at ``nice -n 19`` on two cores (README, section 2). Fresh
+       clones of revision ead578b, before it, and faf2fbb, with it and with
+       the five new flash bench runs of section 12, each with an empty
+       HOME, ran at the same time on the 8-core machine, held to cores 2
+       and 3 and to cores 0 and 1. Both passed. The table below gives their
+       phases from the times that .ci/run and the Makefile print, and the
+       slice's and flash's steps from their folders' times.
+
+       .. list-table::
+          :header-rows: 1
+          :widths: 40 30 30
+
+          * - Phase
+            - ead578b, in turn
+            - faf2fbb, tests beside the slice
+          * - build
+            - 39 s
+            - 39 s
+          * - tests/all.tcl
+            - 291 s, 448 s user
+            - 1,193 s, 766 s user, beside the slice
+          * - Python tests and guard-ring check
+            - 18 s
+            - 18 s, beside the slice
+          * - primitives sign-off
+            - 14 s, 16 s user
+            - 16 s, 18 s user
+          * - slice sign-off
+            - 991 s, 1,513 s user
+            - 1,009 s, 1,526 s user
+          * - slice rows; faults asymmetric_preamp, missized_preamp,
+              slice_guard_ring_removed
+            - 372 s; 147, 617 and 39 s
+            - 374 s; 159, 633 and 40 s
+          * - flash sign-off
+            - 1,532 s, 2,784 s user
+            - 1,512 s, 2,774 s user
+          * - flash DRC; 47 runs; fault flash_guard_ring_removed
+            - 106 s; 1,419 s; 43 s
+            - 107 s; 1,410 s; 35 s
+          * - Monte Carlo runs, mean (range)
+            - 34.8 s (28.6 to 42.5 s)
+            - 34.8 s (27.8 to 42.7 s)
+          * - nominal runs
+            - 161 to 235 s
+            - 164 to 223 s
+          * - whole CI
+            - 2,886 s (48 min 7 s), 4,815 s user
+            - 2,763 s (46 min 3 s), 5,137 s user
+
+       The own tests took 318 s more CPU, the new flash bench runs, and
+       ended 168 s after the slice's sign-off. The flash therefore started
+       about 100 s earlier than in turn, and the whole run took 123 s less.
+       The slice's sign-off left about 470 core-s idle on its two cores,
+       about what the own tests took before the new runs. The cheaper flash evaluation was
+       not built: the costliest part of a Monte Carlo run is its sweep's
+       first three points, and their cause lies in the extracted netlist
+       that sign-off writes (section 12). The flash's rows took 1,419 s at
+       ead578b against 1,668 s at da15e3b, whose CI ran alone; the layout
+       changes between them and the other CI running beside were not
+       separated, so the cause of that difference is not measured. On the
+       8-core machine alone, a fresh clone of revision fdab691 passed in
+       18 min 4 s (1,084 s, 5,402 s user): the own tests took 211 s with six runs at a time,
+       then the flash's sign-off 746 s with ``-j 6`` beside the slice's
+       1,036 s with ``-j 2``.
    * - DR-2 Negative power figure
      - ngspice gives the supply a negative current, so power prints -110 µW.
      - High
@@ -1108,7 +1175,7 @@ runs at a time).
        the same slice gave vos_mv = 8.727 mV.
      - tests/flash_bench.test. With the bisection removed
        (no_bisection.patch) the run stops at the moved bracket's middle
-       after 9 evaluations, and the case fails.
+       after 9 evaluations, c16 = 9.018 mV, and the case fails.
    * - One LSB reached without a decision
      - No run has reached one LSB above c without code k.
      - Medium
@@ -1117,7 +1184,7 @@ runs at a time).
        ``let bad = 1`` removed (never_passes.patch), because transition 2
        then stopped the run on a code that was neither 1 nor 2. The case
        now requires that message and no other.
-     - tests/flash_bench.test and never_passes.patch.
+     - tests/flash_bench.test. It fails on never_passes.patch.
    * - Code neither k − 1 nor k
      - No run has decoded a code outside k − 1 and k.
      - Medium
@@ -1130,7 +1197,9 @@ runs at a time).
      - No run has read code k below c and k − 1 above it.
      - Medium
      - confirm-sense swaps the gates of slice 1's latch input pairs.
-     - tests/flash_bench.test and sense_passes.patch.
+     - tests/flash_bench.test. With the run's ``let bad = 1`` removed
+       there (sense_passes.patch), transition 2 then stops the run on code
+       0, and the case fails on the second message.
    * - One LSB below without a decision
      - The path that moves a bracket down to one LSB below c has no case.
        A slice deciding high at every input would have to be the top one,

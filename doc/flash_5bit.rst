@@ -309,53 +309,54 @@ took 35 s for Monte Carlo sample 1, against its budget of 40 s, and 212 s
 for the nominal run at tt, against 120 s. A nominal run holds eight
 evaluations of 14.5 to 18.7 s of transient and 4 s of reset each, after
 30 s of setup, sweep and search, where an evaluation of the schematic took
-11 to 12 s. One run peaks at 2.98 GB, so ``make`` starts no more flash runs
-at once than leave 2 GB of the machine's memory free, six on the 8-core
-machine of 23.5 GB.
+11 to 12 s. One run peaks at 2.98 GB, so eight at once would need 23.9 GB
+of the 8-core machine's 23.5 GB. ``make`` starts no more flash runs at once than leave
+2 GB of the machine's memory free, and from four cores it leaves two cores
+to the slice's sign-off beside the flash's. The flash's sign-off therefore
+runs with ``-j 6`` on the 8-core machine and ``-j 2`` on two cores.
 
-The times of the flash in the two CI runs of section 6 are listed below.
-The build is the tile's Magic run with its fill, on one thread. DRC, LVS
-and the extraction run side by side.
+The times of the flash in the two CI runs of the current Makefile are
+listed below. On two cores the flash's sign-off follows the slice's, and
+on eight it runs beside it. The build is the tile's Magic run with its
+fill, on one thread. DRC, LVS and the extraction run side by side.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
    * - Step
-     - 2 cores (da15e3b)
-     - 8 cores (005d3af)
+     - 2 cores (faf2fbb)
+     - 8 cores (fdab691)
    * - Magic build of the tile
      - 34 s
-     - 35 s
+     - 30 s
    * - DRC with density, Magic's full rules
-     - 125 s
-     - 109 s
-   * - LVS
-     - 67 s
-     - 66 s
-   * - extraction
-     - 65 s
-     - 66 s
+     - 107 s
+     - 100 s
    * - Monte Carlo runs, mean (range)
-     - 40.8 s (31.0 to 55.9 s), 2 at a time
-     - 41.5 s (36.5 to 52.9 s), 6 at a time
+     - 34.8 s (27.8 to 42.7 s), 2 at a time
+     - 40.0 s (33.0 to 50.7 s), 6 at a time
    * - nominal runs
-     - 186 to 240 s
-     - 182 to 230 s
+     - 164 to 223 s
+     - 182 to 224 s
    * - rows, all 47 runs
-     - 1,668 s
-     - 720 s
+     - 1,410 s
+     - 645 s
    * - fault flash_guard_ring_removed
-     - 55 s
-     - 46 s
+     - 35 s
+     - 34 s
    * - whole configuration
-     - 1,725 s, 3,133 CPU-s
-     - 768 s, 3,162 CPU-s
+     - 1,512 s, 2,774 s user
+     - 746 s, 3,054 s user
+   * - whole CI
+     - 2,763 s (46 min 3 s)
+     - 1,084 s (18 min 4 s)
 
-Both budgets are missed on the extracted tile: 23 of the 40 Monte Carlo
+Both budgets are missed on the extracted tile: 4 of the 40 Monte Carlo
 runs took over 40 s on two cores, and every nominal run took over 120 s.
-The measured cause is the transient of the eight evaluations (design
-review, section 11).
+The measured causes are the transient of the eight evaluations and, in
+every run, the sweep's first three points, which fall back to source
+stepping on the extracted netlist (design review, sections 11 and 12).
 
 8 Checks of the bench
 ---------------------
