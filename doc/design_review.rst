@@ -165,11 +165,21 @@ fix is written into the architecture section named in its row.
        about what the own tests took before the new runs. The cheaper flash evaluation was
        not built: the costliest part of a Monte Carlo run is its sweep's
        first three points, and their cause lies in the extracted netlist
-       that sign-off writes (section 12). The flash's rows took 1,419 s at
-       ead578b against 1,668 s at da15e3b, whose CI ran alone; the layout
-       changes between them and the other CI running beside were not
-       separated, so the cause of that difference is not measured. On the
-       8-core machine alone, a fresh clone of revision fdab691 passed in
+       that sign-off writes (section 12). Run alone on cores 0 and 1,
+       a fresh clone of revision 7a16899, whose code is faf2fbb's with the
+       wrong-sense run added, passed in 41 min 45 s (2,505 s, 4,621 s user
+       and 190 s system): build 35 s; tests/all.tcl 1,174 s and 783 s user
+       (flash_bench.test 445 s), beside the primitives' 16 s and the
+       slice's 981 s and 1,475 s user (rows 365 s, faults
+       asymmetric_preamp 145 s, missized_preamp 614 s and
+       slice_guard_ring_removed 38 s); the flash's sign-off 1,277 s and
+       2,298 s user (DRC 102 s, the 47 runs 1,176 s, the fault 32 s). Its
+       Monte Carlo runs took 30.8 s on average (25.3 to 41.1 s, one over
+       40 s) and its nominal runs 129 to 163 s. The two runs above were
+       thus about 20 % slower for running at the same time. da15e3b's
+       flash rows, also run alone, took 1,668 s; the layout changes since
+       then were not timed apart, so the cause of that difference is not
+       measured. On the 8-core machine alone, a fresh clone of revision fdab691 passed in
        18 min 4 s (1,084 s, 5,402 s user): the own tests took 211 s with six runs at a time,
        then the flash's sign-off 746 s with ``-j 6`` beside the slice's
        1,036 s with ``-j 2``.

@@ -315,8 +315,8 @@ of the 8-core machine's 23.5 GB. ``make`` starts no more flash runs at once than
 to the slice's sign-off beside the flash's. The flash's sign-off therefore
 runs with ``-j 6`` on the 8-core machine and ``-j 2`` on two cores.
 
-The times of the flash in the two CI runs of the current Makefile are
-listed below. On two cores the flash's sign-off follows the slice's, and
+The times of the flash in two CI runs of this revision's Makefile, each
+alone on the machine, are listed below. On two cores the flash's sign-off follows the slice's, and
 on eight it runs beside it. The build is the tile's Magic run with its
 fill, on one thread. DRC, LVS and the extraction run side by side.
 
@@ -325,34 +325,34 @@ fill, on one thread. DRC, LVS and the extraction run side by side.
    :widths: 40 30 30
 
    * - Step
-     - 2 cores (faf2fbb)
+     - 2 cores (7a16899)
      - 8 cores (fdab691)
    * - Magic build of the tile
-     - 34 s
+     - 30 s
      - 30 s
    * - DRC with density, Magic's full rules
-     - 107 s
+     - 102 s
      - 100 s
    * - Monte Carlo runs, mean (range)
-     - 34.8 s (27.8 to 42.7 s), 2 at a time
+     - 30.8 s (25.3 to 41.1 s), 2 at a time
      - 40.0 s (33.0 to 50.7 s), 6 at a time
    * - nominal runs
-     - 164 to 223 s
+     - 129 to 163 s
      - 182 to 224 s
    * - rows, all 47 runs
-     - 1,410 s
+     - 1,176 s
      - 645 s
    * - fault flash_guard_ring_removed
-     - 35 s
+     - 32 s
      - 34 s
    * - whole configuration
-     - 1,512 s, 2,774 s user
+     - 1,277 s, 2,298 s user
      - 746 s, 3,054 s user
    * - whole CI
-     - 2,763 s (46 min 3 s)
+     - 2,505 s (41 min 45 s)
      - 1,084 s (18 min 4 s)
 
-Both budgets are missed on the extracted tile: 4 of the 40 Monte Carlo
+Both budgets are missed on the extracted tile: one of the 40 Monte Carlo
 runs took over 40 s on two cores, and every nominal run took over 120 s.
 The measured causes are the transient of the eight evaluations and, in
 every run, the sweep's first three points, which fall back to source
