@@ -1182,10 +1182,12 @@ runs at a time).
      - confirm-bisected gates slice 16's latch DP pair 16 mV below DP and
        its REFP gates 5 mV above its tap. The run took 13 evaluations and
        replaced c16 alone, from 5.018 to 8.643 mV, and the slice bench on
-       the same slice gave vos_mv = 8.727 mV.
+       the same slice gave vos_mv = 8.727 mV, in the own tests of the
+       2-core CI of revision 7a16899.
      - tests/flash_bench.test. With the bisection removed
        (no_bisection.patch) the run stops at the moved bracket's middle
-       after 9 evaluations, c16 = 9.018 mV, and the case fails.
+       after 9 evaluations, c16 = 9.018 mV, and the case fails (``make
+       bench-faults`` at revision fdab691).
    * - One LSB reached without a decision
      - No run has reached one LSB above c without code k.
      - Medium

@@ -385,9 +385,9 @@ simulation. These checks run on the schematic.
   slice with INP and INN swapped crosses falling. Each run fails with the
   slice named and prints no figure.
 
-The clocked search has four paths that no sign-off run has taken, since
+The clocked search has five paths that no sign-off run has taken, since
 every transition so far confirmed at c ± 2 mV. tests/flash_bench.test
-forces each on the schematic with an edited copy of one or two slices,
+forces four of them on the schematic with an edited copy of one or two slices,
 and each case fails on a copy of the bench with that path broken by a
 patch in tests/bench_faults (``make bench-faults``). The cases are listed
 below.

@@ -110,11 +110,11 @@ set slice_shifted [variant comparator_slice_refp [refp_shifted comparator_slice 
 set flash_shifted [flash_edited refp {X16 { comparator_slice$} { comparator_slice_refp}} \
     [refp_shifted comparator_slice_refp [expr {$shift / 1000}]]]
 
-# The same slice 16 with the gates of its latch's DP input pair late volts
+# The same slice 16 with the gates of its latch's DP input pair 16 mV
 # below DP as well: a latch-side offset, which moves the clocked decision
-# and leaves DP - DN as it is.  The latch then needs DP above DN, so the
-# clocked level lies late over the pre-amplifier's gain above the static
-# crossing (3.7 mV on the slice bench), and the bench must move the
+# and leaves DP - DN as it is.  The latch then needs DP 16 mV above DN, so
+# the clocked level lies that over the pre-amplifier's gain above the
+# static crossing (3.7 mV on the slice bench), and the bench must move the
 # bracket out and bisect it.
 set late -0.016
 proc late_slice {name} {

@@ -50,7 +50,7 @@ slices, ladder order, bias and clock, drive the decoder model with the
 vectors of tests/cases, test the flash timing probe's reading of its
 figures, run the flash bench on netlists with a slice that never crosses,
 one that crosses the wrong way, one whose reference is shifted by a
-known 5 mV and four that force each path of the clocked confirmation, test benches/flash_linearity.py, test the guard-ring check on small layouts drawn for it, and test
+known 5 mV and four that force paths of the clocked confirmation, test benches/flash_linearity.py, test the guard-ring check on small layouts drawn for it, check the test runner's job count and named files, and test
 benches/latch_share.py. The guard-ring
 check then runs on every built layout (`make rings`), the flash tile
 included, and after the sign-off
