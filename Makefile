@@ -49,7 +49,7 @@ TEST_NICE := $(if $(filter yes,$(SIDE_BY_SIDE)),,nice -n 19)
 GDS      := $(CELLS:%=build/gds/%.gds)
 SPICE    := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all build signoff signoff-small signoff-flash test unit rings share bench-faults clean
+.PHONY: all build signoff signoff-small signoff-flash test unit rings share bench-faults characterise-flash clean
 
 all: build signoff
 
@@ -106,6 +106,7 @@ unit: build
 	@$(call TIMED,tests/guard_rings.py) $(PYTHON) tests/guard_rings.py
 	@$(call TIMED,tests/latch_share.py) $(PYTHON) tests/latch_share.py
 	@$(call TIMED,tests/flash_linearity.py) python3 tests/flash_linearity.py
+	@$(call TIMED,tests/flash_characterise.py) python3 tests/flash_characterise.py
 
 # the own tests beside the small configurations, then the flash's
 test: build
@@ -131,6 +132,32 @@ bench-faults: build
 	    (cd $$copy && patch -s -p1 < $(CURDIR)/$$patch) || exit 1; \
 	    (cd $$copy && $(TCLSH) tests/all.tcl tests/flash_bench.test | grep -E 'FAILED|passed|error'); \
 	done
+
+# The flash's characterisation outside CI, on the extracted tile: 40
+# Monte Carlo samples at tt, every transition on the clock at tt and for
+# samples 1 to 3, the history of T1, T8, T24 and T31, and the crossing
+# corners.  The clocked and history runs go side by side where the
+# memory allows six flash runs, and in turn otherwise.
+CHARACTERISE := build/characterise
+CROSSINGS    := ss_cold_typical,ff_hot_typical,ss_passives_low,ff_passives_high
+SIM_FLASH     = signoff sim --out $(CHARACTERISE)/$(1) -j $(2) signoff/flash_characterise.toml flash --corner $(or $(3),tt)
+characterise-flash: build
+	@mkdir -p $(CHARACTERISE)
+	@$(call TIMED,montecarlo) $(call SIM_FLASH,montecarlo,$(FLASH_JOBS)) > $(CHARACTERISE)/montecarlo.log
+	@if [ $(FLASH_JOBS) -ge 6 ]; then \
+	    { $(call TIMED,history) $(call SIM_FLASH,history,2) --samples 0 --at history=1,8,24,31; } \
+	        > $(CHARACTERISE)/history.log 2>&1 & history=$$!; \
+	    $(call TIMED,every) $(call SIM_FLASH,every,4) --samples 3 --at every=1 > $(CHARACTERISE)/every.log; \
+	    wait $$history || exit 1; \
+	else \
+	    $(call TIMED,every) $(call SIM_FLASH,every,$(FLASH_JOBS)) --samples 3 --at every=1 > $(CHARACTERISE)/every.log; \
+	    $(call TIMED,history) $(call SIM_FLASH,history,$(FLASH_JOBS)) --samples 0 --at history=1,8,24,31 \
+	        > $(CHARACTERISE)/history.log; \
+	fi
+	@set -o pipefail; $(call TIMED,crossings) \
+	    $(call SIM_FLASH,crossings,$(FLASH_JOBS),$(CROSSINGS)) \
+	    --samples 0 | tee $(CHARACTERISE)/crossings.log
+	set -o pipefail; $(PYTHON) benches/flash_characterise.py $(CHARACTERISE) doc | tee $(CHARACTERISE)/table.txt
 
 clean:
 	rm -rf build

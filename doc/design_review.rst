@@ -392,8 +392,12 @@ estimates where marked. The findings are listed below.
      - None in the slice, because the residue at tap 16 is common to both
        references. The flash bench is to bound the difference tap k less
        tap 32 − k at the next decision instead.
-     - The flash bench (not built).
-     - Open, listed under brief:flash_5bit.
+     - The history runs of the flash characterisation outside CI (flash
+       datasheet, section 9.3).
+     - Measured outside CI. After a full-scale cycle of the other sign,
+       TAP 1 − TAP 31 at the next rising CLK edge moves by −0.142 mV and
+       the threshold of T1 by −0.219 mV, the largest of the four
+       transitions. No CI row bounds it.
    * - RC-2 Area stretch rows
      - 480 µm² of capacitor gate takes about 750 µm² with its ring
        (estimate), so the slice comes to about 1,550 µm² against the
@@ -438,8 +442,9 @@ estimates where marked. The findings are listed below.
        0.5 µs after a step on VREFP (estimate).
      - Low
      - The flash bench starts every evaluation from its operating point.
-     - The flash bench (not built).
-     - Open, listed under brief:flash_5bit.
+     - None. In the flash VREFP and VREFN are static.
+     - Open for the two-step converter, which may step its references,
+       listed under brief:two_step_adc.
    * - RC-7 The settled value of kick_mv
      - With a 32 ns time constant a value taken at the start of a cycle
        carries the previous kick.
@@ -1251,7 +1256,92 @@ runs at a time).
        on decks of ``signoff sim --corner tt --samples 2`` of revision
        ead578b.
 
-13 Open items
+13 Cases from the flash's characterisation
+------------------------------------------
+
+The flash bench gained two studies for the characterisation outside CI
+(flash datasheet, section 9), set by the deck's parameters ``every`` and
+``history``, both 0 in sign-off. ``every = 1`` puts every transition on the
+clock, with the bench's own search, and adds a sweep in quarter-LSB steps.
+``history = k`` bisects transition k after a full-scale cycle of either
+sign. The input now passes through a series source ``Vstep``, which stays
+at 0 V in sign-off. With both parameters at 0, tests/flash_bench.test
+passed its 14 cases on the changed bench, and the characterisation's 40
+Monte Carlo samples gave the figures of the sign-off run in the datasheet's
+section 6 (largest |DNL| 0.158 to 0.329 LSB, |INL| 0.124 to 0.341 LSB,
+offset sigma 2.11 mV). The cases below came up while the studies were
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 22 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Transition read from a node
+     - The control block reads ``history`` from a marker source's node
+       voltage, which the operating point gives as 31 within its
+       tolerance, not exactly. Code 30 then differed from k − 1, and the
+       first run on the schematic stopped at its first bracket end.
+     - Medium
+     - k is rounded.
+     - The schematic run ``signoff sim --schematic --at history=31``,
+       which then bisected both sides.
+   * - Sign-off figures of a clocked Monte Carlo run
+     - With ``every = 1`` the runs with mismatch replaced the deciding
+       transitions' crossings in crossings.txt, and
+       benches/flash_linearity.py refused sample 2 on the schematic ("a
+       mismatch run keeps its static crossings").
+     - Low
+     - Only runs without mismatch replace crossings. clocked.txt holds
+       every clocked level apart.
+     - The schematic run of ``--samples 2 --at every=1``, then the
+       characterisation's runs.
+   * - Quarter-LSB sweep without mismatch
+     - Without mismatch every crossing lies on a point of both sweeps, so
+       the interpolation's error reads 0 at tt.
+     - Low
+     - The quarter-LSB sweep runs in the clocked Monte Carlo runs as
+       well, whose crossings lie between points.
+     - The characterisation's samples 1 to 3.
+   * - History resolution
+     - Bisected to 1/16 mV, T31 on the schematic gave a shift of
+       0.0625 mV, one step, against a tap residue of 0.027 mV, too coarse
+       to compare the two.
+     - Low
+     - 1/256 mV, four more evaluations a side.
+     - The characterisation's history runs.
+   * - Clocked runs over the time-out
+     - Samples 1 and 3 with every transition on the clock were stopped by
+       signoff's 30-minute time-out after about 77 evaluations on the
+       extracted tile.
+     - Medium
+     - signoff/flash_characterise.toml runs the same deck and tile with
+       ``minutes = 90``. The flash's sign-off keeps 30 minutes.
+     - The characterisation's clocked runs.
+   * - FB-5, history on the decoupled ladder
+     - The architecture's estimate gave about 0.16 LSB of threshold shift
+       after a full-scale step, at the kick budget on both taps.
+     - Medium
+     - Measured on the extracted tile at tt, the largest shift is
+       −0.219 mV (0.008 LSB) at T1, against a change of −0.142 mV of
+       TAP 1 − TAP 31 at the next rising edge. No change to the ladder.
+     - The history runs of ``make characterise-flash`` (flash datasheet,
+       section 9.3).
+   * - Studies without a CI case
+     - Neither study has a case in CI. A clocked run on the schematic took
+       14.5 minutes for three runs on three cores, and a history run
+       6.8 minutes.
+     - Low
+     - Open. The characterisation's own checks stand in: its samples must
+       be the sign-off's draws within 1 µV, and the history shift is
+       compared with the tap residue.
+     - tests/flash_characterise.py tests the post-processing only.
+
+14 Open items
 -------------
 
 Every open row above also stands in signoff/pending, which CI prints,

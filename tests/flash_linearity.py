@@ -8,6 +8,8 @@ import shutil
 import subprocess
 import sys
 
+from harness import expect, run_tests
+
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "flash_linearity.py")
 FOLDER = os.path.join(ROOT, "build", "test", "flash_linearity")
@@ -74,11 +76,6 @@ def figures(status, stdout, stderr):
         table[name] = float(value)
     expect(list(table) == NAMES, "figures %s" % list(table))
     return table
-
-
-def expect(condition, message):
-    if not condition:
-        raise AssertionError(message)
 
 
 def near(table, name, value):
@@ -321,20 +318,7 @@ def main():
     for name, lines, phrase in REFUSED:
         tests.append((name, lambda l=lines, p=phrase, n=name: refused(*run([write(n.replace(" ", "_"), l)]), p)))
 
-    passed = failed = 0
-    for name, test in tests:
-        try:
-            test()
-            outcome, detail = "pass", ""
-        except Exception as error:
-            outcome, detail = "FAIL", "  %s" % error
-        print("%-4s %-28s%s" % (outcome, name, detail))
-        if outcome == "pass":
-            passed += 1
-        else:
-            failed += 1
-    print("%d passed, %d failed" % (passed, failed))
-    return 1 if failed else 0
+    return run_tests(tests)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@ import shutil
 import subprocess
 import sys
 
+from harness import expect, run_tests
+
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "latch_share.py")
 FOLDER = os.path.join(ROOT, "build", "test", "latch_share")
@@ -41,11 +43,6 @@ def rows(stdout):
         corner, tap, samples, vos, crossing, latch = line.split()
         table[(corner, int(tap))] = (int(samples), float(vos), float(crossing), float(latch))
     return table
-
-
-def expect(condition, message):
-    if not condition:
-        raise AssertionError(message)
 
 
 # ---------------------------------------------------------------- cases
@@ -116,20 +113,7 @@ def main():
     for name, runs, phrase in REFUSED:
         tests.append((name, lambda r=runs, p=phrase, n=name: refused(n.replace(" ", "_"), r, p)))
 
-    passed = failed = 0
-    for name, test in tests:
-        try:
-            test()
-            outcome, detail = "pass", ""
-        except Exception as error:
-            outcome, detail = "FAIL", "  %s" % error
-        print("%-4s %-24s%s" % (outcome, name, detail))
-        if outcome == "pass":
-            passed += 1
-        else:
-            failed += 1
-    print("%d passed, %d failed" % (passed, failed))
-    return 1 if failed else 0
+    return run_tests(tests, 24)
 
 
 if __name__ == "__main__":

@@ -50,7 +50,7 @@ slices, ladder order, bias and clock, drive the decoder model with the
 vectors of tests/cases, test the flash timing probe's reading of its
 figures, run the flash bench on netlists with a slice that never crosses,
 one that crosses the wrong way, one whose reference is shifted by a
-known 5 mV and four that force paths of the clocked confirmation, test benches/flash_linearity.py, test the guard-ring check on small layouts drawn for it, check the test runner's job count and named files, and test
+known 5 mV and four that force paths of the clocked confirmation, test benches/flash_linearity.py and benches/flash_characterise.py, test the guard-ring check on small layouts drawn for it, check the test runner's job count and named files, and test
 benches/latch_share.py. The guard-ring
 check then runs on every built layout (`make rings`), the flash tile
 included, and after the sign-off
@@ -58,8 +58,13 @@ included, and after the sign-off
 (doc/comparator_slice.rst, section 7). CI runs `bash .ci/run`, which installs what is
 missing, prints signoff/pending and calls `make test`. `make bench-faults`,
 outside CI, runs the flash bench's tests on copies of the tree whose bench
-has one path broken by a patch in tests/bench_faults. Build output goes to
-build/ and is not committed.
+has one path broken by a patch in tests/bench_faults. `make
+characterise-flash`, also outside CI, runs the flash's characterisation on
+the extracted tile (40 Monte Carlo samples, every transition on the clock,
+the history after a full-scale cycle and the crossing corners of
+signoff/flash_characterise.toml), prints its table and draws the datasheet's
+plots into doc/ (doc/flash_5bit.rst, section 9). It takes about an hour on
+the 8-core machine. Build output goes to build/ and is not committed.
 
 ## 2 Sign-off
 
