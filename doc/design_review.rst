@@ -698,7 +698,7 @@ The table below gives the wall time of each step on one core, in seconds.
 Setup is the time to the first analysis, almost all of it subcircuit
 expansion. A Monte Carlo run is the setup and the sweep. A nominal run adds
 ten clocked evaluations, two each for T1, T31, the two transitions that
-bound the largest |DNL| and the one of largest |INL| (architecture 6.4,
+bound the largest \|DNL\| and the one of largest \|INL\| (architecture 6.4,
 step 4). The mode none is ngspice without a compatibility mode, hsa is
 signoff's own setting, and spe is the setting of the slice configuration.
 
@@ -1268,7 +1268,7 @@ sign. The input now passes through a series source ``Vstep``, which stays
 at 0 V in sign-off. With both parameters at 0, tests/flash_bench.test
 passed its 14 cases on the changed bench, and the characterisation's 40
 Monte Carlo samples gave the figures of the sign-off run in the datasheet's
-section 6 (largest |DNL| 0.158 to 0.329 LSB, |INL| 0.124 to 0.341 LSB,
+section 6 (largest \|DNL\| 0.158 to 0.329 LSB, \|INL\| 0.124 to 0.341 LSB,
 offset sigma 2.11 mV). The cases below came up while the studies were
 built.
 

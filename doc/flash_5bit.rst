@@ -191,8 +191,8 @@ proceeds as follows.
    the zero. A slice that crosses falling, never or more than once fails the
    run, which then prints no figure.
 2. The runs without mismatch pick the transitions that decide the figures:
-   T1 and T31, the two about the step of largest |DNL| and the one of
-   largest |INL|, a tie going to the lower transition. Each is evaluated at
+   T1 and T31, the two about the step of largest \|DNL\| and the one of
+   largest \|INL\|, a tie going to the lower transition. Each is evaluated at
    c k − 2 mV and c k + 2 mV. An evaluation starts from the reset operating
    point at its input level with every T output low, clocks once, and reads
    the decoded code 0.5 ns before the falling CLK edge. The code must be
@@ -255,11 +255,11 @@ and netgen's LVS (3,024 devices and 39 ports) are clean.
    * - DNL yield
      - ≥ 0.95
      - 1 (40 of 40)
-     - tt, largest |DNL| 0.158 to 0.329 LSB over the samples
+     - tt, largest \|DNL\| 0.158 to 0.329 LSB over the samples
    * - INL yield
      - ≥ 0.95
      - 1 (40 of 40)
-     - tt, largest |INL| 0.124 to 0.341 LSB over the samples
+     - tt, largest \|INL\| 0.124 to 0.341 LSB over the samples
    * - DNL without mismatch
      - ≤ 0.5 LSB
      - 0.000 LSB
@@ -300,6 +300,8 @@ ladder's mismatch, against the slice's 1.99 mV of vos_dc_mv at tt on its
 extracted layout. The latch and the clocked history add a part that the
 flash's Monte Carlo run does not see: the slice bench gives a sigma of
 1.47 mV for vos_mv − vos_dc_mv at tt (slice datasheet, section 7).
+Section 9 puts every transition of three samples on the clock and measures
+the history.
 
 7 Run time
 ----------
@@ -415,3 +417,245 @@ below.
      - stop at the second evaluation on the wrong sense, with no figure
 
 The path that moves a bracket down to one LSB below c has no case yet.
+
+9 Characterisation outside CI
+-----------------------------
+
+The sign-off judges the Monte Carlo samples on their static crossings and
+puts only the deciding transitions of the nominal runs on the clock.
+``make characterise-flash`` measures the rest once, on the extracted tile,
+with the configuration signoff/flash_characterise.toml. It holds the
+flash's tile, bench and locked limits, four crossing corners and a
+90-minute time-out per run. Each study is a parameter of the flash's own
+deck (section 5), which is 0 in sign-off. benches/flash_characterise.py
+reads the run folders, prints the tables below and draws Figures 2 and 3.
+Every ngspice run has one thread, the samples use the sign-off's seeds,
+and the script refuses a clocked sample whose static crossings differ by
+more than 1 µV from the same sample of its own Monte Carlo run.
+
+The figures of this section come from one characterisation on the 8-core
+machine, with the deck and tile of revision f27c697. The clocked runs
+were started a second time after the first attempt's samples 1 and 3 ran
+into signoff's 30-minute time-out (design review, section 13), and the
+crossing runs were started beside them with two jobs. The Monte Carlo and
+history runs ran under the flash's own configuration, whose deck and tile
+are the same, before the time-out was raised. The runs took the times
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Runs
+     - Jobs at once
+     - Time
+   * - 40 Monte Carlo samples and tt
+     - 6
+     - 459 s, 1,604 CPU-s
+   * - every transition on the clock, tt and samples 1 to 3
+     - 4
+     - 22 to 39 minutes a run
+   * - history of T1, T8, T24 and T31
+     - 2
+     - 2,535 s, about 20 minutes a run
+   * - four crossing corners
+     - 2
+     - 519 s, 900 CPU-s
+
+9.1 Every transition on the clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt and for Monte Carlo samples 1, 2 and 3, every transition T1 to T31 is
+evaluated at c k − 2 mV and c k + 2 mV through the decoder, with the
+bench's bisection to 0.25 mV where it does not confirm. The table gives, for
+each run, the largest clocked level less static crossing, and the largest
+\|DNL\| and \|INL\| from the static crossings and from the clocked levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 20 10 10 10 10
+
+   * - Run
+     - Evaluations
+     - Bisected
+     - Largest clocked − static
+     - Static DNL
+     - Static INL
+     - Clocked DNL
+     - Clocked INL
+   * - tt
+     - 62
+     - 0
+     - within ±2 mV
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - sample 1
+     - 97
+     - 7
+     - −4.125 mV at T5
+     - 0.225
+     - 0.156
+     - 0.339
+     - 0.266
+   * - sample 2
+     - 62
+     - 0
+     - within ±2 mV
+     - 0.235
+     - 0.143
+     - 0.235
+     - 0.143
+   * - sample 3
+     - 92
+     - 6
+     - −3.625 mV at T20
+     - 0.182
+     - 0.139
+     - 0.259
+     - 0.232
+
+DNL and INL are in LSB. A transition that confirms at ±2 mV keeps its static
+crossing as its clocked level, so a run with nothing bisected has the same
+figures both ways, and its clocked levels lie within 2 mV of the static
+ones. The bisected levels lie 2.1 to 4.1 mV from their static crossings, on
+either side. The clock adds up to 0.114 LSB to the largest \|DNL\| and
+0.110 LSB to the largest \|INL\|, and every figure stays under 0.5 LSB. The
+static figures of samples 1 to 3 are those of the sign-off's samples 1 to
+3.
+
+The count of bisected transitions agrees with the slice bench. Its sigma of
+1.47 mV for the latch's share of the offset at tt (slice datasheet, section
+7) puts 17 % of the transitions more than 2 mV off, 16 of the 93 in samples
+1 to 3, and 13 were bisected. One bisected level per kind was also compared
+with the slice bench on the same slice in section 8.
+
+Figure 2 shows DNL and INL per code and transition at tt, for the
+Monte Carlo sample whose largest \|DNL\| or \|INL\| is greatest (sample 27 of
+the 40, \|INL\| 0.341 LSB) on its static crossings, and for sample 1 both
+ways, the clocked run of largest \|DNL\|.
+
+.. figure:: flash_5bit_linearity.svg
+   :width: 560px
+
+   Figure 2. DNL per code and INL per transition on the extracted tile,
+   drawn by benches/flash_characterise.py.
+
+9.2 Interpolation
+~~~~~~~~~~~~~~~~~
+
+The clocked runs also sweep the input in steps of LSB / 4 (137 points) and
+interpolate each crossing as the sign-off's one-LSB sweep does. Without
+mismatch every crossing lies on a point of both sweeps and the difference is
+0. In samples 1 to 3 the largest difference is 0.016 mV (T8 and T10 of
+samples 1 and 2, and −0.015 mV at T13 of sample 3), or 0.0006 LSB. A tanh
+of 2 n UT scale (144 mV of input at n = 1.4) puts a linear interpolation
+over one LSB at most 0.034 mV off, at 5.9 mV from a sweep point, and the
+measured differences stay under that.
+
+9.3 History after a full-scale cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without mismatch at tt, T1, T8, T24 and T31 are each evaluated over two
+clock periods. The input sits at +0.45 V or −0.45 V for the first decision,
+steps at the falling CLK edge, and the level at which the second decision
+turns from k − 1 to k is bisected to 1/256 mV within c k ± 8 mV. The
+table gives that level less c k after a cycle of the transition's own sign
+and after one of the other sign, the shift between the two, and the change
+of TAP k − TAP 32−k at the second rising CLK edge between the two cycles at
+the input c k. All figures are in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17
+
+   * - Transition
+     - Own sign
+     - Other sign
+     - Shift
+     - Tap residue
+   * - T1
+     - +0.240
+     - +0.021
+     - −0.219
+     - −0.142
+   * - T8
+     - +1.701
+     - +1.654
+     - −0.047
+     - −0.034
+   * - T24
+     - −2.580
+     - −2.615
+     - −0.035
+     - −0.009
+   * - T31
+     - −0.838
+     - −0.795
+     - +0.043
+     - +0.078
+
+The largest shift is 0.219 mV, 0.008 LSB, at T1. The tap residue has the
+shift's sign at every transition and is within a factor of 2 of it at T1,
+where the two are largest. The rest of the shift is not on the taps at
+that edge, and it was not taken apart. The design review's estimate for a full-scale step at the kick
+budget was 0.16 LSB (design review, section 13).
+
+Over the falling CLK edge, with the input held at full scale of either
+sign, the largest deviation of any tap from its operating point until the
+next rising edge is 1.32 mV, against 1.71 mV for the rising edge in the
+characterisation's nominal run at tt. It includes what remains of the rising edge's kick.
+
+9.4 Crossings
+~~~~~~~~~~~~~
+
+The flash's nominal run was repeated at four crossings of the ranges, all
+at 1.62 V: ss at −40 °C and ff at 125 °C, both with typical passives, and
+ss with resistors and capacitors low and ff with them high, both at 27 °C.
+The locked corners ss_cold and ff_hot of section 6 already hold the slow
+cold and fast hot crossings with the passives high and low. Every row is
+met at every crossing corner, as the table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Row
+     - ss, −40 °C
+     - ff, 125 °C
+     - ss, passives low
+     - ff, passives high
+   * - DNL without mismatch (≤ 0.5 LSB)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - INL without mismatch (≤ 0.5 LSB)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - kick (≤ 5 mV)
+     - 1.37 mV
+     - 2.10 mV
+     - 1.36 mV
+     - 2.08 mV
+   * - T1 and T31 confirmed (2)
+     - 2
+     - 2
+     - 2
+     - 2
+
+9.5 Offsets over the Monte Carlo samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Figure 3 shows the static crossings' offsets from their ideal thresholds
+(k − 16) × 28.125 mV, 31 transitions over 40 samples. The sigma is 2.11 mV
+and the mean −0.05 mV, and the largest offset is +6.57 mV.
+
+.. figure:: flash_5bit_offsets.svg
+   :width: 560px
+
+   Figure 3. Offsets of the static crossings from their ideal thresholds at
+   tt, 40 samples, drawn by benches/flash_characterise.py.
