@@ -183,6 +183,21 @@ fix is written into the architecture section named in its row.
        18 min 4 s (1,084 s, 5,402 s user): the own tests took 211 s with six runs at a time,
        then the flash's sign-off 746 s with ``-j 6`` beside the slice's
        1,036 s with ``-j 2``.
+
+       With the flash bench's studies of section 13, a fresh clone of
+       revision f27c697, run alone on cores 0 and 1 with an empty HOME,
+       passed in 46 min 12 s (2,772 s, 5,135 s user, 184 s system): build
+       39 s; tests/all.tcl 1,303 s and 887 s user (flash_bench.test 497 s)
+       beside the primitives' 17 s and the slice's 1,064 s and 1,613 s user
+       (rows 407 s, faults 656 s); the Python tests 16 s; the flash's
+       sign-off 1,409 s and 2,563 s user (DRC 111 s, the fault
+       flash_guard_ring_removed 38 s). Its Monte Carlo runs took 35.2 s on
+       average (28.9 to 70.1 s, four over 40 s) and its nominal runs 140 to
+       181 s. The largest ngspice run peaked at 2.98 GB. The run is 132 s
+       longer than a315a56's. Run one after the other alone on the 8-core
+       machine, tt and samples 1 and 2 of the flash took 283 s in all with
+       f77ddf8's bench and 272 s with f27c697's, so the bench's change does
+       not account for it. The spread of single runs was not taken apart.
    * - DR-2 Negative power figure
      - ngspice gives the supply a negative current, so power prints -110 µW.
      - High
@@ -1331,6 +1346,18 @@ built.
        TAP 1 − TAP 31 at the next rising edge. No change to the ladder.
      - The history runs of ``make characterise-flash`` (flash datasheet,
        section 9.3).
+   * - Sign-off kick at tt
+     - With the changed bench the sign-off's kick at tt is 1.706 mV, against
+       1.735 mV with f77ddf8's bench on the same extracted tile. The series
+       source Vstep added to f77ddf8's bench alone leaves 1.735 mV. The
+       kick is the largest deviation over the time points, so a change of
+       the time grid can move it, but the cause was not taken apart. The
+       least and greatest kick over the seven corners, 1.463 and 2.352 mV,
+       are those of the datasheet's section 6.
+     - Low
+     - None. The row's limit is 5 mV.
+     - ``signoff sim --corner tt --samples 2`` of both revisions, and the
+       2-core CI of f27c697 (DR-1).
    * - Studies without a CI case
      - Neither study has a case in CI. A clocked run on the schematic took
        14.5 minutes for three runs on three cores, and a history run
