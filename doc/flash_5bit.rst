@@ -433,8 +433,8 @@ Every ngspice run has one thread, the samples use the sign-off's seeds,
 and the script refuses a clocked sample whose static crossings differ by
 more than 1 µV from the same sample of its own Monte Carlo run.
 
-The figures of this section come from one characterisation on the 8-core
-machine, with the deck and tile of revision f27c697. The clocked runs
+The figures of this section come from the characterisation's runs on the
+8-core machine, with the deck and tile of revision f27c697. The clocked runs
 were started a second time after the first attempt's samples 1 and 3 ran
 into signoff's 30-minute time-out (design review, section 13), and the
 crossing runs were started beside them with two jobs. The Monte Carlo and
