@@ -211,33 +211,49 @@ def svg_axes(lines, box, xs, ys, xlabel, ylabel, xticks, yticks):
     return at
 
 
-def svg_trace(lines, at, xs, ys, colour, dashed=False):
+def svg_marker(lines, px, py, colour, marker):
+    """one point, drawn as a circle, square, triangle or open diamond"""
+    if marker == "circle":
+        lines.append(f'<circle cx="{px:.1f}" cy="{py:.1f}" r="2.5" fill="{colour}"/>')
+    elif marker == "square":
+        lines.append(f'<rect x="{px - 2.5:.1f}" y="{py - 2.5:.1f}" width="5" height="5" fill="{colour}"/>')
+    elif marker == "triangle":
+        lines.append(f'<path d="M {px:.1f} {py - 3.5:.1f} L {px + 3.2:.1f} {py + 2.2:.1f}'
+                     f' L {px - 3.2:.1f} {py + 2.2:.1f} Z" fill="{colour}"/>')
+    elif marker == "diamond":
+        lines.append(f'<path d="M {px:.1f} {py - 3.5:.1f} L {px + 3.5:.1f} {py:.1f} L {px:.1f} {py + 3.5:.1f}'
+                     f' L {px - 3.5:.1f} {py:.1f} Z" fill="white" stroke="{colour}" stroke-width="1.2"/>')
+    else:
+        raise ValueError(f"no marker {marker}")
+
+
+def svg_trace(lines, at, xs, ys, colour, dashed, marker):
     path = " L ".join("%.1f %.1f" % at(x, y) for x, y in zip(xs, ys))
-    dash = ' stroke-dasharray="5,3"' if dashed else ""
-    lines.append(f'<path d="M {path}" fill="none" stroke="{colour}" stroke-width="1.5"{dash}/>')
+    dash = ' stroke-dasharray="6,4"' if dashed else ""
+    lines.append(f'<path d="M {path}" fill="none" stroke="{colour}" stroke-width="1.2"{dash}/>')
     for x, y in zip(xs, ys):
-        px, py = at(x, y)
-        lines.append(f'<circle cx="{px:.1f}" cy="{py:.1f}" r="2" fill="{colour}"/>')
+        svg_marker(lines, *at(x, y), colour, marker)
 
 
 def linearity_svg(traces):
-    """DNL and INL per transition; traces are (label, colour, dashed, levels)"""
+    """DNL and INL per transition; traces are (label, colour, dashed, marker, levels)"""
     lines = svg_frame(560, 440 + 16 * len(traces))
     for panel, (name, top) in enumerate((("DNL (LSB)", 24), ("INL (LSB)", 234))):
         at = svg_axes(lines, (60, top, 480, 150), (0, 32), (-0.5, 0.5),
                       "code k" if panel == 0 else "transition k", name,
                       range(0, 33, 4), (-0.5, -0.25, 0, 0.25, 0.5))
-        for label, colour, dashed, levels in traces:
+        for label, colour, dashed, marker, levels in traces:
             lsb, dnl, inl = linearity(levels)
             if panel == 0:
-                svg_trace(lines, at, range(1, TRANSITIONS), dnl, colour, dashed)
+                svg_trace(lines, at, range(1, TRANSITIONS), dnl, colour, dashed, marker)
             else:
-                svg_trace(lines, at, range(1, TRANSITIONS + 1), inl, colour, dashed)
-    for row, (label, colour, dashed, levels) in enumerate(traces):
+                svg_trace(lines, at, range(1, TRANSITIONS + 1), inl, colour, dashed, marker)
+    for row, (label, colour, dashed, marker, levels) in enumerate(traces):
         y = 444 + 16 * row
-        dash = ' stroke-dasharray="5,3"' if dashed else ""
-        lines.append(f'<line x1="70" y1="{y - 4}" x2="95" y2="{y - 4}" stroke="{colour}" stroke-width="1.5"{dash}/>')
-        lines.append(f'<text x="100" y="{y}">{label}</text>')
+        dash = ' stroke-dasharray="6,4"' if dashed else ""
+        lines.append(f'<line x1="64" y1="{y - 4}" x2="100" y2="{y - 4}" stroke="{colour}" stroke-width="1.2"{dash}/>')
+        svg_marker(lines, 82, y - 4, colour, marker)
+        lines.append(f'<text x="108" y="{y}">{label}</text>')
     return "\n".join(lines + ["</svg>"]) + "\n"
 
 
@@ -313,12 +329,12 @@ def main(argv):
     if len(argv) == 3:
         folder = pathlib.Path(argv[2])
         clocked_worst = max(rows[1:], key=lambda row: max(row["clocked"]))
-        traces = [("tt, on the clock", "#000000", False, rows[0]["clocked_levels"]),
-                  (f"Monte Carlo sample {worst}, static crossings", "#c0392b", False, samples[worst]),
+        traces = [("tt, on the clock", "#000000", False, "circle", rows[0]["clocked_levels"]),
+                  (f"Monte Carlo sample {worst}, static crossings", "#c0392b", False, "square", samples[worst]),
                   (f"Monte Carlo sample {clocked_worst['sample']}, static crossings", "#2e86c1", True,
-                   clocked_worst["static_levels"]),
-                  (f"Monte Carlo sample {clocked_worst['sample']}, on the clock", "#2e86c1", False,
-                   clocked_worst["clocked_levels"])]
+                   "diamond", clocked_worst["static_levels"]),
+                  (f"Monte Carlo sample {clocked_worst['sample']}, on the clock", "#1a5276", False,
+                   "triangle", clocked_worst["clocked_levels"])]
         (folder / "flash_5bit_linearity.svg").write_text(linearity_svg(traces))
         (folder / "flash_5bit_offsets.svg").write_text(histogram_svg(offsets))
     return 0
