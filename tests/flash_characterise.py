@@ -133,11 +133,14 @@ def history_figures():
 
 # ---------------------------------------------------------------- whole runs
 
-def tree(name, sample_offset=0.0, drop=None):
+def tree(name, sample_offset=0.0, drop=None, moves=None, worst=None):
     """a characterisation folder: 40 samples, four clocked runs, four history runs"""
     root = os.path.join(FOLDER, name)
     shutil.rmtree(root, ignore_errors=True)
+    moves = moves or {9: 1.5}
     samples = {n: ladder({(n % 31) + 1: 0.1 * n}) for n in range(1, 41)}
+    if worst:
+        samples[worst] = ladder({20: 10.0})
     for n, levels in samples.items():
         write(os.path.join(root, "montecarlo", "spec", "flash", "tt_sample_%d" % n, "crossings.txt"),
               crossings_text(levels))
@@ -145,7 +148,7 @@ def tree(name, sample_offset=0.0, drop=None):
         run = os.path.join(root, "every", "spec", "flash", "tt_every_1.0" + ("_sample_%d" % n if n else ""))
         static = ladder() if not n else [c + (sample_offset if k == 3 else 0.0)
                                           for k, c in enumerate(samples[n], 1)]
-        level = [c + (1.5 if k == 9 else 0.0) for k, c in enumerate(static, 1)]
+        level = [c + moves.get(k, 0.0) for k, c in enumerate(static, 1)]
         write(os.path.join(run, "clocked.txt"), clocked_text(static, level, mismatch=int(n > 0)))
         write(os.path.join(run, "run.log"), ["evaluations = 70"])
     for k in bench.HISTORY:
@@ -184,6 +187,30 @@ def same_sample():
     expect(status == 1 and "are not those of sample 1" in stderr, "2 uV apart: exit %d: %s" % (status, stderr))
 
 
+# Sample 1 made the worst of the 40 must be read and named.
+def every_sample():
+    root = tree("first", worst=1)
+    samples = bench.montecarlo_levels(bench.pathlib.Path(root) / "montecarlo")
+    expect(sorted(samples) == list(range(1, 41)), "samples read %s" % sorted(samples))
+    status, stdout, stderr = run([root])
+    expect(status == 0, "exit %d: %s" % (status, stderr.strip()))
+    expect("worst Monte Carlo sample 1: largest |DNL| 0.356 LSB, |INL| 0.356 LSB" in stdout,
+           "sample 1 at 10 mV not the worst in\n%s" % stdout)
+    expect("offsets over 40 samples" in stdout, "sample count in\n%s" % stdout)
+
+
+# T9 up and T10 down by 1.5 mV at tt on the clock: a clocked DNL of
+# 3 / 28.125 LSB and an INL of half that, each in its own column.
+def clocked_columns():
+    status, stdout, stderr = run([tree("columns", moves={9: 1.5, 10: -1.5})])
+    expect(status == 0, "exit %d: %s" % (status, stderr.strip()))
+    row = [line.split() for line in stdout.splitlines() if line.startswith("tt ")]
+    expect(len(row) == 1, "no single tt row in\n%s" % stdout)
+    columns = row[0][6:10]
+    expect(columns == ["0.000", "0.000", "0.107", "0.053"],
+           "static DNL, INL, clocked DNL, INL are %s" % columns)
+
+
 def missing_runs():
     for drop, phrase in (("crossings/spec/values.csv", "values.csv: no such file"),
                          ("history/spec/flash/tt_history_24.0/run.log", "tt_history_24.0/run.log: no such file"),
@@ -199,7 +226,8 @@ def main():
     tests = [("largest, both orders", largest_both_orders), ("worst sample, both orders", worst_both_orders),
              ("clocked files", clocked_files), ("history figures", history_figures),
              ("crossing values", crossing_values),
-             ("whole tree", whole_tree), ("same sample", same_sample), ("missing runs", missing_runs)]
+             ("whole tree", whole_tree), ("same sample", same_sample), ("every sample", every_sample),
+             ("clocked columns", clocked_columns), ("missing runs", missing_runs)]
     return run_tests(tests)
 
 
