@@ -120,18 +120,11 @@ test: build
 	$(MAKE) share
 
 # The flash bench's cases on copies of the tree, each with one path of
-# the bench broken by a patch in tests/bench_faults; the case its patch
-# names must fail there.  Not part of the test target, at about 8
-# CPU-minutes a copy.
+# the bench broken by a patch in tests/bench_faults.  It fails where the
+# case a patch names passes, or where any other case fails.  Not part of
+# the test target, at about 8 CPU-minutes a copy.
 bench-faults: build
-	@for patch in tests/bench_faults/*.patch; do \
-	    copy=build/bench_faults/$$(basename $$patch .patch); \
-	    rm -rf $$copy; mkdir -p $$copy/build; \
-	    git ls-files -z | xargs -0 cp --parents -t $$copy; cp -r build/spice $$copy/build; \
-	    echo "== $$patch: $$(grep -o '[a-z]*-[a-z]* must fail' $$patch)"; \
-	    (cd $$copy && patch -s -p1 < $(CURDIR)/$$patch) || exit 1; \
-	    (cd $$copy && $(TCLSH) tests/all.tcl tests/flash_bench.test | grep -E 'FAILED|passed|error'); \
-	done
+	@$(call TIMED,bench-faults) $(TCLSH) tools/bench_faults.tcl tests/bench_faults/*.patch
 
 # The flash's characterisation outside CI, on the extracted tile: 40
 # Monte Carlo samples at tt, every transition on the clock at tt and for

@@ -50,7 +50,7 @@ slices, ladder order, bias and clock, drive the decoder model with the
 vectors of tests/cases, test the flash timing probe's reading of its
 figures, run the flash bench on netlists with a slice that never crosses,
 one that crosses the wrong way, one whose reference is shifted by a
-known 5 mV and four that force paths of the clocked confirmation, test benches/flash_linearity.py and benches/flash_characterise.py, test the guard-ring check on small layouts drawn for it, check the test runner's job count and named files, and test
+known 5 mV and four that force paths of the clocked confirmation, test benches/flash_linearity.py and benches/flash_characterise.py, test the guard-ring check on small layouts drawn for it, check the test runner's job count and named files, test the verdicts of `make bench-faults`, and test
 benches/latch_share.py. The guard-ring
 check then runs on every built layout (`make rings`), the flash tile
 included, and after the sign-off
@@ -58,7 +58,9 @@ included, and after the sign-off
 (doc/comparator_slice.rst, section 7). CI runs `bash .ci/run`, which installs what is
 missing, prints signoff/pending and calls `make test`. `make bench-faults`,
 outside CI, runs the flash bench's tests on copies of the tree whose bench
-has one path broken by a patch in tests/bench_faults. `make
+has one path broken by a patch in tests/bench_faults
+(tools/bench_faults.tcl). It fails where the case that a patch names passes,
+or where any other case fails on that copy. `make
 characterise-flash`, also outside CI, runs the flash's characterisation on
 the extracted tile (40 Monte Carlo samples, every transition on the clock,
 the history after a full-scale cycle and the crossing corners of
