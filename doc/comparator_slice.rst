@@ -534,15 +534,30 @@ The sample of the last point is another draw on this revision's layout
 the 141 sign-off runs of this revision, run once in the same way on two
 cores, took 858.6 s of CPU time in all, 6.1 s a run on average (5.6 s
 without mismatch, 6.2 s with it), against the plan's 5.5 s. The same 141
-runs through ``signoff run signoff/comparator_slice.toml --only spec`` held
-to two cores, with the machine quieter, took 784 CPU-s, or 5.6 s a run
-(design review, DR-1).
+runs through ``signoff run signoff/comparator_slice.toml --only spec`` on
+revision ef5e984, held to two cores with the machine quieter, took 395 s and
+784 CPU-s, or 5.6 s a run.
 
 The bench's share comes from four changes: 14.6 evaluations a run on
 average in place of 26, power over 2 cycles in place of 8, the crossing's
 sweep under spe, and steps of up to 1 ns in the bisection. The redrawn
 decoupling capacitors (section 3) take the extracted netlist from 151
 device instances to 131.
+
+In CI the slice's sign-off runs with ``-j 2``, beside the own tests on two
+cores and beside the flash's sign-off on eight. Its wall time in the two
+newest CI runs is listed with every other phase in the flash datasheet,
+section 7. In the 2-core run there, a fresh clone of f27c697 run with
+``taskset -c 0,1 bash .ci/run`` and an empty HOME, it took 1,613 s of user
+time, and its rows and faults took 407 s and 656 s of wall time. signoff
+runs the two simulated faults side by side with ``-j 1`` each (their
+run.log.cmd), so on two cores missized_preamp (120 runs) goes on alone on one
+core after asymmetric_preamp (21 runs) ends, and only cheaper runs shorten
+it. Each fault's copy of the project also builds the flash tile, and the
+clean copy beside the fault copies runs only ``make rings``, for the
+guard-ring fault. In the 2-core CI of 7a16899, a fresh clone run alone on
+cores 0 and 1, the faults' folders took 145 s (asymmetric_preamp), 614 s
+(missized_preamp) and 38 s (slice_guard_ring_removed).
 
 5.4 Figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -34,8 +34,8 @@ architecture section named in its row.
        flash sample.
      - High
      - DC-sweep brackets and timed run budgets (architecture, sections 6.4
-       and 7.4). The own tests run beside the slice's sign-off at ``nice -n
-       19`` on two cores (README, section 2).
+       and 7.4). The own tests run beside the slice's sign-off at
+       ``nice -n 19`` on two cores (README, section 2).
      - CI's printed wall time, and the folders' times of the slice and
        flash runs.
      - Met for the slice, open for the flash's per-run budgets (flash
@@ -45,8 +45,9 @@ architecture section named in its row.
        -110 µW.
      - High
      - power_uw = -mean(i(VDD)) × VDD (architecture, section 5.3, step 6).
-     - tests/slice.test holds power_uw at tap 16 between the static 64.8 µW
-       of the two tails and 1.3 times it.
+     - A hand calculation against the bench figure. tests/slice.test holds
+       power_uw at tap 16 between the static 64.8 µW of the two tails and
+       1.3 times it.
      - Fixed in benches/slice.sp. The power rows are met on the extracted
        slice (slice datasheet, section 6).
    * - DR-3 Mis-sized fault cannot be drawn
@@ -65,16 +66,16 @@ architecture section named in its row.
      - A 0.5 pF or larger REFP decoupling capacitor (architecture, section
        5.4). The slice decouples REFP and REFN with about 2 pF each
        (section 4).
-     - The kickback rows. tests/slice.test doubles both capacitors and
-       expects the kick to fall to 0.4 to 0.65 of its value.
+     - The kickback rows at tap 16. tests/slice.test doubles both
+       capacitors and expects the kick to fall to 0.4 to 0.65 of its value.
      - Fixed. The kickback rows are met on the extracted slice (slice
        datasheet, section 6).
    * - DR-5 Pre-amplifier gain out of reach hot
      - With gm/Id at most 22 V⁻¹ and 0.42 V of load drop, the gain is at
        most 4.7 at ss_hot and 3.5 at ff_hot.
      - Medium
-     - Gain targets of 3 hot and 4 at 27 °C, the quad in weak inversion
-       (W / L of 69) (architecture, sections 5.1 and 5.4).
+     - Gain targets of 3 hot and 4 at 27 °C (architecture, sections 5.1
+       and 5.4), with the quad in weak inversion at a W / L of 69.
      - The offset rows at ff_hot, and the rows pre_gain_hot and
        pre_gain_room in signoff/comparator_slice.toml.
      - Met on the extracted slice. The 27 °C target is missed at the
@@ -122,7 +123,7 @@ an output carries more than about 45 fF.
      - Covered by
      - Status
    * - SR-1 Hysteresis bench misses overload recovery
-     - After −0.45 V the output starts near −0.84 V. With 0.1 pF per output
+     - After -0.45 V the output starts near -0.84 V. With 0.1 pF per output
        about 16 mV remains after 8.3 ns, 4 mV at the input, so about 8 mV
        of hysteresis against the 1 mV row. A near-trip bisection cycle
        could serve as the preceding cycle and hide it.
@@ -161,18 +162,19 @@ below while they were built and signed off in signoff/primitives.toml.
      - Covered by
      - Status
    * - Resistor implant missing from the GDS
-     - The full-rule DRC ran before the GDS was written and loaded a CIF
-       style without the RPM layer, so every res_high_po came out as
-       res_generic_po and LVS of prim_ladder failed.
+     - The Magic driver ran the full-rule DRC, which loads a CIF style of
+       its own, before writing the GDS. The GDS then had no RPM layer, so
+       every res_high_po came out as res_generic_po and LVS of prim_ladder
+       failed.
      - High
      - The driver writes the GDS before the DRC count
        (tools/build_layout.tcl).
      - LVS of prim_ladder in signoff/primitives.toml.
      - Fixed.
    * - A removed ring also fails LVS
-     - On prim_quad the ring carries the only VSS pin, so without it LVS
-       fails on the missing port as well as the guard-ring check
-       (architecture, section 3.3, expects LVS to see it only there).
+     - Architecture, section 3.3, expects LVS to see a removed ring only
+       where it was the only tie. On prim_quad the ring carries the only VSS
+       pin, so LVS fails as well as the guard-ring check.
      - Low
      - None. The quad has no other tie to VSS, and the design is not
        weakened to keep LVS passing.
@@ -192,14 +194,13 @@ below while they were built and signed off in signoff/primitives.toml.
 -------------------------------------------
 
 The slice bench showed that one REFP capacitor cannot meet the kickback row
-at taps 1 and 31, where a probe deck at tt, tap 31 (made from the bench and
-not kept) put 27 mV on the undecoupled REFN tap. The slice therefore
-decouples REFN as well, with about 2 pF on each reference, and the kick was
-then 4.3 mV at worst in the schematic run of ``signoff run
-signoff/comparator_slice.toml`` of that revision. The change was given, with
-the requirements and the plan alone, to a reviewer who had no part in it,
-whose figures come from a numerical model of the ladder and are estimates
-where marked.
+at taps 1 and 31 (27 mV on the undecoupled REFN tap in a probe deck at tt,
+tap 31, not kept), so the slice decouples REFN as well, with about 2 pF on
+each reference (4.3 mV at worst in the schematic run of ``signoff run
+signoff/comparator_slice.toml`` of that revision). The change was given,
+with the requirements and the plan alone, to a reviewer who had no part in
+it, and the reviewer's figures from a numerical model of the ladder are
+marked as estimates.
 
 .. list-table::
    :header-rows: 1
@@ -277,9 +278,8 @@ where marked.
 5 Review of the library core
 ----------------------------
 
-A review of the primitive library core, run on a fresh clone of main,
-changed copies of the project in the two ways below. Both copies passed what
-existed then.
+A review of the primitive library core was run on a fresh clone of main. It
+changed copies of the project in two ways and raised the two cases below.
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +294,8 @@ existed then.
    * - Common centroid not shown
      - With prim_quad's pattern set to ABCDABCD, and prim_pair's and
        prim_guard's to AABB, the build, the own tests and the primitives'
-       sign-off all passed.
+       sign-off all passed. Nothing checked where each device's fingers
+       sit.
      - High
      - With ``-centroid required`` a pattern whose device misses the
        array's centre by more than one grid step (5 nm) is refused before
@@ -304,27 +305,27 @@ existed then.
      - Fixed.
    * - Lone short finger never drawn
      - Flipping ``x1 + need`` to ``x1 - need`` in tiles::plan_row failed
-       nothing. A lone finger under 0.27 µm also showed li.5 and poly.2
-       errors at its widened gate strap.
+       nothing, because no case drew a lone finger under 0.27 µm. Drawing
+       one showed li.5 and poly.2 errors as well.
      - High
      - The gate lanes reach every contact, and the dummy pads clear the
        straps by the poly space.
      - lone-finger-1 to lone-finger-3 in tests/tiles.test, and the DRC
        variants mos_lone, mos_lone_265 and mos_lone_270.
-     - Fixed. With the sign flipped, lone-finger-1 and -2 fail.
+     - Fixed. With the sign flipped, lone-finger-1 and lone-finger-2
+       fail.
 
 6 Review of the pre-amplifier equalising switch
 -----------------------------------------------
 
 On the extracted slice before the switch, DN and DP carried about 27 fF of
-wiring each, and the hysteresis at tap 16 was 1.07 mV at tt and 3.76 mV at
-ss_hot (``signoff sim signoff/comparator_slice.toml slice --samples 0`` of
-that revision). Deleting those wiring capacitors alone brought tt to
-0.05 mV. The slice therefore closes a PMOS switch across DN and DP from the
-decision until the latch resets, with EQB = NOR(SET, CLR), in place of the
-plan's pulse. The change was given, with the requirements and the plan
-alone, to a reviewer who had no part in it. Its figures come from
-transistor-level models with sizes of its own and are estimates.
+wiring each, which left 1.07 mV of hysteresis at tap 16 at tt (0.05 mV with
+those capacitors deleted) and 3.76 mV at ss_hot (``signoff sim
+signoff/comparator_slice.toml slice --samples 0`` of that revision), so the
+slice closes a PMOS switch across DN and DP from the decision until the latch
+resets (EQB = NOR(SET, CLR)). The change was given, with the requirements and
+the plan alone, to a reviewer who had no part in it, whose transistor-level
+models with sizes of its own give the estimates below.
 
 .. list-table::
    :header-rows: 1
@@ -343,9 +344,9 @@ transistor-level models with sizes of its own and are estimates.
      - Medium
      - None in the slice, because the bench and the flash move the input
        at the falling edge.
-     - The hysteresis row at tap 16, and a probe on the extracted slice of
-       9cd3f63 (not kept): 0.5 ns late gave at most 0.05 mV, 1 ns late
-       0.73 mV at ff_hot.
+     - The hysteresis row at tap 16. A probe on the extracted slice of
+       9cd3f63 (not kept) gave at most 0.05 mV with the input 0.5 ns late,
+       and 0.73 mV at ff_hot with it 1 ns late.
      - Recorded. The flash must move its input within 0.5 ns of the
        falling edge.
    * - EQ-2 History outside DN and DP
@@ -353,7 +354,7 @@ transistor-level models with sizes of its own and are estimates.
        the sampling edge, and the switch cannot clear it.
      - Medium
      - None yet. The extracted slice of 9cd3f63 showed at most 0.93 mV at
-       ss_hot, tap 1, and none at tap 16. More decoupling or less coupling
+       ss_hot, tap 1, and 0 mV at tap 16. More decoupling or less coupling
        from the input devices would widen the margin.
      - The hysteresis row at taps 1 and 31.
      - Recorded. The row is met (slice datasheet, section 6).
@@ -428,7 +429,8 @@ changed afterwards and are not kept.
        wiring averaged with its mirror's.
      - High
      - The channel router places the halves' columns and tracks as mirror
-       images about CLKI, and the latch tail is two mirrored fingers.
+       images about CLKI and draws both columns of a pair to the farther of
+       their tracks. The latch tail is two mirrored fingers.
      - offset_systematic at three taps and seven corners.
      - Fixed. At most −0.44 mV on 9cd3f63.
    * - LS-3 Wiring on DN and DP
@@ -440,7 +442,7 @@ changed afterwards and are not kept.
    * - LS-4 A routing variable shadowed the MOS rows'
      - The router's track width shared a name with the MOS rows' in one
        namespace, so every row drew 0.14 µm m2 tracks. Magic reported 320
-       via1 errors and LVS a short in the tails.
+       via1 enclosure errors and LVS a short in the tails.
      - High
      - The router's variables were renamed.
      - DRC and LVS of the slice, and the DRC variants of tests/magic.test.
@@ -459,15 +461,14 @@ changed afterwards and are not kept.
 8 Timing of the flash bench's setup
 -----------------------------------
 
-Before the flash bench existed, its first step was timed with
+Before the flash bench existed, its first step (setup, a 35-point sweep with
+CLK low and one clocked evaluation through the decoder) was timed with
 benches/probes/flash_timing.tcl of revision 4dc49c7, on the flash schematic
-and on the same netlist with the sign-off run's extracted slice in place of
-the schematic slice. Each run parsed the flash with the decoder model, swept
-the input over 35 points with CLK low and ran one clocked evaluation, on one
-ngspice thread at reltol 1e-4, four runs at a time on the 8-core machine.
-Repeated runs spread by up to ±25 %, so the figures are medians. The mode
-spe is the slice configuration's. The probe's findings were not rated, and
-they are listed below.
+and with the sign-off run's extracted slices, on one ngspice thread at reltol
+1e-4 and four runs at a time on the 8-core machine. The figures are medians of
+runs that spread by up to ±25 %, and under spe, the slice configuration's
+mode, the setup stayed under the 20 s of architecture, section 6.4, step 1
+(13.3 s on extracted slices).
 
 .. list-table::
    :header-rows: 1
@@ -481,27 +482,27 @@ they are listed below.
      - Status
    * - Nominal run over its budget
      - On extracted slices under spe a nominal run took about 437 s against
-       120 s. The clocked evaluation takes about 880 Newton iterations, and
-       the reset operating point 300 to 400 more with gmin stepping.
-     - Not rated (part of DR-1)
-     - The cheaper evaluation of section 9. A Monte Carlo run took 31 s
-       against 40 s, and the setup 13.3 s against the 20 s of architecture,
-       section 6.4.
-     - The nominal runs' times in CI.
+       120 s, and a Monte Carlo run 31 s against 40 s. The clocked
+       evaluation takes about 880 Newton iterations, and the reset
+       operating point 300 to 400 more with gmin stepping.
+     - High (part of DR-1)
+     - The cheaper evaluation of section 9.
+     - The nominal runs' times in CI (flash datasheet, section 7).
      - Open under DR-1 on the extracted tile (section 11).
    * - Slower iterations under hsa and spe
      - An iteration costs about twice what it costs with no mode. The
-       schematic's sweep took 590 iterations in every mode, 12.4 s against
-       5.7 s. With no mode the setup takes 154 to 302 s instead.
-     - Not rated
+       schematic's sweep took 590 iterations in every mode, and 12.4 s under
+       spe against 5.7 s with no mode. With no mode the setup takes 154 to
+       302 s instead.
+     - Low
      - None. The bench runs under spe, whose setup stays short.
-     - The flash's setup in every sign-off run.
+     - None.
      - Recorded. The cause is not measured.
    * - KLU on the extracted sweep
      - KLU halves the evaluation, but on the extracted tt netlist the first
        sweep point failed gmin stepping and needed source stepping (4,895
        iterations against 607), 58 s against 18 s.
-     - Not rated
+     - Low
      - KLU is not used, since the slice's comparison of architecture,
        section 6.4, step 1, also failed under it.
      - benches/flash.sp, which sets no KLU.
@@ -510,7 +511,7 @@ they are listed below.
      - Under hsa the extracted sweep took 607 iterations and 21 s with the
        decoder's XSPICE elements, but 284.6 s with five resistors in their
        place, every point starting cold.
-     - Not rated
+     - Medium
      - None needed. The flash configuration runs ngspice under spe, as the
        slice's does (README, section 2).
      - signoff/flash_5bit.toml.
@@ -539,7 +540,7 @@ machine's load. The findings are listed below.
      - The decoder's XSPICE elements made ngspice lower trtol from 7 to 1
        for the whole circuit. The probe's evaluation took 883 iterations
        over 279 timepoints.
-     - Not rated
+     - Medium
      - ``set xtrtol=7``, the slice bench's default, gives 574 iterations
        over 180 timepoints.
      - The comparison with the probe's settings below.
@@ -548,7 +549,7 @@ machine's load. The findings are listed below.
      - The output latches have no unique state at dc. The operating point
        took 400 iterations, most of them gmin stepping, and left every
        latch at 0.811 V, on the decoder's threshold.
-     - Not rated
+     - High
      - ``noopiter gminsteps=0`` goes straight to source stepping, 146
        iterations.
      - The comparison with the probe's settings below.
@@ -557,21 +558,21 @@ machine's load. The findings are listed below.
      - The timepoints are set by the clock edges and the regeneration. In
        the probe of section 8 a step of 1 ns gave 25.9 s and 32.4 s against
        26.4 s and 44.0 s, within the spread.
-     - Not rated
+     - Low
      - A largest step of 1 ns, about 590 iterations over 146 timepoints.
      - The comparison with the probe's settings below.
      - Fixed in benches/flash.sp.
    * - Stale decoder state after the operating point
      - With every T output at 0.811 V, the decoder's bridges carried a
        stale state into the next analysis.
-     - Not rated
+     - High
      - A ``.ic`` starts every evaluation with every output low, so a slice
        that never decides is caught at c k + 2 mV.
-     - The confirmation at c k ± 2 mV in every nominal run.
+     - No case of its own.
      - Fixed in benches/flash.sp.
    * - Event nodes kept between analyses
      - The second evaluation of a run read code 0 with T1 high at 1.62 V.
-     - Not rated
+     - High
      - A ``reset`` before each evaluation, 2.8 s for parsing the netlist
        again.
      - runs-repeated in tests/decoder.test, which decoded 16, 0, 0, 0
@@ -606,13 +607,14 @@ tests named in its row.
      - Fix or reason for none
      - Covered by
      - Status
-   * - m3 forbidden interval ``$o1 + $s3 - $W``
+   * - m3 shape's forbidden interval,
+       ``$o1 - $s3 - $W`` to ``$o1 + $s3 - $W``
      - A column lands 0.17 µm from an m3 shape on its right, against the
        0.3 µm of met3.2.
      - Medium
      - None in the product. A case was added.
      - route-m3-right and route-m3-left, DRC variants route_right and
-       route_left, which shows met3.2.
+       route_left. route_right shows met3.2.
      - Covered.
    * - Labels of a tier moved with ``[lindex $l 3]``
      - Routing a tier that holds a label stops, because the label's box is
@@ -621,7 +623,8 @@ tests named in its row.
      - None in the product. A case was added.
      - route-labels-1, which also checks where both tiers' labels land.
      - Covered.
-   * - Single terminals sorted by mixed x and y
+   * - Single terminals sorted by the x of one box against the y of the
+       other
      - Of two terminals 0.5 µm apart, the left one's column moves 0.17 µm
        off its terminal. The layout is legal.
      - Low
@@ -629,7 +632,7 @@ tests named in its row.
      - route-order-listed and route-order-reversed. The change fails
        route-order-listed and route-same-net-1.
      - Covered.
-   * - Gate contact widened by twice poly_licon
+   * - Gate contact's right end widened by twice poly_licon
      - Every top gate lane runs 0.1 µm past the last gate or contact. The
        layout is legal.
      - Low
@@ -637,7 +640,8 @@ tests named in its row.
      - lane-end-1 to lane-end-3 (a pair, a strap of two fingers and a lone
        finger's widened strap).
      - Covered.
-   * - "Too small" size of tiles::via_stack computed with ``-``
+   * - Size in the "too small" message of tiles::via_stack computed with
+       ``-``
      - The message asks for 0.200 µm for via1 and 0.190 µm for via2,
        against 0.320 and 0.370 µm.
      - Low
@@ -649,10 +653,10 @@ tests named in its row.
        column across the axis, and the two m1 stubs cross.
      - High
      - None in the product. A case was added.
-     - route-pair-band-1 and -2, DRC variant route_pair, which shows
-       met1.2.
+     - route-pair-band-1 and route-pair-band-2, DRC variant route_pair,
+       which shows met1.2.
      - Covered.
-   * - m2 landing recorded as ``$x - $W``
+   * - m2 landing recorded by tiles::column_commit as ``$x - $W``
      - A second column of one net runs its m2 stub 0.11 µm below the first
        landing's m2 pad. A column of another net is kept a pitch away.
      - Medium
@@ -668,13 +672,14 @@ tests named in its row.
        orders.
      - Covered.
 
-tiles::plan_channel, tiles::plan_row and tiles::column_room were then split
-into procedures of at most 65 lines, because the flash tile is routed with
-the same router. tools/plan_checksum.tcl gave every plan of the six cells,
-the 37 DRC variants and the own tests the same hash with the library of
-4d57fb7 and after the split, except two new variants that hold faults of
-4d57fb7 (route_odd and route_track). Reading the router during the split
-raised the cases below.
+tiles::plan_channel and tiles::plan_row were then split into procedures of
+at most 65 lines each, and tiles::column_room into three, because the flash
+tile was to be routed with the same router. tools/plan_checksum.tcl hashes
+every plan that the six cells and the 37 DRC variants paint, and further
+plans of the own tests. With the library of 4d57fb7 and with the library
+after the split and the mends below, every hash agreed except those of two
+new variants that hold faults of 4d57fb7 (route_odd and route_track).
+Reading the router during the split raised the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -696,8 +701,9 @@ raised the cases below.
      - Fixed.
    * - m3 terminals of a mirror pair left unconnected
      - A pair's column was placed by the free-point search even where a
-       member's terminal was on m3, so B's column could land clear of B's
-       terminal with nothing reported.
+       member's terminal was on m3. With A at x = −1.0 to −0.63 µm and B at
+       2.0 to 2.37 µm, B's column landed at 0.63 µm, clear of B's terminal,
+       and nothing was reported.
      - High
      - An m3 member fixes the pair's x. Two m3 members that are not mirror
        images are refused.
@@ -718,9 +724,10 @@ raised the cases below.
      - No case.
      - Recorded.
    * - A pair's column drawn on to its partner's track
-     - tiles::columns_clash let another tier's column share x with a pair's
-       column drawn on to a track of both tiers, an m3 short between two
-       nets.
+     - With A (lower tier only) paired with B (both tiers), A's column is
+       drawn on to B's track, but tiles::columns_clash counted it on one
+       tier. C's upper terminal above A's then brought C's column down on
+       A's, an m3 short.
      - High
      - A pair's column reaches both tiers' tracks when its own net or its
        partner's does.
@@ -759,8 +766,9 @@ with nothing else running, unless a row says otherwise.
        from ``signoff sim`` left 0.7 GB of 23.5 GB, and the sim was
        stopped.
      - High
-     - ``-j`` of (memory − 2 GB) / 3.3 GB, at most the core count. The
-       8-core CI of 005d3af, six at a time, used 18.7 GB at most.
+     - The Makefile gives ``-j`` of (memory − 2 GB) / 3.3 GB, at most the
+       core count. The 8-core CI of 005d3af, six at a time, used 18.7 GB at
+       most.
      - The CI runs on 8 and 2 cores (flash datasheet, section 7).
      - Fixed.
    * - Crossing search in the sweep's plot
@@ -769,15 +777,17 @@ with nothing else running, unless a row says otherwise.
        every node of the tile.
      - Medium
      - The outputs go to the const plot and the sweep's plot is dropped.
-       Sample 1 then took 35 s and tt 212 s, with the same figures.
+       Sample 1 then took 35 s and tt 212 s, with the same crossings and
+       kick.
      - The flash sign-off and tests/flash_bench.test.
      - Fixed.
    * - Floating fill in the extracted netlist
      - The fill adds about 700,000 floating shapes, each a net that could
        carry capacitors and no device.
      - None
-     - Magic leaves floating nets out: 7,690 capacitors (17.39 pF) with
-       fill against 7,763 (18.40 pF) without, none on a capacitor-only node.
+     - Magic's extraction leaves floating nets out. With fill the tile has
+       7,690 capacitors (17.39 pF) against 7,763 (18.40 pF) without, and no
+       node that only capacitors touch.
      - One comparison of the netlists of ``signoff extract`` with fill and
        of ``signoff sim`` without.
      - Recorded.
@@ -831,9 +841,10 @@ the tree whose bench has that path broken by a patch in tests/bench_faults
      - Every transition so far confirmed at c ± 2 mV, so no run had moved
        a bracket and bisected it.
      - Medium
-     - confirm-bisected replaced c16 with 8.643 mV in 13 evaluations, and
-       the slice bench gave 8.727 mV (own tests of the 2-core CI of
-       7a16899).
+     - confirm-bisected gates slice 16's latch DP pair 16 mV below DP and
+       its REFP gates 5 mV above its tap. It replaced c16 alone with
+       8.643 mV in 13 evaluations, against the slice bench's 8.727 mV
+       (own tests of the 2-core CI of 7a16899).
      - tests/flash_bench.test. It fails on no_bisection.patch (``make
        bench-faults`` at fdab691).
      - Covered.
@@ -870,13 +881,15 @@ the tree whose bench has that path broken by a patch in tests/bench_faults
        36 GB.
      - High
      - The own tests never run beside the flash, and the Makefile gives
-       them TEST_JOBS, the cores left beside the slice.
+       them TEST_JOBS, the cores that the configuration beside them leaves.
      - The CI runs on 8 and 2 cores (flash datasheet, section 7).
      - Fixed.
    * - Sweep's first points on the extracted tile
      - About 1,000 of a Monte Carlo sweep's 1,150 iterations fall at its
-       first three points, which fall back to source stepping. With the
-       schematic's drain and source order a 3-point sweep took one.
+       first three points, which fall back to source stepping. Of the
+       changes tried, only the schematic's drain and source order on the
+       1,152 transistors that Magic writes the other way round brought a
+       3-point sweep at tt to one source stepping.
      - Medium
      - None. Sign-off extracts the netlist itself, so the bench cannot
        choose the order. The three points cost about 20 s of 31 s.
@@ -947,24 +960,26 @@ the studies raised the cases below.
      - The architecture's estimate gave about 0.16 LSB of threshold shift
        after a full-scale step, at the kick budget on both taps.
      - Medium
-     - None needed. The largest shift is −0.219 mV (0.008 LSB) at T1 on
-       the extracted tile at tt.
+     - No change to the ladder. The largest shift on the extracted tile at
+       tt is −0.219 mV (0.008 LSB) at T1.
      - The history runs of ``make characterise-flash`` (flash datasheet,
        section 9.3).
-     - Recorded. No change to the ladder.
+     - Measured outside CI.
    * - Sign-off kick at tt
      - The changed bench gives 1.706 mV at tt against 1.735 mV with
        f77ddf8's bench on the same tile. Vstep alone leaves 1.735 mV.
      - Low
      - None. The row's limit is 5 mV.
-     - ``signoff sim --corner tt --samples 2`` of both revisions.
+     - ``signoff sim --corner tt --samples 2`` of both revisions, and the
+       2-core CI of f27c697 (flash datasheet, section 7).
      - Recorded. The cause was not taken apart.
    * - Studies without a CI case
      - Neither study has a case in CI. A clocked run on the schematic took
        14.5 minutes for three runs on three cores, a history run 6.8.
      - Low
      - None yet. The characterisation checks its samples against the
-       sign-off's draws within 1 µV.
+       sign-off's draws within 1 µV, and the history shift against the tap
+       residue.
      - tests/flash_characterise.py tests the post-processing only.
      - Open.
 
@@ -972,8 +987,8 @@ the studies raised the cases below.
 -------------
 
 The rows still open, and where each is tracked, are listed below. The rows of
-signoff/pending are locked, so a row that it does not hold has no entry
-there.
+signoff/pending, which CI prints, are locked, so an open item of the
+project's own is tracked in this document alone.
 
 .. list-table::
    :header-rows: 1
@@ -986,7 +1001,8 @@ there.
      - A budget of the plan rather than a row, so not in signoff/pending.
        The runs are in the flash datasheet, section 7.
    * - RC-2 and LS-5, area
-     - Stretch rows, which signoff prints unmet in every run.
+     - Stretch rows, which signoff prints unmet in every run. Not in
+       signoff/pending.
    * - RC-6, reference settling
      - signoff/pending, brief:two_step_adc.
    * - DR-5, gain at the crossing ss with passives low

@@ -306,59 +306,87 @@ the history.
 7 Run time
 ----------
 
-Every ngspice run uses one thread. One run alone on the 8-core machine
-took 35 s for Monte Carlo sample 1, against its budget of 40 s, and 212 s
-for the nominal run at tt, against 120 s. A nominal run holds eight
-evaluations of 14.5 to 18.7 s of transient and 4 s of reset each, after
-30 s of setup, sweep and search, where an evaluation of the schematic took
-11 to 12 s. One run peaks at 2.98 GB, so eight at once would need 23.9 GB
-of the 8-core machine's 23.5 GB. ``make`` starts no more flash runs at once than leave
-2 GB of the machine's memory free, and from four cores it leaves two cores
-to the slice's sign-off beside the flash's. The flash's sign-off therefore
-runs with ``-j 6`` on the 8-core machine and ``-j 2`` on two cores.
+Every ngspice run uses one thread. One run of the extracted tile peaks at
+2.98 GB (the largest ngspice run of the 2-core CI of f27c697), so eight at
+once would need 23.9 GB of the 8-core machine's 23.5 GB. ``make`` starts
+no more flash runs at once than leave 2 GB of the machine's memory free, and
+from four cores it leaves two cores to the slice's sign-off beside the
+flash's. The flash's sign-off therefore runs with ``-j 6`` on the 8-core
+machine and ``-j 2`` on two cores.
 
-The times of the flash in two CI runs of this revision's Makefile, each
-alone on the machine, are listed below. On two cores the flash's sign-off follows the slice's, and
-on eight it runs beside it. The build is the tile's Magic run with its
-fill, on one thread. DRC, LVS and the extraction run side by side.
+The two newest CI runs are listed below. Each is a fresh clone with an empty
+HOME and nothing else running. Revision f27c697 was held to two cores with
+``taskset -c 0,1 bash .ci/run``, and revision fdab691 ran on the 8-core
+machine with ``bash .ci/run``. On two cores the own tests run beside the
+slice's sign-off at the lowest priority and the flash's sign-off follows. On
+eight the own tests run before the flash's sign-off, which runs beside the
+slice's. DRC, LVS and the extraction run side by side. A dash marks a time
+not recorded for that run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 36 30
 
-   * - Step
-     - 2 cores (7a16899)
+   * - Phase
+     - 2 cores (f27c697)
      - 8 cores (fdab691)
-   * - Magic build of the tile
+   * - build
+     - 39 s
+     - –
+   * - Magic build of the tile, with its fill
+     - –
      - 30 s
-     - 30 s
+   * - own tests, tests/all.tcl
+     - 1,303 s, 887 s user, beside the slice (flash_bench.test 497 s)
+     - 211 s, six runs at a time
+   * - Python tests
+     - 16 s
+     - –
+   * - primitives sign-off
+     - 17 s, beside the own tests
+     - –
+   * - slice sign-off
+     - 1,064 s, beside the own tests
+     - 1,036 s, beside the flash
+   * - flash sign-off
+     - 1,409 s, 2,563 s user
+     - 746 s, 3,054 s user
    * - DRC with density, Magic's full rules
-     - 102 s
+     - 111 s
      - 100 s
    * - Monte Carlo runs, mean (range)
-     - 30.8 s (25.3 to 41.1 s), 2 at a time
+     - 35.2 s (28.9 to 70.1 s), 2 at a time
      - 40.0 s (33.0 to 50.7 s), 6 at a time
    * - nominal runs
-     - 129 to 163 s
+     - 140 to 181 s
      - 182 to 224 s
    * - rows, all 47 runs
-     - 1,176 s
+     - –
      - 645 s
    * - fault flash_guard_ring_removed
-     - 32 s
+     - 38 s
      - 34 s
-   * - whole configuration
-     - 1,277 s, 2,298 s user
-     - 746 s, 3,054 s user
    * - whole CI
-     - 2,505 s (41 min 45 s)
-     - 1,084 s (18 min 4 s)
+     - 2,772 s (46 min 12 s), 5,135 s user, 184 s system
+     - 1,084 s (18 min 4 s), 5,402 s user
 
-Both budgets are missed on the extracted tile: one of the 40 Monte Carlo
-runs took over 40 s on two cores, and every nominal run took over 120 s.
-The measured causes are the transient of the eight evaluations and, in
-every run, the sweep's first three points, which fall back to source
-stepping on the extracted netlist (design review, sections 11 and 12).
+The 8-core run ends within the 60 minutes of architecture, section 7.4. Both
+per-run budgets are missed on the extracted tile. Four of the 40 Monte Carlo
+runs took over 40 s on two cores, and every nominal run took over 120 s. The
+measured causes are the transient of the eight evaluations and, in every
+run, the sweep's first three points, which fall back to source stepping on
+the extracted netlist (design review, sections 11 and 12). The cheaper flash
+evaluation was not built, because the costliest part of a Monte Carlo run is
+those three points, whose cause lies in the extracted netlist that sign-off
+writes.
+
+Two changes of run time were not taken apart. The 2-core CI of f27c697 took
+132 s longer than that of a315a56. Run one after the other alone on the
+8-core machine, tt and samples 1 and 2 of the flash took 283 s in all with
+f77ddf8's bench and 272 s with f27c697's, so the bench's change does not
+account for it. The spread of single runs was not taken apart. The flash's
+47 runs also took less time in the 2-core CI of 7a16899 than in that of
+da15e3b, and the layout changes between the two were not timed apart.
 
 8 Checks of the bench
 ---------------------
