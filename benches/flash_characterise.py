@@ -218,19 +218,19 @@ def svg_marker(lines, px, py, colour, marker):
     elif marker == "square":
         lines.append(f'<rect x="{px - 2.5:.1f}" y="{py - 2.5:.1f}" width="5" height="5" fill="{colour}"/>')
     elif marker == "triangle":
-        lines.append(f'<path d="M {px:.1f} {py - 3.5:.1f} L {px + 3.2:.1f} {py + 2.2:.1f}'
-                     f' L {px - 3.2:.1f} {py + 2.2:.1f} Z" fill="{colour}"/>')
+        lines.append(f'<polygon points="{px:.1f},{py - 3.5:.1f} {px + 3.2:.1f},{py + 2.2:.1f}'
+                     f' {px - 3.2:.1f},{py + 2.2:.1f}" fill="{colour}"/>')
     elif marker == "diamond":
-        lines.append(f'<path d="M {px:.1f} {py - 3.5:.1f} L {px + 3.5:.1f} {py:.1f} L {px:.1f} {py + 3.5:.1f}'
-                     f' L {px - 3.5:.1f} {py:.1f} Z" fill="white" stroke="{colour}" stroke-width="1.2"/>')
+        lines.append(f'<polygon points="{px:.1f},{py - 3.5:.1f} {px + 3.5:.1f},{py:.1f} {px:.1f},{py + 3.5:.1f}'
+                     f' {px - 3.5:.1f},{py:.1f}" fill="white" stroke="{colour}" stroke-width="1.2"/>')
     else:
         raise ValueError(f"no marker {marker}")
 
 
 def svg_trace(lines, at, xs, ys, colour, dashed, marker):
-    path = " L ".join("%.1f %.1f" % at(x, y) for x, y in zip(xs, ys))
+    points = " ".join("%.1f,%.1f" % at(x, y) for x, y in zip(xs, ys))
     dash = ' stroke-dasharray="6,4"' if dashed else ""
-    lines.append(f'<path d="M {path}" fill="none" stroke="{colour}" stroke-width="1.2"{dash}/>')
+    lines.append(f'<polyline points="{points}" fill="none" stroke="{colour}" stroke-width="1.2"{dash}/>')
     for x, y in zip(xs, ys):
         svg_marker(lines, *at(x, y), colour, marker)
 

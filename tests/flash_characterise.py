@@ -178,6 +178,23 @@ def whole_tree():
         expect(os.path.isfile(os.path.join(root, plot)), "no %s" % plot)
 
 
+# Each of the four series draws its own marker at its 30 DNL and 31 INL
+# points and once in the legend.
+def series_apart():
+    root = tree("series")
+    status, stdout, stderr = run([root, root])
+    expect(status == 0, "exit %d: %s" % (status, stderr.strip()))
+    with open(os.path.join(root, "flash_5bit_linearity.svg")) as plot:
+        svg = plot.read()
+    for marker, pattern in (("tt circles", '<circle '), ("worst sample squares", 'width="5" height="5" fill="#c0392b"'),
+                            ("static diamonds", 'fill="white" stroke="#2e86c1"'),
+                            ("clocked triangles", '" fill="#1a5276"/>')):
+        expect(svg.count(pattern) == 62, "%d %s, not 62" % (svg.count(pattern), marker))
+    dashed = [line for line in svg.splitlines() if "stroke-dasharray" in line]
+    expect(len(dashed) == 3 and all('stroke="#2e86c1"' in line for line in dashed),
+           "dashed lines %s" % dashed)
+
+
 # Sample 1 of the clocked runs must be the Monte Carlo run's sample 1:
 # 0.5 uV apart passes, 2 uV fails.
 def same_sample():
@@ -226,7 +243,7 @@ def main():
     tests = [("largest, both orders", largest_both_orders), ("worst sample, both orders", worst_both_orders),
              ("clocked files", clocked_files), ("history figures", history_figures),
              ("crossing values", crossing_values),
-             ("whole tree", whole_tree), ("same sample", same_sample), ("every sample", every_sample),
+             ("whole tree", whole_tree), ("series apart", series_apart), ("same sample", same_sample), ("every sample", every_sample),
              ("clocked columns", clocked_columns), ("missing runs", missing_runs)]
     return run_tests(tests)
 
