@@ -983,12 +983,77 @@ the studies raised the cases below.
      - tests/flash_characterise.py tests the post-processing only.
      - Open.
 
-14 Open items
+
+14 Cases from the review of the characterisation
+------------------------------------------------
+
+A review of the flash's characterisation drew 16 one-token changes of
+benches/flash_characterise.py (seed 6613), of which tests/flash_characterise.py
+caught 7. Two of the survivors change a figure, and they raised the first two
+cases below. The other survivors changed column widths, plot geometry and a
+message's wording, and have no case. The review also raised the plot, the
+unchecked bench faults and the characterisation's pieces.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 22 18 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - CH-1 Monte Carlo sample 1 dropped
+     - ``range(2, SAMPLES + 1)`` in ``montecarlo_levels`` leaves sample 1
+       out of the worst sample and the histogram, and every case passed.
+     - Medium
+     - None in the product. A case was added.
+     - "every sample" in tests/flash_characterise.py, with sample 1 made the
+       worst. It fails on a copy with the change.
+     - Covered.
+   * - CH-2 Clocked DNL column printing the INL
+     - ``row['clocked'][-1]`` in the table passed, because the test tree's
+       clocked DNL and INL were equal (1.5 mV at T9).
+     - Medium
+     - None in the product. A case was added.
+     - "clocked columns", with T9 up and T10 down by 1.5 mV (0.107 and
+       0.053 LSB). It fails on a copy with the change.
+     - Covered.
+   * - CH-3 Two series as blue dots
+     - Sample 1's static and clocked series drew the same blue dots, and
+       the legend told them apart by a line style alone.
+     - Low
+     - Each series has its own marker and line (circle, square, open
+       diamond on a dashed line, triangle), drawn in the legend as well.
+     - "series apart", which counts 62 markers of each kind.
+     - Fixed.
+   * - CH-4 bench-faults gated nothing
+     - ``make bench-faults`` printed each copy's failures and exited 0
+       when a patch no longer broke its path.
+     - Medium
+     - tools/bench_faults.tcl fails a copy whose named case passes, where
+       another case fails, or whose output has no summary.
+     - tests/bench_faults.test (13 cases), and ``make bench-faults`` on the
+       product and on a copy with a patch that breaks nothing (flash
+       datasheet, section 8).
+     - Fixed.
+   * - CH-5 Characterisation run in pieces
+     - The runs of the flash datasheet, section 9, ran under two
+       configurations, and the clocked runs were started twice, so
+       ``make characterise-flash`` had not run whole.
+     - Low
+     - The whole target was run on a clean clone.
+     - That run (flash datasheet, section 9).
+     - Fixed.
+
+15 Open items
 -------------
 
-The rows still open, and where each is tracked, are listed below. The rows of
-signoff/pending, which CI prints, are locked, so an open item of the
-project's own is tracked in this document alone.
+The rows still open, and where each is tracked, are listed below.
+signoff/pending, which CI prints, holds the specification's open rows. An
+open item of the project's own, such as a case not yet written or a budget
+of the plan, is tracked in this document.
 
 .. list-table::
    :header-rows: 1
