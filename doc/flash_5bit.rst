@@ -419,8 +419,11 @@ The clocked search has five paths that no sign-off run has taken, since
 every transition so far confirmed at c ± 2 mV. tests/flash_bench.test
 forces four of them on the schematic with an edited copy of one or two slices,
 and each case fails on a copy of the bench with that path broken by a
-patch in tests/bench_faults (``make bench-faults``). The cases are listed
-below.
+patch in tests/bench_faults. ``make bench-faults`` applies each patch to a
+copy of the tree and fails unless the case that the patch names fails there
+and every other case passes. Run alone on the 8-core machine at revision
+f829b88, it passed in 786 s and 2,522 CPU-s, each copy with 13 cases
+passed and 1 failed. The cases are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -461,14 +464,16 @@ Every ngspice run has one thread, the samples use the sign-off's seeds,
 and the script refuses a clocked sample whose static crossings differ by
 more than 1 µV from the same sample of its own Monte Carlo run.
 
-The figures of this section come from the characterisation's runs on the
-8-core machine, with the deck and tile of revision f27c697. The clocked runs
-were started a second time after the first attempt's samples 1 and 3 ran
-into signoff's 30-minute time-out (design review, section 13), and the
-crossing runs were started beside them with two jobs. The Monte Carlo and
-history runs ran under the flash's own configuration, whose deck and tile
-are the same, before the time-out was raised. The runs took the times
-below.
+The figures of this section come from one run of ``make
+characterise-flash`` on a clean clone of revision ab1d6bc on the 8-core
+machine, with no other simulation running. The whole target took 3,785 s
+(63 min 5 s) and 17,682 CPU-s. The memory in use on the machine peaked at
+18.8 GB (``free``, sampled every 5 s), and the largest ngspice run held
+2.98 GB. Every figure of the tables below equals that of the earlier runs in
+parts, which had the same deck and tile. Figure 2 was drawn again from the
+run's folders by the script of revision d11d1b3, which draws each series as a
+polyline. The run's phases took the times below, the clocked and history
+runs side by side.
 
 .. list-table::
    :header-rows: 1
@@ -479,16 +484,16 @@ below.
      - Time
    * - 40 Monte Carlo samples and tt
      - 6
-     - 459 s, 1,604 CPU-s
+     - 602 s, 2,133 CPU-s
    * - every transition on the clock, tt and samples 1 to 3
      - 4
-     - 22 to 39 minutes a run
+     - 2,695 s, 28 to 44 minutes a run
    * - history of T1, T8, T24 and T31
      - 2
-     - 2,535 s, about 20 minutes a run
+     - 2,828 s, 21 to 25 minutes a run
    * - four crossing corners
-     - 2
-     - 519 s, 900 CPU-s
+     - 4
+     - 306 s, 934 CPU-s
 
 9.1 Every transition on the clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

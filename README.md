@@ -65,10 +65,9 @@ characterise-flash`, also outside CI, runs the flash's characterisation on
 the extracted tile (40 Monte Carlo samples, every transition on the clock,
 the history after a full-scale cycle and the crossing corners of
 signoff/flash_characterise.toml), prints its table and draws the datasheet's
-plots into doc/ (doc/flash_5bit.rst, section 9). On the 8-core machine
-its Monte Carlo runs took 8 minutes, the clocked and history runs side by
-side 42 minutes, and the crossing runs 9 minutes with two jobs (section 9
-of the datasheet). The whole target has not been run in one go. Build
+plots into doc/ (doc/flash_5bit.rst, section 9). On a clean clone on the
+8-core machine the whole target took 63 minutes, with at most 18.8 GB of
+memory in use (section 9 of the datasheet). Build
 output goes to build/ and is not committed.
 
 ## 2 Sign-off
