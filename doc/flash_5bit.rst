@@ -423,7 +423,10 @@ patch in tests/bench_faults. ``make bench-faults`` applies each patch to a
 copy of the tree and fails unless the case that the patch names fails there
 and every other case passes. Run alone on the 8-core machine at revision
 f829b88, it passed in 786 s and 2,522 CPU-s, each copy with 13 cases
-passed and 1 failed. The cases are listed below.
+passed and 1 failed. On a clone of the same revision whose
+never_passes.patch was edited to put back the line it removes, with a
+trailing space, so that it breaks nothing, the target failed in 709 s and
+named confirm-never as passed. The cases are listed below.
 
 .. list-table::
    :header-rows: 1
