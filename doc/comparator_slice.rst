@@ -545,19 +545,18 @@ decoupling capacitors (section 3) take the extracted netlist from 151
 device instances to 131.
 
 In CI the slice's sign-off runs with ``-j 2``, beside the own tests on two
-cores and beside the flash's sign-off on eight. Its wall time in the two
-newest CI runs is listed with every other phase in the flash datasheet,
-section 7. In the 2-core run there, a fresh clone of f27c697 run with
-``taskset -c 0,1 bash .ci/run`` and an empty HOME, it took 1,613 s of user
-time, and its rows and faults took 407 s and 656 s of wall time. signoff
-runs the two simulated faults side by side with ``-j 1`` each (their
-run.log.cmd), so on two cores missized_preamp (120 runs) goes on alone on one
-core after asymmetric_preamp (21 runs) ends, and only cheaper runs shorten
-it. Each fault's copy of the project also builds the flash tile, and the
-clean copy beside the fault copies runs only ``make rings``, for the
-guard-ring fault. In the 2-core CI of 7a16899, a fresh clone run alone on
-cores 0 and 1, the faults' folders took 145 s (asymmetric_preamp), 614 s
-(missized_preamp) and 38 s (slice_guard_ring_removed).
+cores and beside the flash's sign-off on eight. Its wall time in the two CI
+runs of 9be1851 is listed with every other phase in the flash datasheet,
+section 7. In the 2-core run there, a fresh clone run with ``taskset -c 0,1
+bash .ci/run`` and an empty HOME, it took 1,751 s of user time, and its rows
+and faults took 453 s and 700 s of wall time. signoff runs the two simulated
+faults side by side with ``-j 1`` each (their run.log.cmd), so on two cores
+missized_preamp (120 runs) goes on alone on one core after asymmetric_preamp
+(21 runs) ends, and only cheaper runs shorten it. Each fault's copy of the
+project also builds the flash tile, and the clean copy beside the fault
+copies runs only ``make rings``, for the guard-ring fault. In that run the
+faults' folders took 169 s (asymmetric_preamp), 699 s (missized_preamp) and
+46 s (slice_guard_ring_removed).
 
 5.4 Figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -971,7 +971,7 @@ the studies raised the cases below.
      - Low
      - None. The row's limit is 5 mV.
      - ``signoff sim --corner tt --samples 2`` of both revisions, and the
-       2-core CI of f27c697 (flash datasheet, section 7).
+       2-core CI of f27c697.
      - Recorded. The cause was not taken apart.
    * - Studies without a CI case
      - Neither study has a case in CI. A clocked run on the schematic took

@@ -307,78 +307,83 @@ the history.
 ----------
 
 Every ngspice run uses one thread. One run of the extracted tile peaks at
-2.98 GB (the largest ngspice run of the 2-core CI of f27c697), so eight at
-once would need 23.9 GB of the 8-core machine's 23.5 GB. ``make`` starts
-no more flash runs at once than leave 2 GB of the machine's memory free, and
-from four cores it leaves two cores to the slice's sign-off beside the
-flash's. The flash's sign-off therefore runs with ``-j 6`` on the 8-core
-machine and ``-j 2`` on two cores.
+2.98 GB (the largest process of both CI runs of 9be1851 below, from
+``/usr/bin/time -v``), so eight at once would need 23.9 GB of the 8-core
+machine's 23.5 GB. ``make`` starts no more flash runs at once than leave
+2 GB of the machine's memory free, and from four cores it leaves two cores
+to the slice's sign-off beside the flash's. The flash's sign-off therefore
+runs with ``-j 6`` on the 8-core machine and ``-j 2`` on two cores.
 
-The two newest CI runs are listed below. Each is a fresh clone with an empty
-HOME and nothing else running. Revision f27c697 was held to two cores with
-``taskset -c 0,1 bash .ci/run``, and revision fdab691 ran on the 8-core
-machine with ``bash .ci/run``. On two cores the own tests run beside the
-slice's sign-off at the lowest priority and the flash's sign-off follows. On
-eight the own tests run before the flash's sign-off, which runs beside the
-slice's. DRC, LVS and the extraction run side by side. A dash marks a time
-not recorded for that run.
+Two CI runs of revision 9be1851 are listed below. Each is a fresh clone with
+an empty HOME and nothing else running, one as ``bash .ci/run`` on the
+8-core machine and one held to two cores with ``taskset -c 0,1 bash
+.ci/run``. On two cores the own tests run beside the slice's sign-off at the
+lowest priority and the flash's sign-off follows. On eight the own tests run
+before the flash's sign-off, which runs beside the slice's. DRC, LVS and the
+extraction run side by side. Run and fault times are taken from the run
+folders' file times.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 36 30
+   :widths: 34 33 33
 
    * - Phase
-     - 2 cores (f27c697)
-     - 8 cores (fdab691)
-   * - build
-     - 39 s
-     - –
-   * - Magic build of the tile, with its fill
-     - –
-     - 30 s
+     - 2 cores
+     - 8 cores
+   * - build (the tile's Magic run with its fill)
+     - 50 s (41 s)
+     - 40 s (35 s)
    * - own tests, tests/all.tcl
-     - 1,303 s, 887 s user, beside the slice (flash_bench.test 497 s)
-     - 211 s, six runs at a time
-   * - Python tests
-     - 16 s
-     - –
+     - 1,433 s, 1,011 s user, beside the slice (flash_bench.test 536 s)
+     - 246 s, 807 s user, six runs at a time (flash_bench.test 188 s)
+   * - Python tests and the guard-ring check
+     - 28 s
+     - 25 s
    * - primitives sign-off
      - 17 s, beside the own tests
-     - –
-   * - slice sign-off
-     - 1,064 s, beside the own tests
-     - 1,036 s, beside the flash
+     - 15 s, beside the own tests
+   * - slice sign-off (rows, faults)
+     - 1,154 s (453 s, 700 s), beside the own tests
+     - 1,102 s (405 s, 697 s), beside the own tests and the flash
+   * - slice faults asymmetric_preamp, missized_preamp,
+       slice_guard_ring_removed
+     - 169 s, 699 s, 46 s
+     - 171 s, 696 s, 43 s
    * - flash sign-off
-     - 1,409 s, 2,563 s user
-     - 746 s, 3,054 s user
+     - 1,686 s, 3,052 s user
+     - 736 s, 3,097 s user
    * - DRC with density, Magic's full rules
-     - 111 s
-     - 100 s
+     - 148 s
+     - 115 s
    * - Monte Carlo runs, mean (range)
-     - 35.2 s (28.9 to 70.1 s), 2 at a time
-     - 40.0 s (33.0 to 50.7 s), 6 at a time
+     - 39.2 s (31 to 56 s), 2 at a time
+     - 41.3 s (34 to 50 s), 6 at a time
    * - nominal runs
-     - 140 to 181 s
-     - 182 to 224 s
+     - 166 to 224 s
+     - 179 to 228 s
    * - rows, all 47 runs
-     - –
-     - 645 s
+     - 1,627 s
+     - 688 s
    * - fault flash_guard_ring_removed
-     - 38 s
-     - 34 s
+     - 52 s
+     - 41 s
    * - whole CI
-     - 2,772 s (46 min 12 s), 5,135 s user, 184 s system
-     - 1,084 s (18 min 4 s), 5,402 s user
+     - 3,198 s (53 min 18 s), 5,907 s user, 190 s system
+     - 1,158 s (19 min 18 s), 5,659 s user, 236 s system
 
-The 8-core run ends within the 60 minutes of architecture, section 7.4. Both
-per-run budgets are missed on the extracted tile. Four of the 40 Monte Carlo
-runs took over 40 s on two cores, and every nominal run took over 120 s. The
-measured causes are the transient of the eight evaluations and, in every
-run, the sweep's first three points, which fall back to source stepping on
-the extracted netlist (design review, sections 11 and 12). The cheaper flash
-evaluation was not built, because the costliest part of a Monte Carlo run is
-those three points, whose cause lies in the extracted netlist that sign-off
-writes.
+The 8-core run ends within the 45 minutes that architecture, section 7.4,
+plans. The 2-core time is no longer a budget there, and it is 426 s longer
+than that of f27c697, whose flash deck, tile and configuration are the same.
+Its flash runs each took longer (Monte Carlo 39.2 s against 35.2 s on
+average, nominal 166 to 224 s against 140 to 181 s), and the cause was not
+taken apart. Both per-run budgets are missed on the extracted tile. Ten of
+the 40 Monte Carlo runs took over 40 s on two cores and 24 on eight, and
+every nominal run took over 120 s. The measured causes are the transient of
+the eight evaluations and, in every run, the sweep's first three points,
+which fall back to source stepping on the extracted netlist (design review,
+sections 11 and 12). The cheaper flash evaluation was not built, because the
+costliest part of a Monte Carlo run is those three points, whose cause lies
+in the extracted netlist that sign-off writes.
 
 Two changes of run time were not taken apart. The 2-core CI of f27c697 took
 132 s longer than that of a315a56. Run one after the other alone on the
