@@ -122,7 +122,7 @@ test: build
 # The flash bench's cases on copies of the tree, each with one path of
 # the bench broken by a patch in tests/bench_faults.  It fails where the
 # case a patch names passes, or where any other case fails.  Not part of
-# the test target, at about 8 CPU-minutes a copy.  Each copy starts a
+# the test target, at about 10 CPU-minutes a copy.  Each copy starts a
 # schematic flash run a core at about 2 GB each, so nothing else should
 # run beside it.
 bench-faults: build
