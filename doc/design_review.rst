@@ -1034,7 +1034,7 @@ unchecked bench faults and the characterisation's pieces.
      - Medium
      - tools/bench_faults.tcl fails a copy whose named case passes, where
        another case fails, or whose output has no summary.
-     - tests/bench_faults.test (13 cases), and ``make bench-faults`` on the
+     - tests/bench_faults.test (15 cases), and ``make bench-faults`` on the
        product and on a copy with a patch that breaks nothing (flash
        datasheet, section 8).
      - Fixed.

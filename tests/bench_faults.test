@@ -56,6 +56,10 @@ test file-error {an error in the test file is a problem} -body {
     bench_faults::verdict "error in flash_bench.test: no such file\n[output 0 confirm-never]" confirm-never
 } -result {{error in flash_bench.test: no such file}}
 
+test none-ran {a summary of no case at all is a problem} -body {
+    bench_faults::verdict "0 passed, 0 failed" confirm-never
+} -result {{confirm-never passed} {no case ran}}
+
 test empty {empty output is a problem} -body {
     bench_faults::verdict "" confirm-never
 } -result {{no 'N passed, N failed' line in the output}}
@@ -83,5 +87,15 @@ test main-unnamed {a run with a patch naming no case fails} -body {
     bench_faults::main $root [list $patch]
 } -match regexp -result {^1$} \
   -output {^== unnamed: FAIL, \? must fail alone \(\d+ s\)\n   names 0 cases that must fail, not one\n$}
+
+test main-unknown {a run with a patch naming a case the bench lacks fails} -body {
+    set patch [file join $root build test bench_faults unknown.patch]
+    set channel [open $patch w]
+    puts $channel "deliberate test bug\n\nconfirm-nothing must fail.\n"
+    puts $channel "--- /dev/null\n+++ b/unknown_case.txt\n@@ -0,0 +1 @@\n+unknown case"
+    close $channel
+    bench_faults::main $root [list $patch]
+} -match regexp -result {^1$} \
+  -output {^== unknown: FAIL, \? must fail alone \(\d+ s\)\n   no case confirm-nothing in tests/flash_bench.test\n$}
 
 cleanupTests
