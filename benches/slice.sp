@@ -11,6 +11,10 @@
 .param vrefn   = 0.875
 .param vrefp   = 1.325
 
+* OUT's load beyond the slice's own wiring: the plan's 10 fF at the
+* flash's T port, or that with a thermometer line of the flash tile
+.param cout    = 10f
+
 * The bisections start from a bracket of +-halfwidth about the
 * pre-amplifier's dc crossing and bisect it to 0.05 mV.  Of the widths
 * that bisect in whole steps, 0.4 mV needed the fewest evaluations over
@@ -150,7 +154,7 @@ Vmove move 0 pwl(0 0 {tchange} 0 {tchange + 100p} 1)
 Bvd   vd   0 v = v(hist) + (v(test) - v(hist)) * v(move) + v(amp) * v(unit)
 Binp  inp  0 v = {vcm} + 0.5 * v(vd)
 Binn  inn  0 v = {vcm} - 0.5 * v(vd)
-Cout  out  0 10f
+Cout  out  0 {cout}
 
 * ideal threshold and instants, read by the control block; their nodes
 * are named apart from the control block's vectors
