@@ -210,14 +210,17 @@ set r [ringed_halves n VDD [left $core] {
 } pcore]
 set r [ringed_halves p VSS [left $r] {
     eq_n       {EQB SET VSS}  {EQB CLR VSS}
-    nor_n      {OUTB SET VSS} {OUT CLR VSS}
+    nor_clear  {OUTB SET VSS} {OUT CLR VSS}
     nor_n      {OUTB OUT VSS} {OUT OUTB VSS}
+    drive_n    {SETB SET VSS} {CLRB CLR VSS}
 } nnor]
 set r [ringed_halves n VDD [left $r] {
     eq_p       {EQ1 SET VDD}  {EQ2 CLR VDD}
     eq_p       {EQB CLR EQ1}  {EQB SET EQ2}
     nor_p      {NS1 SET VDD}  {NR1 CLR VDD}
     nor_p      {OUTB OUT NS1} {OUT OUTB NR1}
+    drive_p    {SETB SET VDD} {CLRB CLR VDD}
+    boost      {OUT SETB VDD} {OUTB CLRB VDD}
 } pnor]
 
 # clock buffer at the left end
@@ -282,10 +285,11 @@ add lower $decn {VSSD VSS} [dict create VSSD [far lower $r] VSS [far lower $r]]
 add lower $decp {VSSD VSS} [dict create VSSD [far lower $r] VSS [far lower $r]]
 
 # ladder unit at the right edge, LADDER to the bottom edge and REFP
-# through to the top
+# through to the top, on a column clear of the upper tier's devices
+tiles::plan_bbox upper
 set z [entry unit]
 set unit [tiles::plan_ladder -width [dict get $z width] -length [dict get $z length] \
-    -units 1 -nets {LADDER REFP} -origin [list [expr {[right $r] + $gap}] $inset]]
+    -units 1 -nets {LADDER REFP} -origin [list [expr {max([right $r], [right $upper]) + $gap}] $inset]]
 add lower $unit {} {LADDER edge REFP through}
 
 # ---------------------------------------------------------------- channel
@@ -300,7 +304,7 @@ set slice [tiles::plan_channel -lower $lower -upper $upper -connect $connect \
     -axis [tiles::nm [format %.3f $axis]] -both_gap 700 -order {
     REFN REFP SA SB
     DN DP
-    CLK CLKN NS1 EQ1 OUT SET QN X1 CLKI X2 QP CLR OUTB EQ2 NR1 LT EQB
+    CLK CLKN NS1 EQ1 SETB OUT SET QN X1 CLKI X2 QP CLR OUTB CLRB EQ2 NR1 LT EQB
 } -pins {
     CLK left OUT left VDD left VSS left INP bottom INN bottom VBN bottom
     REFN right REFP {right top} LADDER bottom

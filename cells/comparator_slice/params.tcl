@@ -30,6 +30,10 @@ set params {
     inverter_p {device pfet_01v8 w 1.26 l 0.15 fingers 1}
     nor_n      {device nfet_01v8 w 0.75 l 0.15 fingers 1}
     nor_p      {device pfet_01v8 w 3.0 l 0.15 fingers 1}
+    nor_clear  {device nfet_01v8 w 2.0 l 0.15 fingers 1}
+    drive_n    {device nfet_01v8 w 1.0 l 0.15 fingers 1}
+    drive_p    {device pfet_01v8 w 0.75 l 0.15 fingers 1}
+    boost      {device pfet_01v8 w 6.0 l 0.15 fingers 1}
     equaliser  {device pfet_01v8 w 1.0 l 0.15 fingers 2}
     eq_n       {device nfet_01v8 w 0.42 l 0.15 fingers 1}
     eq_p       {device pfet_01v8 w 0.42 l 0.15 fingers 1}

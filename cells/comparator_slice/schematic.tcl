@@ -71,15 +71,25 @@ lappend lines [fet IVP1 inverter_p SET QN VDD VDD]
 lappend lines [fet IVN2 inverter_n CLR QP VSS VSS]
 lappend lines [fet IVP2 inverter_p CLR QP VDD VDD]
 
-# NOR SR latch: SET drives OUT high, CLR low
-lappend lines [fet NRN1 nor_n OUT  CLR  VSS VSS]
-lappend lines [fet NRN2 nor_n OUT  OUTB VSS VSS]
-lappend lines [fet NRP1 nor_p NR1  CLR  VDD VDD]
-lappend lines [fet NRP2 nor_p OUT  OUTB NR1 VDD]
-lappend lines [fet NSN1 nor_n OUTB SET  VSS VSS]
-lappend lines [fet NSN2 nor_n OUTB OUT  VSS VSS]
-lappend lines [fet NSP1 nor_p NS1  SET  VDD VDD]
-lappend lines [fet NSP2 nor_p OUTB OUT  NS1 VDD]
+# NOR SR latch: SET drives OUT high, CLR low.  OUT carries the flash's
+# thermometer line, so CLR pulls it down through a wide NMOS of its own,
+# and SET pulls it up through a PMOS of its own, gated by SETB, instead
+# of through the two series PMOS that hold it.  OUTB has the mirror
+# images, so that SET and CLR carry equal loads.
+lappend lines [fet NRN1 nor_clear OUT  CLR  VSS VSS]
+lappend lines [fet NRN2 nor_n     OUT  OUTB VSS VSS]
+lappend lines [fet NRP1 nor_p     NR1  CLR  VDD VDD]
+lappend lines [fet NRP2 nor_p     OUT  OUTB NR1 VDD]
+lappend lines [fet NSN1 nor_clear OUTB SET  VSS VSS]
+lappend lines [fet NSN2 nor_n     OUTB OUT  VSS VSS]
+lappend lines [fet NSP1 nor_p     NS1  SET  VDD VDD]
+lappend lines [fet NSP2 nor_p     OUTB OUT  NS1 VDD]
+lappend lines [fet DSN  drive_n   SETB SET  VSS VSS]
+lappend lines [fet DSP  drive_p   SETB SET  VDD VDD]
+lappend lines [fet DRN  drive_n   CLRB CLR  VSS VSS]
+lappend lines [fet DRP  drive_p   CLRB CLR  VDD VDD]
+lappend lines [fet BSP  boost     OUT  SETB VDD VDD]
+lappend lines [fet BRP  boost     OUTB CLRB VDD VDD]
 
 # The pre-amplifier outputs are shorted from the decision until the
 # latch resets, so that a full-scale cycle leaves no history on them.

@@ -455,10 +455,12 @@ proc port_drop {name line x} {
     draw_wire m3 [list $x $::bottom [expr {$x + 400}] $b2]
     draw_pin $name m3 [list $x $::bottom [expr {$x + 400}] [expr {$::bottom + 500}]]
 }
-port_drop IBIAS VBN 52000
-port_drop INP   INP 70000
-port_drop INN   INN 71400
-port_drop CLK   CLK 72800
+# placed about the spine, so that they keep clear of the VREFN and VREFP
+# columns whatever the slice's width
+port_drop IBIAS VBN [expr {$centre - 9220}]
+port_drop INP   INP [expr {$centre + 8780}]
+port_drop INN   INN [expr {$centre + 10180}]
+port_drop CLK   CLK [expr {$centre + 11580}]
 foreach {name s} {VREFN L VREFP R} {
     set side $s
     lassign $ladder x1 y1 x2 -
