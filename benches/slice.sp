@@ -12,8 +12,12 @@
 .param vrefp   = 1.325
 
 * OUT's load beyond the slice's own wiring: the plan's 10 fF at the
-* flash's T port, or that with a thermometer line of the flash tile
+* flash's T port (cout), and for the decision time alone that with the
+* flash tile's heaviest thermometer line (cline): T2's 172.2 fF less the
+* slice's own 34.3 fF of OUT wiring, summed capacitors of signoff run
+* --only pex on both cells at revision 886a650.
 .param cout    = 10f
+.param cline   = 147.9f
 
 * The bisections start from a bracket of +-halfwidth about the
 * pre-amplifier's dc crossing and bisect it to 0.05 mV.  Of the widths
@@ -164,6 +168,8 @@ Vtchange mark_tchange 0 {tchange}
 Vtedge   mark_tedge   0 {tedge}
 Vhalf    mark_half    0 {halfwidth}
 Vcycles  mark_cycles  0 {cycles}
+Vcload   mark_cload   0 {cout}
+Vcline   mark_cline   0 {cline}
 
 * ---------------------------------------------------------------- measure
 * The latch regenerates from a few millivolts, which the default reltol of
@@ -181,7 +187,7 @@ set noaskquit
 * ($&name), since ngspice cuts a sum of two vectors to the shorter.
 * Comparisons are written gt, because ngspice reads > as a redirection.
 setplot const
-foreach name vth over halfwidth cycles dc_refp dc_refn supply half period tchange tedge tread tkick bad n lo hi dlo dhi lowest highest level d next evaluations crossings cross trip_low trip_high t_rise t_fall k_rise k_fall oa ob pfrom pstop iavg
+foreach name vth over halfwidth cycles dc_refp dc_refn supply half period tchange tedge tread tkick bad n lo hi dlo dhi lowest highest level d next evaluations crossings cross trip_low trip_high t_rise t_fall k_rise k_fall m cload cline tl_rise tl_fall oa ob pfrom pstop iavg
   let $name = 0
 end
 op
@@ -189,6 +195,8 @@ let const.vth = v(mark_thr)
 let const.over = v(mark_over)
 let const.halfwidth = v(mark_half)
 let const.cycles = v(mark_cycles)
+let const.cload = v(mark_cload)
+let const.cline = v(mark_cline)
 let const.dc_refp = v(refp)
 let const.dc_refn = v(refn)
 let const.supply = v(vdd)
@@ -344,36 +352,54 @@ if bad eq 0
   * low cycle and falling that much below it after a high one.  Both runs go
   * on past the next falling edge, and the reference taps are watched over
   * the whole cycle under test, from the falling edge where the input moves.
-  let n = 0
-  foreach hist -0.45 0.45
-    alter vhist dc = $hist
-    if n eq 0
-      let level = trip_low + over
-    else
-      let level = trip_high - over
+  * The two decisions are made with OUT's own load (m = 0) and again with
+  * the thermometer line's (m = 1), whose pair gives no kick figure.
+  let m = 0
+  while m lt 2
+    if m eq 1
+      alter cout = $&cline
     end
-    alter vtest dc = $&level
-    tran 200p $&tkick
-    meas tran tclk when v(clk)=$&half rise=2
-    if n eq 0
-      meas tran tout when v(out)=$&half rise=1 td=$&tchange
-    else
-      meas tran tout when v(out)=$&half fall=1 td=$&tchange
+    let n = 0
+    foreach hist -0.45 0.45
+      alter vhist dc = $hist
+      if n eq 0
+        let level = trip_low + over
+      else
+        let level = trip_high - over
+      end
+      alter vtest dc = $&level
+      tran 200p $&tkick
+      meas tran tclk when v(clk)=$&half rise=2
+      if n eq 0
+        meas tran tout when v(out)=$&half rise=1 td=$&tchange
+      else
+        meas tran tout when v(out)=$&half fall=1 td=$&tchange
+      end
+      if m eq 1
+        if n eq 0
+          let const.tl_rise = tout - tclk
+        else
+          let const.tl_fall = tout - tclk
+        end
+      else
+        let window = time gt $&tchange
+        let kp = vecmax(abs(v(refp) - $&dc_refp) * window)
+        let kn = vecmax(abs(v(refn) - $&dc_refn) * window)
+        if n eq 0
+          let const.t_rise = tout - tclk
+          let const.k_rise = kp gt kn ? kp : kn
+        else
+          let const.t_fall = tout - tclk
+          let const.k_fall = kp gt kn ? kp : kn
+        end
+      end
+      destroy all
+      setplot const
+      let n = n + 1
     end
-    let window = time gt $&tchange
-    let kp = vecmax(abs(v(refp) - $&dc_refp) * window)
-    let kn = vecmax(abs(v(refn) - $&dc_refn) * window)
-    if n eq 0
-      let const.t_rise = tout - tclk
-      let const.k_rise = kp gt kn ? kp : kn
-    else
-      let const.t_fall = tout - tclk
-      let const.k_fall = kp gt kn ? kp : kn
-    end
-    destroy all
-    setplot const
-    let n = n + 1
+    let m = m + 1
   end
+  alter cout = $&cload
 
   * pre-amplifier gain at the trip point, CLK low
   let level = (trip_low + trip_high) / 2 - 1e-3
@@ -408,6 +434,7 @@ if bad eq 0
   let vos_mv = 1000 * ((trip_low + trip_high) / 2 - vth)
   let hyst_mv = 1000 * abs(trip_high - trip_low)
   let tdec_ns = 1e9 * (t_rise gt t_fall ? t_rise : t_fall)
+  let tdec_line_ns = 1e9 * (tl_rise gt tl_fall ? tl_rise : tl_fall)
   let kick_mv = 1000 * (k_rise gt k_fall ? k_rise : k_fall)
   let power_uw = -iavg * supply * 1e6
   let pre_gain = (ob - oa) / 2e-3
@@ -415,6 +442,8 @@ if bad eq 0
   let trip_high_mv = 1000 * trip_high
   let tdec_rise_ns = 1e9 * t_rise
   let tdec_fall_ns = 1e9 * t_fall
+  let tdec_line_rise_ns = 1e9 * tl_rise
+  let tdec_line_fall_ns = 1e9 * tl_fall
   let kick_rise_mv = 1000 * k_rise
   let kick_fall_mv = 1000 * k_fall
   echo "evaluations = $&evaluations"
@@ -423,11 +452,14 @@ if bad eq 0
   echo "trip_high_mv = $&trip_high_mv"
   echo "tdec_rise_ns = $&tdec_rise_ns"
   echo "tdec_fall_ns = $&tdec_fall_ns"
+  echo "tdec_line_rise_ns = $&tdec_line_rise_ns"
+  echo "tdec_line_fall_ns = $&tdec_line_fall_ns"
   echo "kick_rise_mv = $&kick_rise_mv"
   echo "kick_fall_mv = $&kick_fall_mv"
   echo "vos_mv = $&vos_mv"
   echo "hyst_mv = $&hyst_mv"
   echo "tdec_ns = $&tdec_ns"
+  echo "tdec_line_ns = $&tdec_line_ns"
   echo "kick_mv = $&kick_mv"
   echo "power_uw = $&power_uw"
   echo "pre_gain = $&pre_gain"

@@ -37,6 +37,12 @@ wide as the PMOS. With inverters at VDD / 2 the sag pulsed SET and CLR
 together, which delayed a rising OUT. Two inverters buffer CLK inside the
 slice.
 
+In the flash, OUT drives a thermometer line of the tile (section 5). CLR
+pulls OUT down through its own 2.0 µm NMOS, and SET pulls OUT up through a
+6.0 µm PMOS gated by SETB, an inverter of SET. OUTB has the mirror images,
+so SET and CLR carry equal loads. The NOR's 0.75 µm cross-coupled NMOS and
+its PMOS stacks hold OUT between decisions.
+
 A PMOS switch across DN and DP clears the pre-amplifier's history. Its gate
 EQB is the NOR of SET and CLR, so the outputs are shorted from the decision
 until the latch resets after the falling CLK edge, and the pre-amplifier
@@ -144,7 +150,15 @@ schematic.
      - 1 each
    * - NOR SR latch
      - nfet_01v8, pfet_01v8
-     - 0.75 / 0.15, 3.0 / 0.15
+     - 2.0 / 0.15 (SET, CLR), 0.75 / 0.15 (cross), 3.0 / 0.15
+     - 1 each
+   * - SET and CLR inverters (SETB, CLRB)
+     - nfet_01v8, pfet_01v8
+     - 1.0 / 0.15, 0.75 / 0.15
+     - 1 each
+   * - OUT and OUTB pull-up
+     - pfet_01v8
+     - 6.0 / 0.15
      - 1 each
    * - Equalising switch
      - pfet_01v8
@@ -194,20 +208,22 @@ wherever params.tcl differs from it. The quad then contributes √2 × 1.35 =
 --------
 
 The layout (cells/comparator_slice/layout.tcl) is drawn from the tiles
-library, is 125.8 µm wide and 41.1 µm high, and is mirror-symmetric about
+library, is 140.6 µm wide and 43.9 µm high, and is mirror-symmetric about
 one vertical axis through the quad and the latch's input pair. It has two
 tiers of blocks with a channel of horizontal m2 tracks between them, and
 every terminal reaches its net's track on one m3 column (doc/tiles.rst,
 ``tiles::plan_channel``). The lower tier holds the quad on the axis, the two
 loads either side of it as mirror images, the tails to the left and the two
-decoupling capacitors and the ladder unit to the right. The upper tier
+decoupling capacitors to the right. The ladder unit stands right of both
+tiers, so that REFP's column keeps clear of the upper tier's wiring. The
+upper tier
 holds the latch's input pair on the axis, and outward from it the latch and
 output-latch halves, each drawn as the other's mirror image, with the clock
 buffer at the left end.
 
 The two halves' columns are placed as mirror images, and the latch's tracks
 stack as a palindrome about CLKI, so that each net of a pair (X1 and X2, QN
-and QP, SET and CLR, OUT and OUTB) has its partner's neighbours. Both columns
+and QP, SET and CLR, SETB and CLRB, OUT and OUTB) has its partner's neighbours. Both columns
 of a pair reach the farther of their two tracks, and a column whose terminal
 lies lower than its partner's is drawn on to the partner's height, so the
 two halves carry the same wiring. DN and DP have tracks of their own, set
@@ -217,7 +233,7 @@ side.
 
 The guard rings are listed below. Each p ring is tied to VSS and each n ring,
 in its n-well, to VDD. tools/check_guard_rings passes on the slice's GDS,
-with its 96 nfet and 20 pfet fingers (dummies included) in closed rings.
+with its 98 nfet and 24 pfet fingers (dummies included) in closed rings.
 
 .. list-table::
    :header-rows: 1
@@ -244,10 +260,11 @@ with its 96 nfet and 20 pfet fingers (dummies included) in closed rings.
      - cross-coupled PMOS, resets, inverter PMOS and the equalising switch
    * - Output latch NMOS, one each side
      - p
-     - NOR NMOS and the EQB NOR's NMOS
+     - NOR NMOS, SET's or CLR's inverter NMOS and the EQB NOR's NMOS
    * - Output latch PMOS, one each side
      - n
-     - NOR PMOS and the EQB NOR's PMOS stacks
+     - NOR PMOS, the inverter PMOS, the pull-up PMOS and the EQB NOR's
+       PMOS stacks
    * - Clock buffer
      - p and n
      - the two inverters' NMOS, and their PMOS
@@ -301,7 +318,8 @@ ladder, REFP goes to tap k, REFN to tap 32 − k and LADDER to the far end of
 the slice's unit. IBIAS is an ideal 10 µA into a diode of four tail fingers.
 CLK runs at 60 MHz with 100 ps edges. The differential input is applied about
 VCM = 1.1 V and moves only at a falling CLK edge, with a 100 ps ramp. OUT
-carries 10 fF.
+carries ``cout`` = 10 fF, the plan's load at the flash's T port, except in
+step 4's second pair of runs.
 
 Each evaluation is one transient from the operating point. A history cycle
 of full-scale input (−0.45 V or +0.45 V) is evaluated first, the input then
@@ -332,6 +350,11 @@ The run proceeds as follows.
 4. ``tdec_ns`` is the larger of two delays from CLK at 50 % to OUT at 50 %: a
    rising OUT 1 mV above the trip point from below after a low history, and a
    falling OUT 1 mV below the trip point from above after a high history.
+   The two runs are then repeated with ``cline`` = 147.9 fF on OUT, set with
+   ``alter``, for ``tdec_line_ns``, and OUT goes back to ``cout``.
+   ``cline`` is the flash tile's heaviest thermometer line, T2's 172.2 fF in
+   the extracted tile, less the slice's own 34.3 fF of OUT wiring, plus the
+   10 fF.
 5. ``kick_mv`` is the largest deviation of REFP or REFN from its operating
    point value over the cycle under test of the two runs of step 4, in which
    the decision toggles. Those runs continue 3 ns past the next falling edge.
@@ -621,7 +644,10 @@ separated. Spectre mode alone changed no figure (section 5.2).
 
 The specification is the locked file signoff/comparator_slice.limits.toml, to
 which signoff/comparator_slice.toml adds the two gain rows of the design
-review's DR-5. Plain rows run at all seven corners at 1.62 V and at taps 1,
+review's DR-5 and two rows of decision time with OUT carrying the flash
+tile's heaviest thermometer line (design review, LS-6). The bench makes each run's two
+decisions again with that load (``cline``, 147.9 fF), so the line rows
+share the runs of decision_time and decision_time_mc. Plain rows run at all seven corners at 1.62 V and at taps 1,
 16 and 31. Monte Carlo rows run 40 samples at tt, ss_cold and ff_hot at tap
 31. The figures below are the worst over all corners, taps and samples, on
 the extracted layout, from the run of ``signoff run
@@ -641,9 +667,9 @@ switch was not in it).
      - Where, extracted
    * - offset_sigma
      - at most 4 mV
-     - 2.48 mV
+     - 2.77 mV
      - 2.94 mV
-     - ff_hot (tt 2.18 mV, ss_cold 2.05 mV)
+     - ff_hot (tt 2.47 mV, ss_cold 2.31 mV)
    * - offset_systematic
      - within ±1 mV
      - −0.50 mV
@@ -656,22 +682,32 @@ switch was not in it).
      - ss_hot, tap 1
    * - hysteresis_mc
      - at most 1 mV
-     - 0.55 mV
+     - 0.50 mV
      - 0.44 mV
      - ss_cold, tap 31
    * - decision_time
      - at most 3 ns
-     - 2.41 ns
+     - 2.14 ns
      - 1.18 ns
-     - ss_cold, tap 16
+     - ss_cold, tap 31
    * - decision_time_mc
      - at most 3 ns
-     - 2.48 ns
+     - 2.19 ns
      - 1.22 ns
+     - ss_cold, tap 31
+   * - decision_time_line
+     - at most 3 ns
+     - 2.29 ns
+     - not run
+     - ss_cold, tap 31
+   * - decision_time_line_mc
+     - at most 3 ns
+     - 2.34 ns
+     - not run
      - ss_cold, tap 31
    * - kickback
      - at most 5 mV
-     - 2.65 mV
+     - 2.64 mV
      - 4.29 mV
      - ss_hot, tap 31
    * - kickback_mc
@@ -681,12 +717,12 @@ switch was not in it).
      - ff_hot, tap 31
    * - power
      - at most 150 µW
-     - 112.1 µW
+     - 120.0 µW
      - 75.8 µW
      - ff_hot, tap 16
    * - power_mc
      - at most 150 µW
-     - 114.7 µW
+     - 122.7 µW
      - 78.2 µW
      - ff_hot, tap 31
    * - pre_gain_hot
@@ -701,7 +737,7 @@ switch was not in it).
      - fs, tap 1
    * - area (stretch)
      - at most 1000 µm²
-     - 5,166 µm²
+     - 6,173 µm²
      - no layout
      - bounding box
 
@@ -720,13 +756,8 @@ made from that run's deck, not kept). The hysteresis without mismatch comes
 from taps 1 and 31, where REFP and REFN are separate nodes (design review,
 EQ-2). At tap 16 it is 0 or 0.05 mV, one bisection step.
 
-The Monte Carlo rows draw other samples than on revision 33c0c81, because
-the redrawn capacitors changed the extracted netlist's devices and their
-order. The offset sigma at tt went from 2.58 mV to 2.18 mV with the draw.
-The sigma of 40 samples is itself uncertain by about 11 %, so the two agree
-within twice that. The rows without mismatch moved by at most 0.075 mV of
-offset (one bisection step), 0.45 % of decision time, 0.8 % of kick and
-0.25 % of power, between the same bench on the two layouts.
+The sigma of 40 samples is itself uncertain by about 11 %, and the draw
+follows the extracted netlist's devices and their order.
 
 7 Budgets
 ---------
@@ -744,28 +775,29 @@ with those budgets as follows.
      - Status
    * - Offset sigma
      - 2.5 mV at tt, 2.9 mV at ff_hot
-     - 2.18 mV, 2.48 mV
+     - 2.47 mV, 2.77 mV
      - met at both
    * - Power
      - 110 µW
-     - 112 µW
-     - just over
+     - 120 µW
+     - over
    * - Decision time
      - 1.2 ns at ss_cold
-     - 2.41 ns at ss_cold, 2.48 ns with mismatch
+     - 2.14 ns at ss_cold, 2.19 ns with mismatch; 2.29 and 2.34 ns with
+       the thermometer line
      - missed
    * - Kickback
      - 2.5 mV
-     - 2.65 mV
+     - 2.64 mV
      - just over
    * - Hysteresis
      - 0.3 mV
-     - 0.95 mV plain, 0.55 mV with mismatch
+     - 0.95 mV plain, 0.50 mV with mismatch
      - missed
 
 The budgets for decision time and power assumed the schematic's node
 capacitances, which the channel's wiring roughly triples (design review,
-LS-1). The hysteresis left after the equalising switch comes from taps 1
+LS-1), and 10 fF on OUT. The hysteresis left after the equalising switch comes from taps 1
 and 31, where REFP and REFN are separate nodes and the input step at the
 falling edge disturbs them differently for the two histories.
 
@@ -774,8 +806,7 @@ The quad gives 1.91 mV. The latch input pair, four fingers of 1.0 × 0.5 µm
 (2 µm² a device, as the two fingers of 2.0 × 0.5 µm it replaced), has a pair
 sigma of 4.11 mV in the fitted table of lib/mismatch, or 0.96 mV at the input
 with the pre-amplifier gain of 4.28 at tt. Together they predict 2.14 mV
-against the Monte Carlo's 2.18 mV at tt (2.58 mV with the draw of revision
-33c0c81). The prediction leaves out the loads, the latch's cross-coupled
+against the Monte Carlo's 2.47 mV at tt. The prediction leaves out the loads, the latch's cross-coupled
 devices and the equalising switch.
 
 The share that the latch and the clocked history add to the pre-amplifier's
@@ -794,23 +825,23 @@ Monte Carlo corner at tap 31, printed by ``make share``
      - vos_dc_mv
      - vos_mv − vos_dc_mv
    * - tt
-     - 2.18 mV
-     - 1.99 mV
-     - 1.47 mV
+     - 2.47 mV
+     - 1.95 mV
+     - 1.25 mV
    * - ss_cold
-     - 2.05 mV
-     - 1.97 mV
-     - 1.18 mV
+     - 2.31 mV
+     - 1.94 mV
+     - 1.01 mV
    * - ff_hot
-     - 2.48 mV
-     - 2.04 mV
-     - 2.00 mV
+     - 2.77 mV
+     - 1.98 mV
+     - 1.63 mV
 
 The latch pair alone predicts 0.96 mV at tt. The measured share is larger
 and is not independent of the crossing: at tt the two sigmas add in squares
-to 2.47 mV against 2.18 mV, so the two parts are partly anticorrelated over
-the samples. The share is largest at ff_hot, where the pre-amplifier's gain
-is lowest (3.29 at tap 1).
+to 2.31 mV against 2.47 mV, so over these samples the two parts are partly
+correlated. The share is largest at ff_hot, where the pre-amplifier's
+gain is lowest (3.29 at tap 1).
 
 8 Checks of the bench
 ---------------------
@@ -818,8 +849,8 @@ is lowest (3.29 at tap 1).
 Each kind of figure the bench prints is compared once with a hand figure or
 a second simulation in tests/slice.test, which runs the bench on the built
 schematic and on variants of it derived inside the test, at tt and tap 16
-unless stated. The figures below come from the run of ``tclsh tests/all.tcl``
-on this revision (23 ngspice runs, 37 s on 8 cores).
+unless stated. The figures below come from the run of ``make unit`` on this
+revision (24 ngspice runs, 46 s on six cores beside the slice's sign-off).
 
 .. list-table::
    :header-rows: 1
@@ -829,10 +860,10 @@ on this revision (23 ngspice runs, 37 s on 8 cores).
      - Hand figure or second simulation
      - Result
    * - power_uw
-     - Static 2 × 20 µA × 1.62 V = 64.8 µW, and about 12.6 µW of C V² f
-       from about 80 fF switched each cycle
-     - 76.1 µW; the operating point of a second deck gives 62.8 µW static,
-       so 13.2 µW is dynamic
+     - Static 2 × 20 µA × 1.62 V = 64.8 µW, and about 15.0 µW of C V² f
+       from about 95 fF switched each cycle
+     - 78.2 µW; the operating point of a second deck gives 62.8 µW static,
+       so 15.4 µW is dynamic
    * - kick_mv
      - Charge over tap capacitance: doubling both capacitors gives
        (4.0 + 0.3) / (8.0 + 0.3) = 0.52 of the kick
@@ -840,9 +871,16 @@ on this revision (23 ngspice runs, 37 s on 8 cores).
    * - tdec_ns
      - Regeneration: each decade of overdrive takes τ ln 10 off while the
        latch input stays small
-     - 0.727, 0.635 and 0.537 ns at 0.1, 1 and 10 mV, so 0.092 and
-       0.097 ns a decade (τ of 40 and 42 ps), within the 40 % the case
+     - 0.675, 0.584 and 0.487 ns at 0.1, 1 and 10 mV, so 0.091 and
+       0.097 ns a decade (τ of 39 and 42 ps), within the 40 % the case
        allows
+   * - tdec_line_ns
+     - A second deck with ``cout`` set to ``cline`` (147.9 fF) from the
+       start; its power run charges 137.9 fF more every other cycle,
+       137.9 fF × 1.62² V² × 30 MHz = 10.9 µW
+     - 0.706 ns rising in both, falling 0.695 against 0.697 ns (the
+       falling trip points one bisection step apart); 11.9 µW more power,
+       1.09 of the hand figure
    * - vos_mv
      - INP fingers 5 % wider trip n UT ln 1.05 = 1.77 mV low (n = 1.4), REFP
        fingers 5 % wider as far high; REFP gates moved 40 mV trip at −40 mV

@@ -455,8 +455,13 @@ changed afterwards and are not kept.
      - None now. A latch routed locally rather than through the channel
        would shorten the slice by about a third.
      - The area stretch row, printed unmet by every sign-off run.
-     - Open. Redrawn capacitors took the slice to 5,166 µm² (125.8 ×
-       41.1 µm).
+     - Open. The slice is 6,173 µm² (140.6 × 43.9 µm).
+   * - LS-6 OUT slow into its line
+     - Driving T2's 155 fF line, OUT rose 3.23 ns after CLK at ss_cold.
+     - High
+     - Own 2.0 µm NMOS and 6.0 µm PMOS drive OUT.
+     - decision_time_line and decision_time_line_mc.
+     - Fixed.
 
 8 Timing of the flash bench's setup
 -----------------------------------

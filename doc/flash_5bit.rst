@@ -92,8 +92,8 @@ the schematic. It places the slice's layout (doc/comparator_slice.rst,
 section 4) 31 times as a subcell and draws everything else in the top cell
 from the tiles library: the spine, the end cell with ladder unit 17, the
 supply grid and the bias and clock cells at the bottom. It is
-287.8 µm wide and 709.8 µm high, 204,309 µm² by sign-off's measure of its
-bounding box, five times the 40,000 µm² stretch row. Figure 1 shows it
+317.5 µm wide and 755.2 µm high, 239,774 µm² by sign-off's measure of its
+bounding box, six times the 40,000 µm² stretch row. Figure 1 shows it
 without its fill.
 
 .. figure:: flash_5bit.png
@@ -103,7 +103,7 @@ without its fill.
    colours and the fill hidden. VREFN, VREFP and the inputs enter at the
    bottom, and T1 to T31 leave at the top.
 
-Sixteen rows at a pitch of 42.98 µm hold the slices in two columns on
+Sixteen rows at a pitch of 45.82 µm hold the slices in two columns on
 either side of a spine 4 µm wide. Row r holds slice r on the left and slice
 32 − r on the right, mirrored, so that both slices face the spine with
 their REFP and REFN pins. Row 16 holds slice 16 on the left and the end
@@ -242,7 +242,7 @@ da15e3b, held to two cores, on the extracted tile with wiring capacitance
 (``parasitics = "c"``). The 8-core run of revision 005d3af, whose layout
 and bench are the same, gave the same figures. Every row is met, and the
 run ends SIGNOFF PASS. The kit's DRC deck with its density rules, Magic's full rules
-and netgen's LVS (3,024 devices and 39 ports) are clean.
+and netgen's LVS (3,210 devices and 39 ports) are clean.
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +278,7 @@ and netgen's LVS (3,024 devices and 39 ports) are clean.
      - every corner
    * - area (stretch)
      - ≤ 40,000 µm²
-     - 204,309 µm²
+     - 239,774 µm²
      - bounding box of the tile, missed
 
 The static crossings come from a dc sweep, which the wiring capacitance

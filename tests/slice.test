@@ -24,7 +24,8 @@ close $f
 # the figures each deck must print
 set printed {
     benches/slice.sp          {evaluations vos_dc_mv trip_low_mv trip_high_mv tdec_rise_ns
-                               tdec_fall_ns vos_mv hyst_mv tdec_ns kick_mv power_uw pre_gain}
+                               tdec_fall_ns tdec_line_rise_ns tdec_line_fall_ns vos_mv hyst_mv
+                               tdec_ns tdec_line_ns kick_mv power_uw pre_gain}
     tests/cases/slice_gain.sp {static_uw ac_gain dc_offset_mv}
 }
 
@@ -318,9 +319,26 @@ proc near {a b {tolerance 1e-4}} {
     expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b), 1e-6)}
 }
 
+# the bench's thermometer-line load, which line_load sets as OUT's own
+proc deck_param {deck name} {
+    set at [lsearch -all -inline -regexp [lines_of [file join $::root $deck]] "^\\.param\\s+$name\\s*="]
+    if {[llength $at] != 1 || ![regexp {=\s*(\S+)\s*$} [lindex $at 0] -> value]} {
+        error "no single .param $name in $deck"
+    }
+    return $value
+}
+set cline [deck_param benches/slice.sp cline]
+
+# a capacitance written in femtofarads, as the deck writes its loads
+proc femto {value} {
+    if {![regexp {^([0-9.]+)f$} $value -> number]} {error "'$value' is not in femtofarads"}
+    return $number
+}
+
 # Heavy runs first, so that the short ones fill the last cores.
 set plan [list \
     base      benches/slice.sp      [built]                    16 {} \
+    line_load benches/slice.sp      [built]                    16 [list cout $cline] \
     over_10m  benches/slice.sp      [built]                    16 {over 10m} \
     over_0p1m benches/slice.sp      [built]                    16 {over 0.1m} \
     latch_in  benches/slice.sp      [gate_shifted LINP 0.04]   16 {} \
@@ -458,9 +476,10 @@ test check-garbled {a netlist cut short is refused} -body {
 # Static: the two tails carry 2 x 20 uA from 1.62 V, 64.8 uW.  Dynamic,
 # charged once a cycle from VDD: clock buffer nodes 17 fF, latch X nodes
 # 10 fF, the falling latch output 20 fF with the inverter gates, the latch
-# tail node 12 fF (22 fF to 0.9 V), SET or CLR 8 fF with both NOR gates,
+# tail node 12 fF (22 fF to 0.9 V), SET or CLR 13 fF with both NOR gates
+# and its inverter's, SETB or CLRB 10 fF with the 6 um pull-up's gate,
 # EQB 3 fF, and OUT (10 fF load) and OUTB, each rising every other cycle,
-# 12 fF.  That is about 80 fF x 1.62^2 x 60 MHz = 12.6 uW, so about 77 uW
+# 12 fF.  That is about 95 fF x 1.62^2 x 60 MHz = 15.0 uW, so about 80 uW
 # in all.  The schematic has gate and overlap capacitance but no junctions
 # (the kit's ad and as default to 0).
 test power-hand {power between the static figure and 1.3 times it} -body {
@@ -475,9 +494,9 @@ test power-static {static power of a second simulation against 64.8 uW} -body {
     expr {abs($static / 64.8 - 1) < 0.05}
 } -result 1
 
-test power-dynamic {bench less static power against the hand 12.6 uW} -body {
+test power-dynamic {bench less static power against the hand 15.0 uW} -body {
     set dynamic [expr {[figure base power_uw] - [figure gain static_uw]}]
-    expr {$dynamic > 0.5 * 12.6 && $dynamic < 2.0 * 12.6}
+    expr {$dynamic > 0.5 * 15.0 && $dynamic < 2.0 * 15.0}
 } -result 1
 
 # ---------------------------------------------------------------- kickback
@@ -524,9 +543,9 @@ test tdec-law {each decade of overdrive takes off a like time} -body {
     format "%.3f ns then %.3f ns a decade" $first $second
 } -match [expected tdec-law] -result {within 40 %}
 
-# The NOR latch pulls OUT low through one device and high through two in
-# series, so rise is the slower edge, except where fall_slow gives the
-# pull-down a length of 2 um.
+# OUT falls through CLR's own NMOS and rises through the boost PMOS, one
+# inverter later, on SET's inverse, so rise is the slower edge, except
+# where fall_slow gives CLR's NMOS a length of 2 um.
 test tdec-larger {tdec_ns is the larger of two positive edge times} -body {
     set faults {}
     foreach key {base over_10m over_0p1m decap_x2 inp_wide refp_wide shift_in fall_slow tap_1 tap_31} {
@@ -543,6 +562,42 @@ test tdec-larger {tdec_ns is the larger of two positive edge times} -body {
     list $faults [expr {[dict get $base tdec_rise_ns] > [dict get $base tdec_fall_ns]}] \
         [expr {[dict get $slow tdec_fall_ns] > [dict get $slow tdec_rise_ns]}]
 } -result {{} 1 1}
+
+# tdec_line_ns is the larger of its own two edges, as tdec_ns is
+test tdec-line-larger {tdec_line_ns is the larger of two positive edge times} -body {
+    set faults {}
+    set order {}
+    foreach key {base over_10m over_0p1m fall_slow tap_1 tap_31 line_load} {
+        set f [figures $key]
+        set rise [dict get $f tdec_line_rise_ns]
+        set fall [dict get $f tdec_line_fall_ns]
+        if {$rise <= 0 || $fall <= 0} {lappend faults "$key: $rise $fall"}
+        if {![near [dict get $f tdec_line_ns] [expr {max($rise, $fall)}]]} {
+            lappend faults "$key: [dict get $f tdec_line_ns] from $rise $fall"
+        }
+        lappend order [expr {$rise > $fall ? "rise" : "fall"}]
+    }
+    list $faults [llength [lsort -unique $order]]
+} -result {{} 2}
+
+# The second decision of each run puts cline on OUT with alter.  A run
+# whose deck sets cout to cline from the start (line_load) must give the
+# same times for its first decision, and the heavier load is the slower.
+# The power run follows with cout back on OUT: in line_load OUT charges
+# cline - cout more every other cycle (137.9 fF x 1.62^2 x 30 MHz =
+# 10.9 uW at 147.9 fF), and a base run left with cline would show none of it.
+test tdec-line-second {the line's decision time against a deck loaded from the start} -body {
+    set base [figures base]
+    set line [figures line_load]
+    set load [expr {([femto $cline] - [femto [deck_param benches/slice.sp cout]]) * 1e-15}]
+    set hand [expr {$load * 1.62 ** 2 * 30e6 * 1e6}]
+    set extra [expr {([dict get $line power_uw] - [dict get $base power_uw]) / $hand}]
+    list [near [dict get $base tdec_line_ns] [dict get $line tdec_ns] 0.01] \
+        [near [dict get $base tdec_line_rise_ns] [dict get $line tdec_rise_ns] 0.01] \
+        [near [dict get $base tdec_line_fall_ns] [dict get $line tdec_fall_ns] 0.01] \
+        [expr {[dict get $base tdec_line_ns] > [dict get $base tdec_ns]}] \
+        [expr {$extra > 0.7 && $extra < 1.3}]
+} -result {1 1 1 1 1}
 
 # ---------------------------------------------------------------- offset
 
