@@ -37,11 +37,11 @@ wide as the PMOS. With inverters at VDD / 2 the sag pulsed SET and CLR
 together, which delayed a rising OUT. Two inverters buffer CLK inside the
 slice.
 
-In the flash, OUT drives a thermometer line of the tile (section 5). CLR
-pulls OUT down through its own 2.0 µm NMOS, and SET pulls OUT up through a
-6.0 µm PMOS gated by SETB, an inverter of SET. OUTB has the mirror images,
-so SET and CLR carry equal loads. The NOR's 0.75 µm cross-coupled NMOS and
-its PMOS stacks hold OUT between decisions.
+In the flash, OUT drives a thermometer line of the tile (section 5). The
+NOR's NMOS on CLR, 2.0 µm wide, pulls OUT down, and beside the NOR's PMOS
+stack a 6.0 µm PMOS gated by SETB, an inverter of SET, pulls it up. OUTB
+has the mirror images, so SET and CLR carry equal loads. The NOR's 0.75 µm
+cross-coupled NMOS and its PMOS stacks hold OUT between decisions.
 
 A PMOS switch across DN and DP clears the pre-amplifier's history. Its gate
 EQB is the NOR of SET and CLR, so the outputs are shorted from the decision
@@ -302,8 +302,8 @@ signoff/comparator_slice.toml). No wire carries more than the 40 µA of the
 two tails, so its drops are microvolts, and the loads and the ladder unit are
 devices that extract alike with or without wire resistance. The extracted
 slice carries much more wiring than the schematic assumed: 14 fF on X1 and
-X2, 24 to 29 fF on each latch-output and output-latch node, and about 39 fF
-on DN and DP with the equalising switch, against devices of a few
+X2, 25 fF on each latch output, 34 fF on SET, CLR, OUT and OUTB, and about
+38 fF on DN and DP with the equalising switch, against devices of a few
 femtofarads (the capacitors of the sign-off run's extracted netlist, summed
 for each net).
 
@@ -533,33 +533,38 @@ in seconds of user and system time.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 24 19 19 19 19
 
    * - Point
      - Revision 33c0c81
-     - This bench, layout of 33c0c81
+     - Bench of ef5e984, layout of 33c0c81
+     - Revision ef5e984
      - This revision
    * - tt, tap 16
      - 13.4 s
      - 5.7 s
      - 5.3 s
+     - 5.9 s
    * - ss_cold, tap 16
      - 12.0 s
      - 6.0 s
      - 5.2 s
+     - 6.7 s
    * - ff_hot, tap 31, sample 1
      - 13.4 s
      - 7.3 s
      - 8.0 s
+     - 6.0 s
 
-The sample of the last point is another draw on this revision's layout
-(section 6), and its trip points took 21 evaluations against 18. Each of
-the 141 sign-off runs of this revision, run once in the same way on two
-cores, took 858.6 s of CPU time in all, 6.1 s a run on average (5.6 s
-without mismatch, 6.2 s with it), against the plan's 5.5 s. The same 141
-runs through ``signoff run signoff/comparator_slice.toml --only spec`` on
-revision ef5e984, held to two cores with the machine quieter, took 395 s and
-784 CPU-s, or 5.6 s a run.
+The sample of the last point is another draw on each revision's layout
+(section 6). On revision ef5e984 each of the 141 sign-off runs, run once in
+the same way on two cores, took 858.6 s of CPU time in all, 6.1 s a run on
+average (5.6 s without mismatch, 6.2 s with it), against the plan's 5.5 s.
+On this revision the three runs were timed side by side on three idle
+cores. The second pair of decisions, with ``cline`` on OUT, takes about
+0.65 s of a run at ss_cold, tap 16 (6.6 s against 5.9 s in three runs of
+each deck, with the pair and without it); stopping that pair 5 ns after the
+edge instead of 3 ns past the next falling edge saved nothing measurable.
 
 The bench's share comes from four changes: 14.6 evaluations a run on
 average in place of 26, power over 2 cycles in place of 8, the crossing's
@@ -569,17 +574,13 @@ device instances to 131.
 
 In CI the slice's sign-off runs with ``-j 2``, beside the own tests on two
 cores and beside the flash's sign-off on eight. Its wall time in the two CI
-runs of 9be1851 is listed with every other phase in the flash datasheet,
-section 7. In the 2-core run there, a fresh clone run with ``taskset -c 0,1
-bash .ci/run`` and an empty HOME, it took 1,751 s of user time, and its rows
-and faults took 453 s and 700 s of wall time. signoff runs the two simulated
-faults side by side with ``-j 1`` each (their run.log.cmd), so on two cores
-missized_preamp (120 runs) goes on alone on one core after asymmetric_preamp
-(21 runs) ends, and only cheaper runs shorten it. Each fault's copy of the
-project also builds the flash tile, and the clean copy beside the fault
-copies runs only ``make rings``, for the guard-ring fault. In that run the
-faults' folders took 169 s (asymmetric_preamp), 699 s (missized_preamp) and
-46 s (slice_guard_ring_removed).
+runs of 352ddd3 is listed with every other phase in the flash datasheet,
+section 7. signoff runs the two simulated faults side by side with ``-j 1``
+each (their run.log.cmd), so missized_preamp (120 runs) goes on alone on one
+core after asymmetric_preamp (21 runs) ends, and only cheaper runs shorten
+it. Each fault's copy of the project also builds the flash tile, and the
+clean copy beside the fault copies runs only ``make rings``, for the
+guard-ring fault.
 
 5.4 Figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -645,16 +646,17 @@ separated. Spectre mode alone changed no figure (section 5.2).
 The specification is the locked file signoff/comparator_slice.limits.toml, to
 which signoff/comparator_slice.toml adds the two gain rows of the design
 review's DR-5 and two rows of decision time with OUT carrying the flash
-tile's heaviest thermometer line (design review, LS-6). The bench makes each run's two
-decisions again with that load (``cline``, 147.9 fF), so the line rows
-share the runs of decision_time and decision_time_mc. Plain rows run at all seven corners at 1.62 V and at taps 1,
-16 and 31. Monte Carlo rows run 40 samples at tt, ss_cold and ff_hot at tap
-31. The figures below are the worst over all corners, taps and samples, on
-the extracted layout, from the run of ``signoff run
-signoff/comparator_slice.toml`` on this revision. The schematic column is the
-same configuration's run before the layout was drawn, on the schematic of
-that revision (the sizes of section 3 differed then, and the equalising
-switch was not in it).
+tile's heaviest thermometer line (design review, LS-6). The bench makes each
+run's two decisions again with that load (``cline``, 147.9 fF), so the line
+rows share the runs of decision_time and decision_time_mc. Plain rows run at
+all seven corners at 1.62 V and at taps 1, 16 and 31. Monte Carlo rows run
+40 samples at tt, ss_cold and ff_hot at tap 31. The figures below are the
+worst over all corners, taps and samples, on the extracted layout, from the
+slice's sign-off in the 8-core CI of revision 352ddd3. The schematic column
+is the same configuration's run before the layout was drawn, on the
+schematic of that revision (the sizes of section 3 differed then, the
+equalising switch and OUT's drivers were not in it, and the line rows did
+not exist).
 
 .. list-table::
    :header-rows: 1
@@ -952,15 +954,16 @@ signoff/crossings.toml, run with ``signoff sim signoff/crossings.toml slice
    * - ss, 27 °C, resistors and capacitors low
      - −0.15 to 0.05
      - 0.35
-     - 2.27
+     - 2.25
      - 3.66
    * - ff, 27 °C, resistors and capacitors high
      - −0.45 to 0.15
      - 0.75
-     - 2.63
+     - 2.62
      - 4.93
 
-Decision time was at most 2.23 ns and power at most 108.2 µW at both. The
+Decision time was at most 1.95 ns (2.09 ns with the thermometer line) and
+power at most 115.1 µW at both. The
 run takes the same Spectre-mode setting as the slice's configuration. Every
 plain row of the specification holds at both crossings; the Monte Carlo rows
 were not run there. The gain target of 4 at 27 °C (DR-5) is missed at ss
@@ -976,8 +979,7 @@ Three faults guard the slice in signoff/comparator_slice.toml. Each is a
 patch under tests/faults applied to a copy of the project, which is rebuilt,
 and each changes the schematic and the layout alike where it touches sizes,
 so that LVS passes and the row itself catches it. The figures come from the
-run of ``signoff run signoff/comparator_slice.toml --only faults`` on this
-revision.
+fault runs of the 8-core CI of revision 352ddd3.
 
 .. list-table::
    :header-rows: 1
@@ -991,7 +993,7 @@ revision.
      - every quad device two fingers of 1 × 0.5 µm, drawn without the
        common-centroid requirement, which one unit a device cannot meet
      - offset_sigma
-     - sigma 8.56, 8.46 and 8.72 mV at tt, ss_cold and ff_hot
+     - sigma 11.21, 11.04 and 11.58 mV at tt, ss_cold and ff_hot
    * - asymmetric_preamp
      - the REFN device's fingers 6.21 µm wide, three quarters of the others
      - offset_systematic

@@ -459,7 +459,7 @@ changed afterwards and are not kept.
    * - LS-6 OUT slow into its line
      - Driving T2's 155 fF line, OUT rose 3.23 ns after CLK at ss_cold.
      - High
-     - Own 2.0 µm NMOS and 6.0 µm PMOS drive OUT.
+     - A 2.0 µm NMOS on CLR and a 6.0 µm PMOS on SETB drive OUT.
      - decision_time_line and decision_time_line_mc.
      - Fixed.
 

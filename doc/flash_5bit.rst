@@ -237,11 +237,11 @@ extracted tile (design review, section 11).
 
 The flash is specified at VDD = 1.62 V and 60 MS/s over the seven corners of
 the locked limits file, with 40 Monte Carlo samples at tt. The figures below
-are from the sign-off run of ``make test`` in a fresh clone of revision
-da15e3b, held to two cores, on the extracted tile with wiring capacitance
-(``parasitics = "c"``). The 8-core run of revision 005d3af, whose layout
-and bench are the same, gave the same figures. Every row is met, and the
-run ends SIGNOFF PASS. The kit's DRC deck with its density rules, Magic's full rules
+are from the flash's sign-off in the 8-core CI of revision 352ddd3, a fresh
+clone, on the extracted tile with wiring capacitance (``parasitics =
+"c"``), and the largest \|DNL\| and \|INL\| of each sample from the same
+samples in section 9's run. Every row is met, and the run ends SIGNOFF
+PASS. The kit's DRC deck with its density rules, Magic's full rules
 and netgen's LVS (3,210 devices and 39 ports) are clean.
 
 .. list-table::
@@ -255,11 +255,11 @@ and netgen's LVS (3,210 devices and 39 ports) are clean.
    * - DNL yield
      - ≥ 0.95
      - 1 (40 of 40)
-     - tt, largest \|DNL\| 0.158 to 0.329 LSB over the samples
+     - tt, largest \|DNL\| 0.141 to 0.330 LSB over the samples
    * - INL yield
      - ≥ 0.95
      - 1 (40 of 40)
-     - tt, largest \|INL\| 0.124 to 0.341 LSB over the samples
+     - tt, largest \|INL\| 0.122 to 0.317 LSB over the samples
    * - DNL without mismatch
      - ≤ 0.5 LSB
      - 0.000 LSB
@@ -271,7 +271,7 @@ and netgen's LVS (3,210 devices and 39 ports) are clean.
    * - kick (own row)
      - ≤ 5 mV
      - 2.35 mV
-     - ss_hot; 1.46 mV at ss_cold
+     - ss_hot; 1.54 mV at ss_cold
    * - T1 and T31 confirmed (own row)
      - 2
      - 2
@@ -288,18 +288,17 @@ the schematic, and the nominal DNL and INL are zero. The step and crossing
 that the bench picks are decided by rounding, and every corner confirmed
 its four transitions at ±2 mV with none replaced, so the latch's systematic
 offset at each corner is under 2 mV on the extracted tile as well. The
-kick is 1.46 to 2.35 mV over the corners, against 1.48 to 2.41 mV on the
-schematic.
+kick is 1.54 to 2.35 mV over the corners.
 
 The Monte Carlo figure holds the static crossings only. The extracted
 netlist lists its devices in another order than the schematic, so its
 samples are other draws. Over the 40 samples the crossings' offset from
-their ideal thresholds has a sigma of 2.11 mV, pooled over the 31
-transitions (1.54 to 2.58 mV for single transitions). It includes the
-ladder's mismatch, against the slice's 1.99 mV of vos_dc_mv at tt on its
+their ideal thresholds has a sigma of 2.08 mV, pooled over the 31
+transitions (1.63 to 2.38 mV for single transitions). It includes the
+ladder's mismatch, against the slice's 1.95 mV of vos_dc_mv at tt on its
 extracted layout. The latch and the clocked history add a part that the
 flash's Monte Carlo run does not see: the slice bench gives a sigma of
-1.47 mV for vos_mv − vos_dc_mv at tt (slice datasheet, section 7).
+1.25 mV for vos_mv − vos_dc_mv at tt (slice datasheet, section 7).
 Section 9 puts every transition of three samples on the clock and measures
 the history.
 
@@ -307,14 +306,14 @@ the history.
 ----------
 
 Every ngspice run uses one thread. One run of the extracted tile peaks at
-2.98 GB (the largest process of both CI runs of 9be1851 below, from
+2.99 GB (the largest process of the 8-core CI of 352ddd3 below, from
 ``/usr/bin/time -v``), so eight at once would need 23.9 GB of the 8-core
 machine's 23.5 GB. ``make`` starts no more flash runs at once than leave
 2 GB of the machine's memory free, and from four cores it leaves two cores
 to the slice's sign-off beside the flash's. The flash's sign-off therefore
 runs with ``-j 6`` on the 8-core machine and ``-j 2`` on two cores.
 
-Two CI runs of revision 9be1851 are listed below. Each is a fresh clone with
+Two CI runs of revision 352ddd3 are listed below. Each is a fresh clone with
 an empty HOME and nothing else running, one as ``bash .ci/run`` on the
 8-core machine and one held to two cores with ``taskset -c 0,1 bash
 .ci/run``. On two cores the own tests run beside the slice's sign-off at the
@@ -331,67 +330,65 @@ folders' file times.
      - 2 cores
      - 8 cores
    * - build (the tile's Magic run with its fill)
-     - 50 s (41 s)
-     - 40 s (35 s)
+     - 50 s (45 s)
+     - 53 s (46 s)
    * - own tests, tests/all.tcl
-     - 1,433 s, 1,011 s user, beside the slice (flash_bench.test 536 s)
-     - 246 s, 807 s user, six runs at a time (flash_bench.test 188 s)
+     - 1,800 s, 1,137 s user, beside the slice (flash_bench.test 676 s)
+     - 328 s, 1,067 s user, six runs at a time (flash_bench.test 249 s)
    * - Python tests and the guard-ring check
-     - 28 s
-     - 25 s
+     - 30 s
+     - 31 s
    * - primitives sign-off
-     - 17 s, beside the own tests
-     - 15 s, beside the own tests
+     - 18 s, beside the own tests
+     - 19 s, beside the own tests
    * - slice sign-off (rows, faults)
-     - 1,154 s (453 s, 700 s), beside the own tests
-     - 1,102 s (405 s, 697 s), beside the own tests and the flash
+     - 1,535 s (604 s, 930 s), beside the own tests
+     - 1,561 s (624 s, 936 s), beside the own tests and the flash
    * - slice faults asymmetric_preamp, missized_preamp,
        slice_guard_ring_removed
-     - 169 s, 699 s, 46 s
-     - 171 s, 696 s, 43 s
+     - 238 s, 930 s, 55 s
+     - 215 s, 934 s, 52 s
    * - flash sign-off
-     - 1,686 s, 3,052 s user
-     - 736 s, 3,097 s user
+     - 2,086 s, 3,709 s user
+     - 883 s, 3,528 s user
    * - DRC with density, Magic's full rules
-     - 148 s
-     - 115 s
+     - 137 s
+     - 97 s
    * - Monte Carlo runs, mean (range)
-     - 39.2 s (31 to 56 s), 2 at a time
-     - 41.3 s (34 to 50 s), 6 at a time
+     - 45.4 s (33 to 68 s), 2 at a time
+     - 46.0 s (35 to 65 s), 6 at a time
    * - nominal runs
-     - 166 to 224 s
-     - 179 to 228 s
+     - 238 to 283 s
+     - 211 to 247 s
    * - rows, all 47 runs
-     - 1,627 s
-     - 688 s
+     - 1,931 s
+     - 729 s
    * - fault flash_guard_ring_removed
-     - 52 s
-     - 41 s
+     - 60 s
+     - 55 s
    * - whole CI
-     - 3,198 s (53 min 18 s), 5,907 s user, 190 s system
-     - 1,158 s (19 min 18 s), 5,659 s user, 236 s system
+     - 3,967 s (66 min 7 s), 7,285 s user, 240 s system
+     - 1,633 s (27 min 13 s), 7,095 s user, 281 s system
 
 The 8-core run ends within the 45 minutes that architecture, section 7.4,
-plans. The 2-core time is no longer a budget there, and it is 426 s longer
-than that of f27c697, whose flash deck, tile and configuration are the same.
-Its flash runs each took longer (Monte Carlo 39.2 s against 35.2 s on
-average, nominal 166 to 224 s against 140 to 181 s), and the cause was not
-taken apart. Both per-run budgets are missed on the extracted tile. Ten of
-the 40 Monte Carlo runs took over 40 s on two cores and 24 on eight, and
-every nominal run took over 120 s. The measured causes are the transient of
-the eight evaluations and, in every run, the sweep's first three points,
-which fall back to source stepping on the extracted netlist (design review,
-sections 11 and 12). The cheaper flash evaluation was not built, because the
-costliest part of a Monte Carlo run is those three points, whose cause lies
-in the extracted netlist that sign-off writes.
+plans. With its 27 minutes in place of the 18 there, section 11.9's
+forecast for the whole converter comes to 56 minutes (54 with the fine slice
+beside the front end), past 45, so by that section the next issue buys time
+back before it adds anything. The 2-core run took 66 minutes. Section 11.9
+binds the 8-core machine, and on two cores CI is over 60 minutes, the risk
+that section names.
 
-Two changes of run time were not taken apart. The 2-core CI of f27c697 took
-132 s longer than that of a315a56. Run one after the other alone on the
-8-core machine, tt and samples 1 and 2 of the flash took 283 s in all with
-f77ddf8's bench and 272 s with f27c697's, so the bench's change does not
-account for it. The spread of single runs was not taken apart. The flash's
-47 runs also took less time in the 2-core CI of 7a16899 than in that of
-da15e3b, and the layout changes between the two were not timed apart.
+The longest lane on eight cores is the slice's: signoff runs the
+missized_preamp fault's 120 bench runs on one core (934 s), and they start
+only after the slice's rows, which run two at a time beside the flash. A
+slice run takes about 6 to 7 CPU-s, of which the second pair of decisions,
+with the thermometer line on OUT, takes about 0.65 s (slice datasheet,
+section 5.3). Both per-run budgets of the flash are missed on the extracted
+tile: 30 of the 40 Monte Carlo runs took over 40 s in both runs, and every
+nominal run took over 120 s. The measured causes are the transient of the
+eight evaluations and, in every run, the sweep's first three points, which
+fall back to source stepping on the extracted netlist (design review,
+sections 11 and 12).
 
 8 Checks of the bench
 ---------------------
@@ -472,16 +469,13 @@ Every ngspice run has one thread, the samples use the sign-off's seeds,
 and the script refuses a clocked sample whose static crossings differ by
 more than 1 µV from the same sample of its own Monte Carlo run.
 
-The figures of this section come from one run of ``make
-characterise-flash`` on a clean clone of revision ab1d6bc on the 8-core
-machine, with no other simulation running. The whole target took 3,785 s
-(63 min 5 s) and 17,682 CPU-s. The memory in use on the machine peaked at
-18.8 GB (``free``, sampled every 5 s), and the largest ngspice run held
-2.98 GB. Every figure of the tables below equals that of the earlier runs in
-parts, which had the same deck and tile. Figure 2 was drawn again from the
-run's folders by the script of revision d11d1b3, which draws each series as a
-polyline. The run's phases took the times below, the clocked and history
-runs side by side.
+The figures of this section and Figures 2 and 3 come from one run of
+``make characterise-flash`` on a clean clone of revision 352ddd3 on the
+8-core machine, with no other simulation running. The whole target took
+4,099 s (68 min 19 s) and 18,798 CPU-s of user time. The memory in use on
+the machine peaked at 19.3 GB (``free -m``, sampled every 5 s), and the
+largest ngspice run held 2.99 GB. The run's phases took the times below,
+the clocked and history runs side by side.
 
 .. list-table::
    :header-rows: 1
@@ -492,16 +486,16 @@ runs side by side.
      - Time
    * - 40 Monte Carlo samples and tt
      - 6
-     - 602 s, 2,133 CPU-s
+     - 551 s, 1,925 CPU-s
    * - every transition on the clock, tt and samples 1 to 3
      - 4
-     - 2,695 s, 28 to 44 minutes a run
+     - 3,171 s, 27 to 52 minutes a run
    * - history of T1, T8, T24 and T31
      - 2
-     - 2,828 s, 21 to 25 minutes a run
+     - beside the clocked runs, 24 to 27 minutes a run
    * - four crossing corners
      - 4
-     - 306 s, 934 CPU-s
+     - 321 s, 963 CPU-s
 
 9.1 Every transition on the clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -533,49 +527,50 @@ each run, the largest clocked level less static crossing, and the largest
      - 0.000
      - 0.000
    * - sample 1
-     - 97
-     - 7
-     - −4.125 mV at T5
-     - 0.225
-     - 0.156
-     - 0.339
-     - 0.266
+     - 87
+     - 5
+     - −4.125 mV at T24
+     - 0.217
+     - 0.178
+     - 0.220
+     - 0.243
    * - sample 2
-     - 62
-     - 0
-     - within ±2 mV
-     - 0.235
-     - 0.143
-     - 0.235
-     - 0.143
+     - 102
+     - 8
+     - −3.875 mV at T7
+     - 0.261
+     - 0.157
+     - 0.261
+     - 0.195
    * - sample 3
-     - 92
-     - 6
-     - −3.625 mV at T20
-     - 0.182
-     - 0.139
-     - 0.259
-     - 0.232
+     - 77
+     - 3
+     - +2.125 mV at T6
+     - 0.185
+     - 0.185
+     - 0.260
+     - 0.239
 
 DNL and INL are in LSB. A transition that confirms at ±2 mV keeps its static
 crossing as its clocked level, so a run with nothing bisected has the same
 figures both ways, and its clocked levels lie within 2 mV of the static
-ones. The bisected levels lie 2.1 to 4.1 mV from their static crossings, on
-either side. The clock adds up to 0.114 LSB to the largest \|DNL\| and
-0.110 LSB to the largest \|INL\|, and every figure stays under 0.5 LSB. The
-static figures of samples 1 to 3 are those of the sign-off's samples 1 to
-3.
+ones. The bisected levels lie 2.1 to 4.1 mV from their static crossings, 11
+below and 5 above. The clock adds up to 0.075 LSB to the largest \|DNL\|
+and 0.065 LSB to the largest \|INL\|, and every figure stays under 0.5 LSB.
+The static crossings of samples 1 to 3 equal those of the sign-off's samples
+1 to 3 in the 8-core CI of 352ddd3.
 
-The count of bisected transitions agrees with the slice bench. Its sigma of
-1.47 mV for the latch's share of the offset at tt (slice datasheet, section
-7) puts 17 % of the transitions more than 2 mV off, 16 of the 93 in samples
-1 to 3, and 13 were bisected. One bisected level per kind was also compared
+The slice bench's sigma of 1.25 mV for the latch's share of the offset at tt
+(slice datasheet, section 7) puts 11 % of the transitions more than 2 mV
+off, 10 of the 93 in samples 1 to 3, and 16 were bisected. The slice bench
+takes that share at tap 31 with 10 fF on OUT, and the difference was not
+taken apart. One bisected level per kind was also compared
 with the slice bench on the same slice in section 8.
 
 Figure 2 shows DNL and INL per code and transition at tt, for the
-Monte Carlo sample whose largest \|DNL\| or \|INL\| is greatest (sample 27 of
-the 40, \|INL\| 0.341 LSB) on its static crossings, and for sample 1 both
-ways, the clocked run of largest \|DNL\|.
+Monte Carlo sample whose largest \|DNL\| or \|INL\| is greatest (sample 17 of
+the 40, \|DNL\| 0.330 LSB) on its static crossings, and for sample 2 both
+ways, the clocked run of largest \|DNL\| or \|INL\|.
 
 .. figure:: flash_5bit_linearity.svg
    :width: 560px
@@ -589,8 +584,9 @@ ways, the clocked run of largest \|DNL\|.
 The clocked runs also sweep the input in steps of LSB / 4 (137 points) and
 interpolate each crossing as the sign-off's one-LSB sweep does. Without
 mismatch every crossing lies on a point of both sweeps and the difference is
-0. In samples 1 to 3 the largest difference is 0.016 mV (T8 and T10 of
-samples 1 and 2, and −0.015 mV at T13 of sample 3), or 0.0006 LSB. A tanh
+0. In samples 1 to 3 the largest difference is 0.018 mV (T21 of sample 2;
+−0.014 mV at T10 of sample 1 and 0.015 mV at T1 of sample 3), or
+0.0006 LSB. A tanh
 of 2 n UT scale (144 mV of input at n = 1.4) puts a linear interpolation
 over one LSB at most 0.034 mV off, at 5.9 mV from a sweep point, and the
 measured differences stay under that.
@@ -617,27 +613,27 @@ the input c k. All figures are in mV.
      - Shift
      - Tap residue
    * - T1
-     - +0.240
-     - +0.021
-     - −0.219
-     - −0.142
+     - +0.357
+     - +0.154
+     - −0.203
+     - −0.139
    * - T8
-     - +1.701
-     - +1.654
-     - −0.047
-     - −0.034
-   * - T24
-     - −2.580
-     - −2.615
+     - +1.705
+     - +1.650
+     - −0.055
      - −0.035
-     - −0.009
+   * - T24
+     - −2.822
+     - −2.865
+     - −0.043
+     - −0.010
    * - T31
-     - −0.838
-     - −0.795
-     - +0.043
-     - +0.078
+     - −0.627
+     - −0.580
+     - +0.047
+     - +0.081
 
-The largest shift is 0.219 mV, 0.008 LSB, at T1. The tap residue has the
+The largest shift is 0.203 mV, 0.007 LSB, at T1. The tap residue has the
 shift's sign at every transition and is within a factor of 2 of it at T1,
 where the two are largest. The rest of the shift is not on the taps at
 that edge, and it was not taken apart. The design review's estimate for a full-scale step at the kick
@@ -645,7 +641,7 @@ budget was 0.16 LSB (design review, section 13).
 
 Over the falling CLK edge, with the input held at full scale of either
 sign, the largest deviation of any tap from its operating point until the
-next rising edge is 1.32 mV, against 1.71 mV for the rising edge in the
+next rising edge is 1.32 mV, against 1.78 mV for the rising edge in the
 characterisation's nominal run at tt. It includes what remains of the rising edge's kick.
 
 9.4 Crossings
@@ -678,10 +674,10 @@ met at every crossing corner, as the table shows.
      - 0
      - 0
    * - kick (≤ 5 mV)
-     - 1.37 mV
-     - 2.10 mV
-     - 1.36 mV
-     - 2.08 mV
+     - 1.48 mV
+     - 2.17 mV
+     - 1.43 mV
+     - 2.16 mV
    * - T1 and T31 confirmed (2)
      - 2
      - 2
@@ -692,8 +688,8 @@ met at every crossing corner, as the table shows.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Figure 3 shows the static crossings' offsets from their ideal thresholds
-(k − 16) × 28.125 mV, 31 transitions over 40 samples. The sigma is 2.11 mV
-and the mean −0.05 mV, and the largest offset is +6.57 mV.
+(k − 16) × 28.125 mV, 31 transitions over 40 samples. The sigma is 2.08 mV
+and the mean +0.04 mV, and the largest offset is −7.30 mV.
 
 .. figure:: flash_5bit_offsets.svg
    :width: 560px
