@@ -543,9 +543,9 @@ test tdec-law {each decade of overdrive takes off a like time} -body {
     format "%.3f ns then %.3f ns a decade" $first $second
 } -match [expected tdec-law] -result {within 40 %}
 
-# OUT falls through CLR's own NMOS and rises through the boost PMOS, one
-# inverter later, on SET's inverse, so rise is the slower edge, except
-# where fall_slow gives CLR's NMOS a length of 2 um.
+# OUT falls through the NOR's 2.0 um NMOS on CLR and rises through the
+# 6.0 um PMOS on SETB, one inverter later, so rise is the slower edge,
+# except where fall_slow gives the NMOS on CLR a length of 2 um.
 test tdec-larger {tdec_ns is the larger of two positive edge times} -body {
     set faults {}
     foreach key {base over_10m over_0p1m decap_x2 inp_wide refp_wide shift_in fall_slow tap_1 tap_31} {
