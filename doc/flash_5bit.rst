@@ -43,7 +43,11 @@ The ports are listed below in the order of the subcircuit ``flash_5bit``.
      - 1.62 V to 1.98 V and ground
    * - INP, INN
      - input
-     - differential input about 1.1 V, full scale ±0.45 V
+     - differential input about 1.1 V, full scale ±0.45 V. Each input
+       loads its source with the gates of 124 input fingers (8.28 / 0.48 µm,
+       four in each slice) and with its lines of section 4. The figures
+       hold for sources that settle the input within the half clock period
+       before each rising CLK edge; the benches' sources are ideal.
    * - VREFP, VREFN
      - input
      - ladder ends, 1.325 V and 0.875 V
